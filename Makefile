@@ -1,0 +1,46 @@
+CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/cuspa.toml
+BENCH ?= loop
+CORNER ?= tt
+IPH ?= 500n
+PYTHON ?= python3
+
+.PHONY: all netlists rtl test bench convert signoff clean
+
+all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl)
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and undo in memory when several start at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+rtl: build/rtl/cuspa_ctrl.vvp build/rtl/cuspa_ctrl_fast.vvp
+
+build/rtl/cuspa_ctrl.vvp: rtl/cuspa_ctrl.sv benches/lib/cuspa_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# settled-start benches skip the 256 reset slots, since their bias starts from its operating point
+build/rtl/cuspa_ctrl_fast.vvp: rtl/cuspa_ctrl.sv benches/lib/cuspa_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Pcuspa_ctrl_cosim.RESET_SLOTS=8 -o $@ $^
+
+test: $(if $(wildcard rtl/cuspa_ctrl.sv),rtl)
+	$(PYTHON) -m pytest -q tests
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+convert: all
+	signoff sim $(CONFIG) loop --corner tt --at iph=$(IPH)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from cuspa import residue
+from cuspa.residue import PACKET, ReadoutError, SummingNode
+from cuspa.waveforms import WaveformError, read_table
+from synthetic import loop, write_table
+
+NAMES = ["time", "clk", "vint", "in", "dac_en", "vdd"]
+
+
+def read(wave, decisions, first, last, node=SummingNode()):
+    # the synthetic clock starts high, so boundary j lies just ahead of the edge that starts slot j + 1
+    bounds = residue.boundaries(wave, residue.clock_edges(wave))
+    step = residue.packet_step(bounds, node)
+    count = int(decisions[first + 1:last + 1].sum())
+    return residue.frame_reading(count, bounds, first, last, step, node), step
+
+
+@pytest.mark.parametrize("gain", [1.0, 1.02, 0.97])
+def test_known_packet_ratio_gives_the_gain(gain):
+    current = 500e-9
+    wave, decisions = loop(current, 220, packet=PACKET * gain)
+    reading, step = read(wave, decisions, 5, 205)
+    ideal = residue.ideal_count(current, 200)
+    assert step == pytest.approx(PACKET * gain / 8e-12, rel=1e-3)
+    assert (reading - ideal) / ideal == pytest.approx(1 / gain - 1, abs=2e-4)
+
+
+def test_low_input_reading():
+    wave, decisions = loop(20e-9, 220)
+    reading, _ = read(wave, decisions, 5, 205)
+    assert reading == pytest.approx(residue.ideal_count(20e-9, 200), abs=0.005)
+
+
+def test_reversed_residue_sign_is_caught():
+    wave, decisions = loop(500e-9, 220, sign=-1.0)
+    with pytest.raises(ReadoutError, match="reversed"):
+        read(wave, decisions, 5, 205)
+
+
+def test_frame_ending_on_a_packet_reads_right():
+    node = SummingNode()
+    wave, decisions = loop(20e-9, 221, bump=10e-3, bump_tau=1.2e-6, force_slot=205)
+    assert decisions[205] == 1
+    reading, _ = read(wave, decisions, 5, 205, node)
+    ideal = residue.ideal_count(20e-9, 200)
+    assert reading == pytest.approx(ideal, abs=0.01)
+
+    # the same frame read from VINT alone misses the summing-node charge
+    blind = SummingNode(feedback=8e-12, photodiode=0.0, input=0.0)
+    wrong, _ = read(wave, decisions, 5, 205, blind)
+    assert abs(wrong - reading) > 0.05
+
+
+def test_no_packet_slots_means_no_step():
+    wave, decisions = loop(0.5e-9, 50)
+    assert not decisions.any()
+    with pytest.raises(ReadoutError, match="both packet and non-packet"):
+        read(wave, decisions, 5, 45)
+
+
+def test_count_that_disagrees_with_dac_en_fails():
+    wave, decisions = loop(500e-9, 220)
+    bounds = residue.boundaries(wave, residue.clock_edges(wave))
+    step = residue.packet_step(bounds, SummingNode())
+    count = int(decisions[6:206].sum())
+    with pytest.raises(ReadoutError, match="counted"):
+        residue.frame_reading(count + 1, bounds, 5, 205, step, SummingNode())
+
+
+@pytest.mark.parametrize("values, expected", [([0.4, -1.5, 1.2], -1.5), ([-1.5, 0.4, 1.2], -1.5), ([1.2, -0.4], 1.2), ([-0.4, 1.2], 1.2)])
+def test_worst_keeps_the_largest_magnitude(values, expected):
+    assert residue.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ReadoutError):
+        residue.worst([])
+
+
+def offset_run(offset, known=2e-9, feedback=8e-12):
+    time = np.arange(0, 600e-6, 1e-6)
+    current = np.where(time < 200e-6, known + offset, offset)
+    held = 0.7 + np.concatenate([[0], np.cumsum(current[:-1] * 1e-6)]) / feedback
+    return time, held
+
+
+@pytest.mark.parametrize("feedback", [7.1e-12, 8e-12, 8.9e-12])
+@pytest.mark.parametrize("offset", [20e-12, -15e-12])
+def test_offset_calibrates_out_the_feedback_capacitor(offset, feedback):
+    time, held = offset_run(offset, feedback=feedback)
+    found = residue.offset_current(time, held, (10e-6, 190e-6), (210e-6, 590e-6), 2e-9)
+    assert found == pytest.approx(offset, rel=1e-3)
+
+
+def test_offset_with_a_reversed_known_current_fails():
+    time, held = offset_run(20e-12)
+    with pytest.raises(ReadoutError, match="known current"):
+        residue.offset_current(time, -held, (10e-6, 190e-6), (210e-6, 590e-6), 2e-9)
+
+
+def test_offset_with_a_missing_window_fails():
+    time, held = offset_run(20e-12)
+    with pytest.raises(ReadoutError, match="slope is missing"):
+        residue.offset_current(time, held, (10e-6, 190e-6), (700e-6, 900e-6), 2e-9)
+
+
+def test_table_round_trip(tmp_path):
+    wave, _ = loop(500e-9, 10)
+    path = tmp_path / "wave.txt"
+    write_table(path, wave, NAMES)
+    table = read_table(path, NAMES)
+    assert np.allclose(table["vint"], wave["vint"])
+
+
+def test_truncated_ngspice_output_fails(tmp_path):
+    wave, _ = loop(500e-9, 10)
+    path = tmp_path / "wave.txt"
+    write_table(path, wave, NAMES)
+    text = path.read_text()
+    path.write_text(text[: len(text) * 2 // 3])
+    with pytest.raises(WaveformError, match="cut or garbled"):
+        read_table(path, NAMES)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        read_table(tmp_path / "absent.txt", NAMES)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time vint\n0 0.5\n1e-6 nan\n2e-6 0.6\n")
+    with pytest.raises(WaveformError, match="not finite"):
+        read_table(path, ["time", "vint"])
+    path.write_text("time vint\n0 0.5\n1e-6 abc\n2e-6 0.6\n")
+    with pytest.raises(WaveformError):
+        read_table(path, ["time", "vint"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time vint\n0 0.5\n1e-6 0.55\n2e-6 0.6\n")
+    with pytest.raises(WaveformError, match="no column"):
+        read_table(path, ["time", "vint", "in"])
