@@ -7,15 +7,22 @@ from .residue import ReadoutError, SummingNode
 from .waveforms import WaveformError, read_table, rising_edges, sample
 
 COUNT_BITS = 14
-WAVES = ["time", "clk", "vint", "in", "dac_en", "count_valid", "i(vsupply)", "iph", "idark"]
+WAVES = {"clk": "v(clk)", "vint": "v(vint)", "in": "v(in)", "dac_en": "v(dac_en)", "count_valid": "v(count_valid)",
+         "supply": "i(vsupply)"}
 BITS = [f"count{bit}" for bit in range(COUNT_BITS)]
 
 
-def load(path):
+def load(path, sources=("iph", "idark")):
+    """The channel's waves by short name, with the bench's input currents under their own names."""
+    columns = {**WAVES, **{name: f"v({name})" for name in BITS}, **{name: name for name in sources}}
     try:
-        return read_table(path, WAVES + BITS)
+        table = read_table(path, ["time", *columns.values()])
     except WaveformError as error:
         raise ReadoutError(str(error)) from None
+    wave = {short: table[long] for short, long in columns.items()}
+    wave["time"] = table["time"]
+    wave["sources"] = sum(table[name] for name in sources)
+    return wave
 
 
 def frame_ends(wave, vdd):
@@ -36,8 +43,15 @@ def frame_ends(wave, vdd):
     return edges, found
 
 
+def mean_over(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, wave)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
 def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
-    """Count plus residue of one frame against the ideal count of photocurrent plus dark current."""
+    """Count plus residue of one frame against the ideal count of the bench's input currents."""
     edges, ends = frame_ends(wave, vdd)
     if len(ends) <= frame:
         raise ReadoutError(f"the run holds {len(ends)} frame ends, so frame {frame} never ended")
@@ -45,12 +59,14 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
     first = last - frame_len
     if first < 0:
         raise ReadoutError("the frame starts before the first clock edge")
-    bounds = residue.boundaries(wave, edges[first:last + 1], threshold=vdd / 2)
+    span = edges[first:last + 1]
+    bounds = residue.boundaries({**wave, "vdd": np.full_like(wave["time"], vdd)}, span)
     step = residue.packet_step(bounds, node)
     reading = residue.frame_reading(count, bounds, 0, frame_len, step, node)
-    current = float(np.median(wave["iph"]) + np.median(wave["idark"]))
+    start, stop = bounds.times[0], bounds.times[-1]
+    current = mean_over(wave["time"], wave["sources"], start, stop)
     ideal = residue.ideal_count(current, frame_len)
-    window = (wave["time"] >= edges[first]) & (wave["time"] <= edges[last])
-    supply = -np.trapezoid(wave["i(vsupply)"][window], wave["time"][window]) / (edges[last] - edges[first])
-    return {"count": count, "reading": reading, "ideal": ideal, "err_counts": reading - ideal, "step_mv": step * 1e3,
-            "power_uw": supply * vdd * 1e6}
+    supply = -mean_over(wave["time"], wave["supply"], start, stop)
+    return {"count": count, "reading": reading, "ideal": ideal, "err_counts": reading - ideal,
+            "error_pct": 100 * (reading - ideal) / ideal, "step_mv": step * 1e3, "current_na": current * 1e9,
+            "power_uw": supply * vdd * 1e6, "frame_start_us": span[0] * 1e6}

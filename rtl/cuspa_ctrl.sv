@@ -1,0 +1,99 @@
+module cuspa_ctrl #(
+    parameter int RESET_SLOTS = 256
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic [13:0] frame_len,
+    output logic        dac_en,
+    output logic        int_rst,
+    output logic [13:0] count,
+    output logic        count_valid,
+    output logic        over_range
+);
+
+    localparam int SETTLE_BITS = $clog2(RESET_SLOTS + 1);
+
+    logic [SETTLE_BITS-1:0] settle;
+    logic                   decision;
+    logic [13:0]            length;
+    logic [13:0]            slot;
+    logic [13:0]            tally;
+    logic                   last_full;
+
+    logic        reset_end;
+    logic [13:0] total;
+    logic        frame_end;
+    logic        frame_start;
+    logic        full;
+
+    // length stays 0 through reset and while idle, so no frame can end then
+    assign reset_end   = int_rst && settle == SETTLE_BITS'(RESET_SLOTS);
+    assign total       = tally + 14'(dac_en);
+    assign frame_end   = length != 0 && slot == length - 14'd1;
+    assign frame_start = int_rst ? reset_end : length == 0 || frame_end;
+    assign full        = total == length;
+
+    // pd is sampled on the falling edge, while the phase detector holds its decision. A decision taken
+    // during reset is dropped, so the first packet can come no earlier than slot 1 of frame 0.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            decision <= 1'b0;
+        else
+            decision <= pd && !int_rst;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            dac_en <= 1'b0;
+        else
+            dac_en <= decision;
+    end
+
+    // integrator reset
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            int_rst <= 1'b1;
+            settle  <= '0;
+        end else if (reset_end) begin
+            int_rst <= 1'b0;
+        end else if (int_rst) begin
+            settle <= settle + 1'b1;
+        end
+    end
+
+    // frame_len is taken at every frame start, and on every slot while the length in use is 0, so an idle
+    // counter picks up a new length at the next rising edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            length <= '0;
+            slot   <= '0;
+            tally  <= '0;
+        end else if (frame_start) begin
+            length <= frame_len;
+            slot   <= '0;
+            tally  <= '0;
+        end else if (!int_rst) begin
+            slot  <= slot + 14'd1;
+            tally <= total;
+        end
+    end
+
+    // frame result
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count       <= '0;
+            count_valid <= 1'b0;
+            over_range  <= 1'b0;
+            last_full   <= 1'b0;
+        end else begin
+            count_valid <= frame_end;
+            if (frame_end) begin
+                count      <= total;
+                over_range <= full || last_full;
+                last_full  <= full;
+            end
+        end
+    end
+
+endmodule

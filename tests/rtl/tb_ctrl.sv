@@ -1,0 +1,380 @@
+`timescale 1ns / 1ps
+
+module tb_ctrl;
+
+    parameter int RESET_SLOTS = 8;
+
+    localparam int PERIOD = 1000;
+    localparam int MAX_SLOTS = 40000;
+
+    // shapes of the phase detector output within a slot
+    localparam int PD_LOW = 0;
+    localparam int PD_HELD = 1;   // high from 100 ns to the next rising edge
+    localparam int PD_EARLY = 2;  // high from 100 ns to 400 ns, gone before the falling edge
+    localparam int PD_LATE = 3;   // high from 600 ns, after the falling edge
+
+    logic        clk, rst_n, pd;
+    logic [13:0] frame_len;
+    wire         dac_en, int_rst, count_valid, over_range;
+    wire  [13:0] count;
+
+    cuspa_ctrl #(.RESET_SLOTS(RESET_SLOTS)) dut (.*);
+
+    // stimulus and observations per slot, indexed by the rising edge that starts the slot
+    int pd_shape[MAX_SLOTS];
+    int length_plan[MAX_SLOTS];
+    bit seen_dac_en[MAX_SLOTS];
+    bit seen_int_rst[MAX_SLOTS];
+    bit seen_valid[MAX_SLOTS];
+    bit seen_over[MAX_SLOTS];
+    int seen_count[MAX_SLOTS];
+
+    int failures = 0;
+    int reset_unknowns = 0;
+    bit watch_unknowns = 0;
+    string test;
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            if (failures <= 20)
+                $display("FAIL at %0t ns: %s", $time, message);
+        end
+    endtask
+
+    // unknowns on any output, once rst_n has been low for one clock
+    // the xor reduction stands in for $isunknown, which icarus 13 gets wrong on a concatenation of nets
+    always #10
+        if (watch_unknowns && (^{dac_en, int_rst, count, count_valid, over_range}) === 1'bx)
+            reset_unknowns++;
+
+    always @(posedge clk)
+        if (!rst_n)
+            watch_unknowns <= 1;
+
+    // outputs move only on a rising edge of clk or on reset
+    always @(dac_en or int_rst or count or count_valid or over_range)
+        if (watch_unknowns && rst_n)
+            check($time % PERIOD == 0, "an output moved away from a rising edge");
+
+    // slot loop
+    // rst_n is released 200 ns before edge 1, and frame_len changes 300 ns into the slot of its plan
+    task automatic run(input int slots);
+        for (int n = 1; n <= slots; n++) begin
+            clk = 1;
+            #1 pd = 0;
+            #19;
+            seen_dac_en[n] = dac_en;
+            seen_int_rst[n] = int_rst;
+            seen_valid[n] = count_valid;
+            seen_over[n] = over_range;
+            seen_count[n] = count;
+            #80 pd = pd_shape[n] == PD_HELD || pd_shape[n] == PD_EARLY;
+            #200 if (length_plan[n] >= 0) frame_len = length_plan[n];
+            #100 if (pd_shape[n] == PD_EARLY) pd = 0;
+            #100 clk = 0;
+            #100 if (pd_shape[n] == PD_LATE) pd = 1;
+            #400;
+        end
+    endtask
+
+    task automatic start(input int first_length);
+        clk = 0;
+        rst_n = 0;
+        pd = 0;
+        frame_len = 14'(first_length);
+        #PERIOD clk = 1;
+        #(PERIOD / 2) clk = 0;
+        #(PERIOD / 2 - 200) rst_n = 1;
+        #200;
+    endtask
+
+    // slot-level reference for a run released before edge 1
+    bit want_dac_en[MAX_SLOTS];
+    bit want_valid[MAX_SLOTS];
+    bit want_over[MAX_SLOTS];
+    int want_count[MAX_SLOTS];
+
+    task automatic predict(input int slots, input int first_length);
+        int length, position, tally, value;
+        bit previous_full, full;
+        int count_now, over_now;
+
+        value = first_length;
+        length = 0;
+        count_now = 0;
+        over_now = 0;
+        previous_full = 0;
+        for (int n = 1; n <= slots; n++) begin
+            want_dac_en[n] = n > 1 && pd_shape[n - 1] == PD_HELD && n - 1 > RESET_SLOTS;
+            want_valid[n] = 0;
+            if (n == RESET_SLOTS + 1) begin
+                length = value;
+                position = 0;
+                tally = 0;
+            end else if (n > RESET_SLOTS + 1) begin
+                tally += want_dac_en[n - 1];
+                position++;
+                if (length == 0) begin
+                    length = value;
+                    position = 0;
+                    tally = 0;
+                end else if (position == length) begin
+                    want_valid[n] = 1;
+                    count_now = tally;
+                    full = tally == length;
+                    over_now = full || previous_full;
+                    previous_full = full;
+                    length = value;
+                    position = 0;
+                    tally = 0;
+                end
+            end
+            want_count[n] = count_now;
+            want_over[n] = over_now;
+            if (length_plan[n] >= 0)
+                value = length_plan[n];
+        end
+    endtask
+
+    task automatic compare(input int slots);
+        for (int n = 1; n <= slots; n++) begin
+            check(seen_int_rst[n] == (n <= RESET_SLOTS), $sformatf("int_rst in slot %0d", n));
+            check(seen_dac_en[n] == want_dac_en[n], $sformatf("dac_en in slot %0d", n));
+            check(seen_valid[n] == want_valid[n], $sformatf("count_valid in slot %0d", n));
+            check(seen_count[n] == want_count[n],
+                  $sformatf("count in slot %0d is %0d, not %0d", n, seen_count[n], want_count[n]));
+            check(seen_over[n] == want_over[n], $sformatf("over_range in slot %0d", n));
+        end
+    endtask
+
+    function automatic int valid_slots(input int first, input int last);
+        int total = 0;
+        for (int n = first; n <= last; n++)
+            total += seen_valid[n];
+        return total;
+    endfunction
+
+    task automatic hold_pd(input int first, input int last);
+        for (int n = first; n <= last; n++)
+            pd_shape[n] = PD_HELD;
+    endtask
+
+    task automatic clear_plan();
+        for (int n = 0; n < MAX_SLOTS; n++) begin
+            pd_shape[n] = PD_LOW;
+            length_plan[n] = -1;
+        end
+    endtask
+
+    // two frames of 10 slots with a known pattern, edge cases at the frame boundaries
+    task automatic two_frames();
+        int slots = RESET_SLOTS + 24;
+        int base = RESET_SLOTS;
+        int held[10] = '{1, 2, 6, 10, 12, 13, 14, 17, 19, 20};
+        int want[10] = '{2, 3, 7, 11, 13, 14, 15, 18, 20, 21};
+        int got[10];
+        int pulses = 0;
+
+        hold_pd(base - 5, base);
+        foreach (held[i])
+            pd_shape[base + held[i]] = PD_HELD;
+        pd_shape[base + 4] = PD_EARLY;
+        pd_shape[base + 8] = PD_LATE;
+        start(10);
+        run(slots);
+
+        for (int n = 1; n <= slots; n++)
+            if (seen_dac_en[n]) begin
+                if (pulses < 10)
+                    got[pulses] = n - base;
+                pulses++;
+            end
+        check(pulses == 10, $sformatf("dac_en is high in %0d slots, not 10", pulses));
+        for (int i = 0; i < 10 && i < pulses; i++)
+            check(got[i] == want[i], $sformatf("dac_en pulse %0d is in slot %0d after reset, not %0d", i, got[i], want[i]));
+        check(seen_int_rst[base] && !seen_int_rst[base + 1], "int_rst does not fall at the end of reset");
+        check(seen_valid[base + 11] && seen_count[base + 11] == 3, "frame 0 does not read 3 at its end");
+        check(seen_valid[base + 21] && seen_count[base + 21] == 6, "frame 1 does not read 6 at its end");
+        check(valid_slots(1, slots) == 2, "count_valid is not high for exactly two slots");
+        check(seen_count[base + 20] == 3, "count does not hold between frame ends");
+
+        predict(slots, 10);
+        compare(slots);
+    endtask
+
+    // full frames set over_range for that frame and for the next one
+    task automatic over_range_frames();
+        int slots = RESET_SLOTS + 70;
+        int base = RESET_SLOTS;
+
+        hold_pd(base, base + 19);
+        hold_pd(base + 40, base + 49);
+        hold_pd(base + 50, base + 54);
+        start(10);
+        run(slots);
+
+        check(seen_count[base + 11] == 9 && !seen_over[base + 11], "frame 0 is never full, since its first slot follows reset");
+        check(seen_count[base + 21] == 10 && seen_over[base + 21], "full frame 1 does not raise over_range");
+        check(seen_count[base + 31] == 0 && seen_over[base + 31], "over_range does not cover the frame after a full one");
+        check(seen_count[base + 41] == 0 && !seen_over[base + 41], "over_range outlives the frame after a full one");
+        check(seen_count[base + 51] == 10 && seen_over[base + 51], "full frame 4 does not raise over_range");
+        check(seen_count[base + 61] == 5 && seen_over[base + 61], "over_range misses the frame after frame 4");
+        check(seen_over[base + 70] && seen_count[base + 70] == 5, "over_range does not hold with its count");
+
+        predict(slots, 10);
+        compare(slots);
+    endtask
+
+    // frame_len of 0 keeps the counter idle, and a new length waits for the next frame start
+    task automatic length_changes();
+        int slots = RESET_SLOTS + 90;
+        int base = RESET_SLOTS;
+
+        for (int n = base + 1; n <= slots; n += 3)
+            pd_shape[n] = PD_HELD;
+        length_plan[base + 30] = 5;
+        length_plan[base + 37] = 7;
+        length_plan[base + 51] = 0;
+        length_plan[base + 70] = 3;
+        start(0);
+        run(slots);
+
+        check(valid_slots(1, base + 35) == 0, "count_valid while frame_len is 0");
+        check(seen_dac_en[base + 5], "dac_en stops while the counter is idle");
+        check(seen_valid[base + 36] && seen_valid[base + 41], "frames of 5 from slot 31 do not end at 36 and 41");
+        check(valid_slots(base + 42, base + 47) == 0 && seen_valid[base + 48],
+              "a length set mid-frame took effect before the next frame start");
+        check(seen_valid[base + 55] && valid_slots(base + 49, base + 54) == 0, "frame of 7 does not end at 55");
+        check(valid_slots(base + 56, base + 71) == 0, "count_valid after frame_len went to 0");
+        check(seen_valid[base + 74] && seen_valid[base + 77], "frames of 3 after idle do not start at slot 71");
+
+        predict(slots, 0);
+        compare(slots);
+    endtask
+
+    // longest frame, full
+    task automatic longest_frame();
+        int slots = RESET_SLOTS + 2 * 16383 + 2;
+        int base = RESET_SLOTS;
+
+        hold_pd(base, slots);
+        start(16383);
+        run(slots);
+
+        check(seen_valid[base + 16384] && seen_count[base + 16384] == 16382, "frame 0 of 16383 slots");
+        check(seen_valid[base + 32767] && seen_count[base + 32767] == 16383 && seen_over[base + 32767],
+              "full frame of 16383 slots");
+
+        predict(slots, 16383);
+        compare(slots);
+    endtask
+
+    // random decisions and lengths against the reference, fixed seed
+    task automatic random_run();
+        int slots = 6000;
+        int seed = 1729;
+        int lengths[7] = '{0, 1, 2, 3, 7, 10, 33};
+
+        for (int n = 1; n <= slots; n++) begin
+            pd_shape[n] = $unsigned($random(seed)) % 4;
+            if ($unsigned($random(seed)) % 97 == 0)
+                length_plan[n] = lengths[$unsigned($random(seed)) % 7];
+            if (n > slots / 2 && n < slots / 2 + 200)
+                pd_shape[n] = PD_HELD;
+        end
+        start(10);
+        run(slots);
+
+        check(valid_slots(1, slots) > 100, "too few frames ended to judge the random run");
+        predict(slots, 10);
+        compare(slots);
+    endtask
+
+    // reset with unknown inputs, reset length and a second reset mid-frame
+    task automatic reset_run();
+        int slots = 2 * RESET_SLOTS + 80;
+        int again = RESET_SLOTS + 30;
+
+        clk = 'x;
+        rst_n = 0;
+        pd = 'x;
+        frame_len = 'x;
+        #250 clk = 0;
+        #250 clk = 1;
+        #500 clk = 0;
+        #700 pd = 0;
+        frame_len = 20;
+        #100 rst_n = 1;
+        #200;
+        hold_pd(1, slots);
+
+        for (int n = 1; n <= slots; n++) begin
+            clk = 1;
+            #20;
+            seen_int_rst[n] = int_rst;
+            seen_dac_en[n] = dac_en;
+            seen_valid[n] = count_valid;
+            seen_count[n] = count;
+            #80 pd = 1;
+            #400 clk = 0;
+            if (n == again)
+                fork
+                    begin
+                        #237 rst_n = 0;
+                        #1 check(int_rst && !dac_en && count == 0 && !count_valid && !over_range,
+                                 "outputs do not reset at once when rst_n falls");
+                        #1002 rst_n = 1;
+                    end
+                join_none
+            #500 pd = 0;
+        end
+
+        for (int n = 1; n <= RESET_SLOTS; n++) begin
+            check(seen_int_rst[n] && !seen_dac_en[n] && !seen_valid[n] && seen_count[n] == 0,
+                  $sformatf("first reset, slot %0d", n));
+        end
+        check(!seen_int_rst[RESET_SLOTS + 1] && !seen_dac_en[RESET_SLOTS + 1], "end of the first reset");
+        check(seen_dac_en[RESET_SLOTS + 2], "dac_en does not follow pd after reset");
+        check(seen_valid[RESET_SLOTS + 21] && seen_count[RESET_SLOTS + 21] == 19, "frame 0 after the first reset");
+
+        // the edge inside the second reset is not counted, so slot again + 1 is its first slot
+        for (int n = again + 2; n <= again + 1 + RESET_SLOTS; n++) begin
+            check(seen_int_rst[n] && !seen_dac_en[n] && !seen_valid[n] && seen_count[n] == 0,
+                  $sformatf("second reset, slot %0d", n));
+        end
+        check(!seen_int_rst[again + 2 + RESET_SLOTS], "end of the second reset");
+        check(seen_valid[again + 22 + RESET_SLOTS] && seen_count[again + 22 + RESET_SLOTS] == 19,
+              "frame 0 after the second reset");
+    endtask
+
+    initial begin
+        clear_plan();
+        if (!$value$plusargs("test=%s", test))
+            test = "";
+        // icarus has no case on strings
+        if (test == "two_frames")
+            two_frames();
+        else if (test == "over_range")
+            over_range_frames();
+        else if (test == "length_changes")
+            length_changes();
+        else if (test == "longest_frame")
+            longest_frame();
+        else if (test == "random")
+            random_run();
+        else if (test == "reset")
+            reset_run();
+        else begin
+            $display("unknown test '%s'", test);
+            failures++;
+        end
+
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $display("failures = %0d", failures);
+        if (failures != 0 || reset_unknowns != 0)
+            $fatal(1, "%s failed", test);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from cuspa import channel, post, residue
+from cuspa.residue import PACKET, ReadoutError
+from synthetic import VDD, loop
+
+SUPPLY = 5e-6
+
+
+def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None):
+    """A wrdata table of the channel bench from the synthetic loop, with the controller's outputs added."""
+    wave, decisions = loop(current, slots, packet=packet)
+    time = wave["time"]
+    slot_of = np.minimum((time // residue.SLOT).astype(int), slots - 1)
+    count_valid = np.zeros_like(time)
+    bits = np.zeros((channel.COUNT_BITS, time.size))
+    for first, last in frames:
+        # edge index j lies at (j + 1) us, so the frame holds slots first + 1 to last
+        count = int(decisions[first + 1:last + 1].sum())
+        during = slot_of == last + 1
+        count_valid[during] = VDD
+        for bit in range(channel.COUNT_BITS):
+            bits[bit, during] = VDD * ((count >> bit) & 1)
+    columns = {"time": time, "v(clk)": wave["clk"], "v(vint)": wave["vint"], "v(in)": wave["in"],
+               "v(dac_en)": wave["dac_en"], "v(count_valid)": count_valid, "i(vsupply)": np.full_like(time, -SUPPLY),
+               "iph": np.full_like(time, current), "idark": np.zeros_like(time)}
+    columns.update({f"v(count{bit})": bits[bit] for bit in range(channel.COUNT_BITS)})
+    rows = [" ".join(columns)]
+    rows += [" ".join(f"{values[row]:.12e}" for values in columns.values()) for row in range(time.size)]
+    if truncate:
+        rows = rows[:truncate]
+        rows[-1] = rows[-1][: len(rows[-1]) // 2]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("gain", [1.0, 1.02])
+def test_frame_error_of_a_known_gain(tmp_path, gain):
+    wave = channel.load(channel_table(tmp_path / "loop.txt", 500e-9, packet=PACKET * gain))
+    result = channel.frame_error(wave, VDD, 200)
+    ideal = residue.ideal_count(500e-9, 200)
+    assert result["ideal"] == pytest.approx(ideal, rel=1e-6)
+    assert result["err_counts"] == pytest.approx(ideal * (1 / gain - 1), abs=0.02)
+    assert result["power_uw"] == pytest.approx(SUPPLY * VDD * 1e6, rel=1e-6)
+
+
+def test_second_frame_is_read_when_asked(tmp_path):
+    wave = channel.load(channel_table(tmp_path / "loop.txt", 300e-9, frames=((5, 105), (105, 205))))
+    first = channel.frame_error(wave, VDD, 100, frame=0)
+    second = channel.frame_error(wave, VDD, 100, frame=1)
+    assert first["frame_start_us"] == pytest.approx(6.0, abs=0.01)
+    assert second["frame_start_us"] == pytest.approx(106.0, abs=0.01)
+    assert abs(second["err_counts"]) < 0.02
+
+
+def test_a_frame_that_never_ended_fails(tmp_path):
+    wave = channel.load(channel_table(tmp_path / "loop.txt", 500e-9, frames=()))
+    with pytest.raises(ReadoutError, match="never ended"):
+        channel.frame_error(wave, VDD, 200)
+
+
+def test_truncated_table_fails(tmp_path):
+    path = channel_table(tmp_path / "loop.txt", 500e-9, truncate=4000)
+    with pytest.raises(ReadoutError, match="cut or garbled"):
+        channel.load(path)
+
+
+def test_missing_column_fails(tmp_path):
+    path = channel_table(tmp_path / "loop.txt", 500e-9)
+    text = path.read_text().replace("v(count_valid)", "v(count_ok)", 1)
+    path.write_text(text)
+    with pytest.raises(ReadoutError, match="no column"):
+        channel.load(path)
+
+
+def test_post_prints_the_loop_figures(tmp_path, monkeypatch, capsys):
+    channel_table(tmp_path / "loop.txt", 500e-9, frames=((5, 205),))
+    monkeypatch.setattr(post, "FRAME_LEN", 200)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["post", "loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(printed["err_counts"])) < 0.02
+    assert float(printed["power_uw"]) == pytest.approx(9.0, rel=1e-6)
+
+
+def test_post_fails_without_its_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["post", "loop"]) == 1
