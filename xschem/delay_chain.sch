@@ -145,14 +145,14 @@ C {devices/lab_pin.sym} 520 -550 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 480 -580 0 0 {name=l27 lab=VCTRL}
 N 520 -580 560 -580 {lab=VSS}
 C {devices/lab_pin.sym} 560 -580 0 1 {name=l28 lab=VSS}
-T {starve device 0.42/10: gate area sets the vctrl load near 40 ff} 440 -670 0 0 0.25 0.25 {}
+T {starve device 0.42/10, about 31 ff on vctrl} 440 -670 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -740 0 0 {name=CTIM model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -770 0 1 {name=l29 lab=tim}
 C {devices/lab_pin.sym} 800 -710 0 1 {name=l30 lab=VSS}
 T {timing capacitor 7x7, about 98 ff} 740 -830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -900 0 0 {name=MPDET
-W=0.42
-L=0.15
+W=0.84
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1120 -870 0 1 {name=l32 lab=det}
 C {devices/lab_pin.sym} 1080 -900 0 0 {name=l33 lab=tim}
 N 1120 -900 1160 -900 {lab=VDD}
 C {devices/lab_pin.sym} 1160 -900 0 1 {name=l34 lab=VDD}
-T {detector pull-up trips at vdd - |vtp|} 1040 -990 0 0 0.25 0.25 {}
+T {detector pull-up, long so its threshold mismatch adds little comparator offset} 1040 -990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -740 0 0 {name=MNDET
 W=0.42
 L=0.15
