@@ -1,9 +1,13 @@
 Cuspa bias network from a supply ramp
 
+* The pedestal is a few picoamperes, and the default gmin of 1 pS across every junction
+* adds about 0.6 pA per node at 0.6 V. Lower it so that only real leakage is counted.
+.option gmin=1e-15
+
 * supplies ramp together, idac on its own source
-vbias vdd_bias 0 pwl(0 0 10u {vdd})
-vdac vdd_dac 0 pwl(0 0 10u {vdd})
-vload vdd_load 0 pwl(0 0 10u {vdd})
+vbias vdd_bias 0 dc {vdd} pwl(0 0 10u {vdd})
+vdac vdd_dac 0 dc {vdd} pwl(0 0 10u {vdd})
+vload vdd_load 0 dc {vdd} pwl(0 0 10u {vdd})
 iref iref 0 100n
 
 xbias vdd_bias 0 iref idac vcasp ibota iped bias
@@ -24,31 +28,38 @@ xleak leak 0 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=
 vleak leak 0 0.6
 
 .control
+set num_threads=1
+
+* settled values
+op
+let idac_op = i(vout) + i(vdump)
+let idac_ua = idac_op * 1e6
+let ibota_na = -i(vload) * 1e9
+let iped_pa = -i(viped) * 1e12
+let iped_leak_pa = -i(vleak) * 1e12
+let ibias_ua = -i(vbias) * 1e6 - idac_ua
+let vcasp = v(vcasp)
+let iref_headroom = v(vdd_bias) - v(iref)
+print idac_ua ibota_na iped_pa iped_leak_pa ibias_ua vcasp iref_headroom
+
+set idac_reference = "$&idac_op"
+
+* settling from the supply ramp against the operating point
 tran 0.5u 600u
 let idac = i(vout) + i(vdump)
-meas tran idac_end avg idac from=560u to=600u
-meas tran ibota_end avg i(vload) from=560u to=600u
-meas tran iped_end avg i(viped) from=560u to=600u
-meas tran ileak_end avg i(vleak) from=560u to=600u
-meas tran isupply_end avg i(vbias) from=560u to=600u
-meas tran vcasp_end avg v(vcasp) from=560u to=600u
-meas tran viref_end avg v(iref) from=560u to=600u
-meas tran vsupply_end avg v(vdd_bias) from=560u to=600u
-let error = abs(idac / idac_end - 1)
+let error = abs(idac / $idac_reference - 1)
 meas tran settle_time when error=1e-3 cross=last
-let idac_ua = idac_end * 1e6
-let ibota_na = -ibota_end * 1e9
-let iped_ramp_pa = -iped_end * 1e12
-let iped_leak_pa = -ileak_end * 1e12
-let ibias_ua = -isupply_end * 1e6 - idac_ua
-let vcasp = vcasp_end
-let iref_headroom = vsupply_end - viref_end
+meas tran iref_low min v(iref)
+meas tran iped_reset_end avg i(viped) from=236u to=256u
 let settle_us = settle_time * 1e6
-print idac_ua ibota_na iped_ramp_pa iped_leak_pa ibias_ua vcasp iref_headroom settle_us
+let iped_reset_end_pa = -iped_reset_end * 1e12
+print settle_us iref_low iped_reset_end_pa
 
-* the pedestal stack charges its inner nodes with picoamperes, so its settled value comes from the operating point
+* the offset row is held at 70 C at every corner
+option temp=70
 op
-let iped_pa = -i(viped) * 1e12
-print iped_pa
+let iped_70c_pa = -i(viped) * 1e12
+let iped_leak_70c_pa = -i(vleak) * 1e12
+print iped_70c_pa iped_leak_70c_pa
 .endc
 .end

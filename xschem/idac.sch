@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l9 lab=GDUMP}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l10 lab=STEER}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l11 lab=DUMP}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l12 lab=VDD}
-T {lvt so the steered source sits near 0.8 V at ss and 1.6 V, small for low injection} 280 160 0 0 0.25 0.25 {}
+T {lvt so the steered source sits near 0.75 V at ss and 1.6 V, small for low injection} 280 160 0 0 0.25 0.25 {}
 T {input buffer} 800 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MINP1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l13 lab=DAC_EN}
