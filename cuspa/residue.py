@@ -109,10 +109,11 @@ def worst(values):
     return max(values, key=abs)
 
 
-def offset_current(time, held, calibration, zero, known):
+def offset_current(time, held, calibration, zero, known, feedback=8e-12):
     """Zero-input current from the held-charge slopes of a calibration window and a zero-input window.
 
     The calibration window carries a known extra input current, so C_F cancels: I = known * s0 / (s1 - s0).
+    The C_F that the calibration implies must lie within a factor of 2 of the design value.
     """
     slopes = []
     for start, stop in (calibration, zero):
@@ -123,4 +124,7 @@ def offset_current(time, held, calibration, zero, known):
     with_known, without = slopes
     if with_known - without <= 0:
         raise ReadoutError("the known current did not raise the VINT slope, so its sign or the window is wrong")
+    implied = known / (with_known - without)
+    if not feedback / 2 < implied < feedback * 2:
+        raise ReadoutError(f"the known current implies C_F = {implied:.3g} F, so the calibration window is wrong")
     return known * without / (with_known - without)

@@ -23,3 +23,47 @@ Normal-mode bandwidth
 Compensation sized for the reset case leaves the normal-mode crossover near 55 kHz, so a packet's charge moves from
 the photodiode capacitance to C_F over several slots and the summing node moves by about 45 mV per packet. The
 residue readout accounts for the summing-node charge, but the loop and gain benches must still confirm it.
+
+Bias schematic short
+--------------------
+xschem exited with status 10 when netlisting the bias cell, and CI failed there. The pedestal stack had been placed
+over the diode array, so wire ends touched and joined IPED to the pedestal diode net. The stack was moved clear of
+the array; the Makefile still fails on any non-zero xschem exit.
+
+False leakage from gmin
+-----------------------
+The pedestal is about 20 pA, and ngspice's default gmin of 1 pS across every junction adds about 0.6 pA per node
+at 0.6 V. The bias and supply benches set gmin to 1e-15 so that only the kit's own leakage is counted.
+
+Pedestal stack at the slow corner
+---------------------------------
+The first pedestal was a 30-device series stack under a 20-device diode array, 134 devices in all, which cost more
+simulation time than the rest of the bias cell. A stack of six L=20 devices had no operating point at ss_cold. The
+pedestal is now one W=76 L=4 diode (20 fingers) and ten 0.42/12 devices in series: 19.2 pA at tt, 17.2 pA at
+ss_cold, 21.2 pA at ff_hot, 18.0 pA at 70 C (bias bench, tt and both extremes, this session).
+
+Whole-channel simulation time
+-----------------------------
+The first whole-channel transient ran for more than 16 CPU minutes without finishing. Two causes: XSPICE forces
+trtol to 1 when a digital device is present, and a time step of 2 ns also sets the largest step to 2 ns. The
+channel decks now set xtrtol=7 and run with a 10 ns step and a 50 ns largest step; the comparator's edges are
+still resolved by the truncation-error control. With the smaller pedestal, the loop bench (492 slots) takes
+133 s of CPU at tt.
+
+One controller a process
+------------------------
+d_cosim loads Icarus as a shared library that serves one simulation a process and cannot be reset, so a deck
+cannot run the channel at several inputs with alter and reset. The gain bench writes one deck for each input and
+runs them as separate ngspice processes.
+
+Comparator offset from the detector pull-up
+-------------------------------------------
+The delay chain's 0.42/0.15 detector pull-up set its trip point at VDD - |Vtp|, and the threshold mismatch of so
+short a device added to the comparator's offset. It is now 0.84/1.
+
+Bias settling after the pedestal change
+---------------------------------------
+After the pedestal was rebuilt, the IDAC current settles to 0.1% in 263 us after the supply ramp at tt (137 us at
+ss_cold, 145 us at ff_hot). INT_RST holds the loop for 256 slots after rst_n, so the margin is the time from the
+ramp to rst_n, 10 us in the loop bench. The loop bench reads within a few thousandths of a count at tt, so this is
+noted here and not yet changed.

@@ -89,3 +89,37 @@ def test_post_fails_without_its_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["post", "loop"]) == 1
+
+
+def offset_table(path, offset, calibration=10e-9, packets=False):
+    """Zero-input drift of an ideal integrator with the offset deck's calibration window."""
+    time = np.arange(0, 392e-6, 20e-9)
+    phase = (time - 0.5e-6) % 1e-6
+    clk = np.where(phase < 0.5e-6, VDD, 0.0)
+    start, stop = post.CALIBRATION[0] - 0.8e-6, post.CALIBRATION[1]
+    known = calibration * np.clip(time - start, 0, stop - start)
+    vint = 0.6 + (offset * time + known) / 8e-12
+    dac_en = np.where(packets & (time > 200e-6) & (time < 201e-6), VDD, 0.0)
+    columns = {"time": time, "v(clk)": clk, "v(vint)": vint, "v(in)": np.full_like(time, 0.6), "v(dac_en)": dac_en}
+    rows = [" ".join(columns)] + [" ".join(f"{values[row]:.12e}" for values in columns.values())
+                                  for row in range(time.size)]
+    (path / "offset.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("offset", [20e-12, -35e-12])
+def test_offset_of_a_known_drift(tmp_path, offset):
+    offset_table(tmp_path, offset)
+    figures = post.offset(tmp_path, VDD)
+    assert figures["offset_pa"] == pytest.approx(offset * 1e12, abs=0.05)
+
+
+def test_offset_without_its_calibration_fails(tmp_path):
+    offset_table(tmp_path, 20e-12, calibration=0.0)
+    with pytest.raises(ReadoutError, match="known current"):
+        post.offset(tmp_path, VDD)
+
+
+def test_offset_with_a_packet_in_the_drift_fails(tmp_path):
+    offset_table(tmp_path, 20e-12, packets=True)
+    with pytest.raises(ReadoutError, match="holds packets"):
+        post.offset(tmp_path, VDD)

@@ -1,0 +1,55 @@
+Cuspa whole channel at one input, one settled 200-cycle frame
+
+.include spice/cuspa_channel.spice
+.include benches/lib/photodiode.spice
+.include benches/lib/controller.spice
+
+* settled start: supplies from the operating point, 8 reset slots
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vss vss 0 0
+vcm_source vcm_source 0 0.6
+rcm vcm_source vcm 1k
+vdump_source vdump_source 0 0.6
+rdump vdump_source vdump 100
+vref_source vref_source 0 0.9
+rref vref_source vref 10k
+iref iref 0 100n
+
+vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
+rrst rst_source rst_n 1k
+
+* A 2.4 pC preset right after INT_RST falls lifts VINT from VCM to VREF, so packets come
+* within the frame at 20 nA too. It is part of the frame's ideal count.
+.param iph=500n
+.param idark=30p
+.csparam iph_value={iph}
+.csparam idark_value={idark}
+xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
+xphotodiode in vcm photodiode iph={iph} idark={idark}
+ipreset in preset pwl(0 0 10.6u 0 10.61u 1u 13.0u 1u 13.01u 0)
+vpreset preset vcm 0
+xcontroller vdd vss clk rst_n pd dac_en int_rst count_valid over_range
++ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
++ controller_fast frame_len=200
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save time v(clk) v(vint) v(in) v(dac_en) v(count_valid) i(vsupply) i(vpreset)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
++ v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
+option xtrtol=7
+tran 10n 212u 0 50n
+let iph = 0 * time + iph_value
+let idark = 0 * time + idark_value
+let ipreset = i(vpreset)
+wrdata gain.txt v(clk) v(vint) v(in) v(dac_en) v(count_valid) i(vsupply) iph idark ipreset
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
++ v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
+.endc
+
+.end

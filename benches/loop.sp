@@ -1,0 +1,56 @@
+Cuspa whole channel from a supply ramp, one 200-cycle frame
+
+.include spice/cuspa_channel.spice
+.include benches/lib/photodiode.spice
+.include benches/lib/controller.spice
+
+.param iph=500n
+.param idark=30p
+.csparam iph_value={iph}
+.csparam idark_value={idark}
+
+* supply ramp, bench levels follow it
+vsupply vdd_source 0 pwl(0 0 20u {vdd})
+rsupply vdd_source vdd 1
+vss vss 0 0
+vcm_source vcm_source 0 pwl(0 0 20u 0.6)
+rcm vcm_source vcm 1k
+vdump_source vdump_source 0 pwl(0 0 20u 0.6)
+rdump vdump_source vdump 100
+vref_source vref_source 0 pwl(0 0 20u 0.9)
+rref vref_source vref 10k
+iref iref 0 pwl(0 0 20u 100n)
+
+* clock and reset
+vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 30u 0 30.002u {vdd})
+rrst rst_source rst_n 1k
+
+xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
+xphotodiode in vcm photodiode iph={iph} idark={idark}
+xcontroller vdd vss clk rst_n pd dac_en int_rst count_valid over_range
++ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
++ controller frame_len=200
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save time v(clk) v(vint) v(in) v(dac_en) v(count_valid) v(int_rst) i(vsupply)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
++ v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
+option xtrtol=7
+tran 10n 492u 0 50n
+let iph = 0 * time + iph_value
+let idark = 0 * time + idark_value
+wrdata loop.txt v(clk) v(vint) v(in) v(dac_en) v(count_valid) i(vsupply) iph idark
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
++ v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
+meas tran int_rst_fall when v(int_rst)=0.9 fall=1
+let reset_us = int_rst_fall * 1e6
+print reset_us
+.endc
+
+.end

@@ -1,0 +1,42 @@
+Cuspa zero-input offset of the whole channel, C_F calibrated by a known current
+
+.include spice/cuspa_channel.spice
+.include benches/lib/photodiode.spice
+.include benches/lib/controller.spice
+
+* settled start: supplies from the operating point, 8 reset slots
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vss vss 0 0
+vcm_source vcm_source 0 0.6
+rcm vcm_source vcm 1k
+vdump_source vdump_source 0 0.6
+rdump vdump_source vdump 100
+vref_source vref_source 0 0.9
+rref vref_source vref 10k
+iref iref 0 100n
+
+vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
+rrst rst_source rst_n 1k
+
+* photocurrent and dark current zero; 10 nA for 50 slots calibrates C_F
+xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
+xphotodiode in vcm photodiode iph=0 idark=0
+ical in vcm pwl(0 0 15.6u 0 15.61u 10n 65.6u 10n 65.61u 0)
+xcontroller vdd vss clk rst_n pd dac_en int_rst count_valid over_range
++ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
++ controller_fast frame_len=200
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save time v(clk) v(vint) v(in) v(dac_en)
+option xtrtol=7
+tran 10n 392u 0 50n
+wrdata offset.txt v(clk) v(vint) v(in) v(dac_en)
+.endc
+
+.end
