@@ -61,7 +61,8 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
         raise ReadoutError("the frame starts before the first clock edge")
     span = edges[first:last + 1]
     bounds = residue.boundaries({**wave, "vdd": np.full_like(wave["time"], vdd)}, span)
-    step = residue.packet_step(bounds, node)
+    inputs = [mean_over(wave["time"], wave["sources"], start, stop) for start, stop in zip(bounds.times[:-1], bounds.times[1:])]
+    step = residue.packet_step(bounds, node, inputs)
     reading = residue.frame_reading(count, bounds, 0, frame_len, step, node)
     start, stop = bounds.times[0], bounds.times[-1]
     current = mean_over(wave["time"], wave["sources"], start, stop)

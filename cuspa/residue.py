@@ -66,16 +66,27 @@ def held_charge(vint, summing, node):
     return np.asarray(vint) - node.ratio * np.asarray(summing)
 
 
-def packet_step(bounds, node):
-    """VINT change per packet, from the slope difference between packet and non-packet slots."""
+def packet_step(bounds, node, inputs=None):
+    """VINT change per packet, from the slope difference between packet and non-packet slots.
+
+    inputs, the bench's mean input current in each slot, lets a slot with a different input (a preset) take its own
+    rise instead of bending the fit.
+    """
     change = np.diff(held_charge(bounds.vint, bounds.summing, node))
     fraction = bounds.packets
     empty, full = fraction < 0.5, fraction >= 0.5
     if not empty.any() or not full.any():
         raise ReadoutError("the packet step needs both packet and non-packet slots")
-    design = np.column_stack([np.ones_like(fraction), fraction])
-    (rise, slope), *_ = np.linalg.lstsq(design, change, rcond=None)
-    step = -slope
+    columns = [np.ones_like(fraction), fraction]
+    if inputs is not None:
+        inputs = np.asarray(inputs, dtype=float)
+        if inputs.shape != fraction.shape:
+            raise ReadoutError(f"{inputs.size} slot inputs for {fraction.size} slots")
+        if np.ptp(inputs) > 0:
+            columns.append(inputs / np.max(np.abs(inputs)))
+    design = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(design, change, rcond=None)
+    step = -coefficients[1]
     if step <= 0:
         raise ReadoutError(f"a packet raises VINT (step {step:.4g} V), so the residue sign is reversed")
     return step

@@ -67,3 +67,11 @@ After the pedestal was rebuilt, the IDAC current settles to 0.1% in 263 us after
 ss_cold, 145 us at ff_hot). INT_RST holds the loop for 256 slots after rst_n, so the margin is the time from the
 ramp to rst_n, 10 us in the loop bench. The loop bench reads within a few thousandths of a count at tt, so this is
 noted here and not yet changed.
+
+Packet step bent by the preset
+------------------------------
+The first gain run at tt read one mismatch sample 3.8% high at 20 nA. Its packet step came out at 142 mV against
+about 157 mV in every other run. The step is fitted from the change of held charge per slot, and the 2.4 pC preset
+early in the frame made three slots rise far faster than the rest. With only four packets in the frame, the fit
+took part of that rise as packet charge. The fit now takes the bench's input current in each slot as a third
+term, so a preset slot carries its own rise. Read again from the same run, every sample lies within 1.3%.

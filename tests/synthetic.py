@@ -8,15 +8,18 @@ VDD = 1.8
 
 
 def loop(current, slots, packet=PACKET, node=SummingNode(), delay=5e-9, vref=0.9, bump=0.0, bump_tau=300e-9,
-         sign=1.0, start_vint=0.88, points=40, force_slot=None):
+         sign=1.0, start_vint=0.88, points=40, force_slot=None, preset=None):
     """Waveforms of an ideal loop: time, clk, vint, in, dac_en and vdd.
 
     bump puts a decaying summing-node error after each DAC_EN edge; sign=-1 reverses the residue.
+    preset = (first slot, slots, current) adds a current over whole slots.
     """
+    first, length, extra = preset or (0, 0, 0.0)
     decisions = np.zeros(slots + 1, dtype=int)
     held = start_vint
     for slot in range(slots):
-        held_next = held + current * SLOT / node.feedback - decisions[slot] * packet / node.feedback
+        added = extra * SLOT if first <= slot < first + length else 0.0
+        held_next = held + (current * SLOT + added) / node.feedback - decisions[slot] * packet / node.feedback
         decisions[slot + 1] = held_next > vref
         held = held_next
     if force_slot is not None:
@@ -46,9 +49,10 @@ def loop(current, slots, packet=PACKET, node=SummingNode(), delay=5e-9, vref=0.9
             later = time > edge
             error[later] += bump * np.exp(-(time[later] - edge) / bump_tau)
     summing = 0.6 + error
-    charge = current * time - packet / SLOT * delivered
+    charge = current * time + extra * np.clip(time - first * SLOT, 0, length * SLOT) - packet / SLOT * delivered
     vint = start_vint + sign * charge / node.feedback + node.ratio * error
-    return {"time": time, "clk": clk, "vint": vint, "in": summing, "dac_en": dac_en, "vdd": np.full_like(time, VDD)}, decisions[:slots]
+    preset_current = np.where((time >= first * SLOT) & (time < (first + length) * SLOT), extra, 0.0)
+    return {"preset": preset_current, "time": time, "clk": clk, "vint": vint, "in": summing, "dac_en": dac_en, "vdd": np.full_like(time, VDD)}, decisions[:slots]
 
 
 def _exact_high_time(time, level):

@@ -8,9 +8,9 @@ from synthetic import VDD, loop
 SUPPLY = 5e-6
 
 
-def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None):
+def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None, preset=None):
     """A wrdata table of the channel bench from the synthetic loop, with the controller's outputs added."""
-    wave, decisions = loop(current, slots, packet=packet)
+    wave, decisions = loop(current, slots, packet=packet, preset=preset)
     time = wave["time"]
     slot_of = np.minimum((time // residue.SLOT).astype(int), slots - 1)
     count_valid = np.zeros_like(time)
@@ -24,7 +24,7 @@ def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, t
             bits[bit, during] = VDD * ((count >> bit) & 1)
     columns = {"time": time, "v(clk)": wave["clk"], "v(vint)": wave["vint"], "v(in)": wave["in"],
                "v(dac_en)": wave["dac_en"], "v(count_valid)": count_valid, "i(vsupply)": np.full_like(time, -SUPPLY),
-               "iph": np.full_like(time, current), "idark": np.zeros_like(time)}
+               "iph": np.full_like(time, current), "idark": np.zeros_like(time), "ipreset": wave["preset"]}
     columns.update({f"v(count{bit})": bits[bit] for bit in range(channel.COUNT_BITS)})
     rows = [" ".join(columns)]
     rows += [" ".join(f"{values[row]:.12e}" for values in columns.values()) for row in range(time.size)]
@@ -43,6 +43,15 @@ def test_frame_error_of_a_known_gain(tmp_path, gain):
     assert result["ideal"] == pytest.approx(ideal, rel=1e-6)
     assert result["err_counts"] == pytest.approx(ideal * (1 / gain - 1), abs=0.02)
     assert result["power_uw"] == pytest.approx(SUPPLY * VDD * 1e6, rel=1e-6)
+
+
+def test_preset_at_low_input_reads_right(tmp_path):
+    # 1 uA for three slots lifts VINT early in a 20 nA frame with only a few packets
+    table = channel_table(tmp_path / "gain.txt", 20e-9, preset=(8, 3, 1e-6))
+    result = channel.frame_error(channel.load(table, ("iph", "idark", "ipreset")), VDD, 200)
+    assert result["ideal"] == pytest.approx(residue.ideal_count(20e-9, 200) + 2.4, rel=1e-3)
+    assert result["step_mv"] == pytest.approx(PACKET / 8e-12 * 1e3, rel=0.01)
+    assert abs(result["err_counts"]) < 0.02
 
 
 def test_second_frame_is_read_when_asked(tmp_path):
