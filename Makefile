@@ -7,7 +7,7 @@ CORNER ?= tt
 IPH ?= 500n
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test bench convert signoff clean
+.PHONY: all netlists rtl test bench convert signoff headroom clean
 
 all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl)
 
@@ -38,6 +38,10 @@ bench: all
 
 convert: all
 	signoff sim $(CONFIG) loop --corner tt --at iph=$(IPH)
+
+# device margins at ss_cold and 1.6 V, written into the documentation
+headroom: netlists
+	$(PYTHON) tools/headroom.py build/headroom
 
 signoff: all
 	signoff run $(CONFIG)

@@ -41,7 +41,7 @@ option noinit
 save time v(clk) v(vint) v(in) v(dac_en) v(count_valid) v(int_rst) i(vsupply)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
-option xtrtol=7
+option xtrtol=2
 tran 10n 492u 0 50n
 let iph = 0 * time + iph_value
 let idark = 0 * time + idark_value

@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save time v(clk) v(vint) v(in) v(dac_en)
-option xtrtol=7
+option xtrtol=2
 tran 10n 392u 0 50n
 wrdata offset.txt v(clk) v(vint) v(in) v(dac_en)
 .endc

@@ -46,9 +46,8 @@ Whole-channel simulation time
 -----------------------------
 The first whole-channel transient ran for more than 16 CPU minutes without finishing. Two causes: XSPICE forces
 trtol to 1 when a digital device is present, and a time step of 2 ns also sets the largest step to 2 ns. The
-channel decks now set xtrtol=7 and run with a 10 ns step and a 50 ns largest step; the comparator's edges are
-still resolved by the truncation-error control. With the smaller pedestal, the loop bench (492 slots) takes
-133 s of CPU at tt.
+channel decks now run with a 10 ns step and a 50 ns largest step, and set xtrtol so that the truncation-error
+control still resolves the comparator's edges.
 
 One controller a process
 ------------------------
@@ -75,3 +74,12 @@ about 157 mV in every other run. The step is fitted from the change of held char
 early in the frame made three slots rise far faster than the rest. With only four packets in the frame, the fit
 took part of that rise as packet charge. The fit now takes the bench's input current in each slot as a third
 term, so a preset slot carries its own rise. Read again from the same run, every sample lies within 1.3%.
+
+False decision at a loose time step
+-----------------------------------
+With xtrtol=7, mismatch sample 3 of the offset bench at 70 C delivered a packet with VINT at 0.61 V, 290 mV below
+VREF. In one 28 ns step the timing node of chain A fell from 1.75 V to 0.08 V. The detector output of the chain
+floats low while CLK is high, and it closes a regenerative loop with the timing node, so a large step let Newton
+settle on the other state of that loop. The same deck with the default trtol, with xtrtol=2 or 3, or with a 5 ns
+or 20 ns largest step, kept PD low in every slot. The channel decks now set xtrtol=2, which costs about 40% more
+time than xtrtol=7.
