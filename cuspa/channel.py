@@ -62,12 +62,13 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
     span = edges[first:last + 1]
     bounds = residue.boundaries({**wave, "vdd": np.full_like(wave["time"], vdd)}, span)
     inputs = [mean_over(wave["time"], wave["sources"], start, stop) for start, stop in zip(bounds.times[:-1], bounds.times[1:])]
-    step = residue.packet_step(bounds, node, inputs)
+    step, node = residue.calibrated_step(bounds, node, inputs)
     reading = residue.frame_reading(count, bounds, 0, frame_len, step, node)
     start, stop = bounds.times[0], bounds.times[-1]
     current = mean_over(wave["time"], wave["sources"], start, stop)
     ideal = residue.ideal_count(current, frame_len)
     supply = -mean_over(wave["time"], wave["supply"], start, stop)
     return {"count": count, "reading": reading, "ideal": ideal, "err_counts": reading - ideal,
-            "error_pct": 100 * (reading - ideal) / ideal, "step_mv": step * 1e3, "current_na": current * 1e9,
+            "error_pct": 100 * (reading - ideal) / ideal, "step_mv": step * 1e3, "feedback_pf": node.feedback * 1e12,
+            "current_na": current * 1e9,
             "power_uw": supply * vdd * 1e6, "frame_start_us": span[0] * 1e6}

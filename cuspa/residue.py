@@ -92,6 +92,19 @@ def packet_step(bounds, node, inputs=None):
     return step
 
 
+def calibrated_step(bounds, node, inputs=None, rounds=4):
+    """Packet step and summing node with C_F taken from the step itself.
+
+    The summing-node term scales with 1 / C_F, and C_F moves by several percent over the corners, so a nominal C_F
+    leaves a tenth of a count wherever IN is away from its start at a boundary. A packet of PACKET gives
+    C_F = PACKET / step; the packet's own error moves this C_F by its few tenths of a percent only.
+    """
+    for _ in range(rounds):
+        step = packet_step(bounds, node, inputs)
+        node = SummingNode(feedback=PACKET / step, photodiode=node.photodiode, input=node.input)
+    return packet_step(bounds, node, inputs), node
+
+
 def frame_reading(count, bounds, first, last, step, node):
     """Count plus residue over the slots from boundary first to boundary last, in packets.
 

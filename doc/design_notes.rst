@@ -83,3 +83,13 @@ floats low while CLK is high, and it closes a regenerative loop with the timing 
 settle on the other state of that loop. The same deck with the default trtol, with xtrtol=2 or 3, or with a 5 ns
 or 20 ns largest step, kept PD low in every slot. The channel decks now set xtrtol=2, which costs about 40% more
 time than xtrtol=7.
+
+Summing-node term at the capacitor corners
+------------------------------------------
+The first whole run read the gain at 20 nA 4.1% low at ss_cold and 2.5% high at ff_hot, with tt within 0.2%. The
+error was about a tenth of a count in every frame whatever the input, so it came from the readout and not from
+the packet. The summing-node term scales with 1 / C_F, and the readout used the nominal 8 pF while the packet
+step showed 8.45 pF at ss_cold and 7.55 pF at ff_hot. IN settles by several millivolts through the frame after
+reset at ss_cold, and the preset moves it by 50 mV, so the wrong ratio left up to 0.14 count. The readout now
+takes C_F from the measured step (1.25 pC over the step), and read again from the same runs the error at 20 nA
+is -1.1% at ss_cold and +0.1% at ff_hot.

@@ -8,11 +8,12 @@ VDD = 1.8
 
 
 def loop(current, slots, packet=PACKET, node=SummingNode(), delay=5e-9, vref=0.9, bump=0.0, bump_tau=300e-9,
-         sign=1.0, start_vint=0.88, points=40, force_slot=None, preset=None):
+         sign=1.0, start_vint=0.88, points=40, force_slot=None, preset=None, settle=None):
     """Waveforms of an ideal loop: time, clk, vint, in, dac_en and vdd.
 
     bump puts a decaying summing-node error after each DAC_EN edge; sign=-1 reverses the residue.
     preset = (first slot, slots, current) adds a current over whole slots.
+    settle = (amplitude, time constant) starts IN away from its final level, as after a reset.
     """
     first, length, extra = preset or (0, 0, 0.0)
     decisions = np.zeros(slots + 1, dtype=int)
@@ -48,6 +49,9 @@ def loop(current, slots, packet=PACKET, node=SummingNode(), delay=5e-9, vref=0.9
             edge = slot * SLOT + delay
             later = time > edge
             error[later] += bump * np.exp(-(time[later] - edge) / bump_tau)
+    if settle:
+        amplitude, tau = settle
+        error += amplitude * np.exp(-time / tau)
     summing = 0.6 + error
     charge = current * time + extra * np.clip(time - first * SLOT, 0, length * SLOT) - packet / SLOT * delivered
     vint = start_vint + sign * charge / node.feedback + node.ratio * error

@@ -2,15 +2,15 @@ import numpy as np
 import pytest
 
 from cuspa import channel, post, residue
-from cuspa.residue import PACKET, ReadoutError
+from cuspa.residue import PACKET, ReadoutError, SummingNode
 from synthetic import VDD, loop
 
 SUPPLY = 5e-6
 
 
-def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None, preset=None):
+def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None, **options):
     """A wrdata table of the channel bench from the synthetic loop, with the controller's outputs added."""
-    wave, decisions = loop(current, slots, packet=packet, preset=preset)
+    wave, decisions = loop(current, slots, packet=packet, **options)
     time = wave["time"]
     slot_of = np.minimum((time // residue.SLOT).astype(int), slots - 1)
     count_valid = np.zeros_like(time)
@@ -51,6 +51,15 @@ def test_preset_at_low_input_reads_right(tmp_path):
     result = channel.frame_error(channel.load(table, ("iph", "idark", "ipreset")), VDD, 200)
     assert result["ideal"] == pytest.approx(residue.ideal_count(20e-9, 200) + 2.4, rel=1e-3)
     assert result["step_mv"] == pytest.approx(PACKET / 8e-12 * 1e3, rel=0.01)
+    assert abs(result["err_counts"]) < 0.02
+
+
+def test_feedback_capacitor_off_nominal_reads_right(tmp_path):
+    # C_F at a corner 7.5% above nominal, with IN still settling from reset through the frame
+    node = SummingNode(feedback=8.6e-12)
+    table = channel_table(tmp_path / "gain.txt", 20e-9, preset=(8, 3, 1e-6), node=node, settle=(40e-3, 40e-6))
+    result = channel.frame_error(channel.load(table, ("iph", "idark", "ipreset")), VDD, 200)
+    assert result["feedback_pf"] == pytest.approx(8.6, rel=0.01)
     assert abs(result["err_counts"]) < 0.02
 
 
