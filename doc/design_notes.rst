@@ -75,14 +75,18 @@ early in the frame made three slots rise far faster than the rest. With only fou
 took part of that rise as packet charge. The fit now takes the bench's input current in each slot as a third
 term, so a preset slot carries its own rise. Read again from the same run, every sample lies within 1.3%.
 
-False decision at a loose time step
------------------------------------
-With xtrtol=7, mismatch sample 3 of the offset bench at 70 C delivered a packet with VINT at 0.61 V, 290 mV below
-VREF. In one 28 ns step the timing node of chain A fell from 1.75 V to 0.08 V. The detector output of the chain
-floats low while CLK is high, and it closes a regenerative loop with the timing node, so a large step let Newton
-settle on the other state of that loop. The same deck with the default trtol, with xtrtol=2 or 3, or with a 5 ns
-or 20 ns largest step, kept PD low in every slot. The channel decks now set xtrtol=2, which costs about 40% more
-time than xtrtol=7.
+False decisions at zero input
+-----------------------------
+The offset bench failed at 70 C in mismatch samples, with a packet delivered while VINT sat near 0.6 V, 300 mV
+below VREF. Two different events were found. With xtrtol=7, the timing node of chain A fell from 1.75 V to 0.08 V
+in one 28 ns step, because the chain's detector output floats low while CLK is high and closes a regenerative loop
+with the timing node. Tighter step control (xtrtol=2) removed that one. The second remained at every setting tried,
+from a 5 ns largest step to chgtol=1e-17, at a different slot in each: when chain B won, the PD latch flipped to
+PD = 1 in the step where its clear was released. The clear input was a three-input NAND of CLK and both arbiter
+outputs, so a win by chain B released the clear and left the latch holding its state by itself while CLK was
+high. The clear is now a NAND of CLK and chain A's arbiter output, so a win by B drives the latch low until the
+falling edge and the latch holds only while CLK is low. With that change the five mismatch samples at 70 C run
+without a packet, and the comparator bench still holds PD at all three corners.
 
 Summing-node term at the capacitor corners
 ------------------------------------------

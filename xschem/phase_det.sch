@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 2520 -870 0 1 {name=l82 lab=clrn}
 C {devices/lab_pin.sym} 2480 -900 0 0 {name=l83 lab=clkp}
 N 2520 -900 2560 -900 {lab=VDD}
 C {devices/lab_pin.sym} 2560 -900 0 1 {name=l84 lab=VDD}
-T {clear while clk high and the race is open} 2440 -990 0 0 0.25 0.25 {}
+T {clear while clk high until chain a wins, so a win by b is driven and never held} 2440 -990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -900 0 0 {name=MPCLR2
 W=0.84
 L=0.15
@@ -433,25 +433,6 @@ C {devices/lab_pin.sym} 2720 -870 0 1 {name=l86 lab=clrn}
 C {devices/lab_pin.sym} 2680 -900 0 0 {name=l87 lab=na}
 N 2720 -900 2760 -900 {lab=VDD}
 C {devices/lab_pin.sym} 2760 -900 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -900 0 0 {name=MPCLR3
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 -930 0 1 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 2920 -870 0 1 {name=l90 lab=clrn}
-C {devices/lab_pin.sym} 2880 -900 0 0 {name=l91 lab=nb}
-N 2920 -900 2960 -900 {lab=VDD}
-C {devices/lab_pin.sym} 2960 -900 0 1 {name=l92 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -740 0 0 {name=MNCLR1
 W=0.42
 L=0.15
@@ -486,29 +467,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 -770 0 1 {name=l97 lab=clr1}
-C {devices/lab_pin.sym} 2720 -710 0 1 {name=l98 lab=clr2}
+C {devices/lab_pin.sym} 2720 -710 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 2680 -740 0 0 {name=l99 lab=na}
 N 2720 -740 2760 -740 {lab=VSS}
 C {devices/lab_pin.sym} 2760 -740 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -740 0 0 {name=MNCLR3
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 -770 0 1 {name=l101 lab=clr2}
-C {devices/lab_pin.sym} 2920 -710 0 1 {name=l102 lab=VSS}
-C {devices/lab_pin.sym} 2880 -740 0 0 {name=l103 lab=nb}
-N 2920 -740 2960 -740 {lab=VSS}
-C {devices/lab_pin.sym} 2960 -740 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPLQ1
 W=0.84
 L=0.15
