@@ -50,7 +50,7 @@ The rows that are not built (dynamic range, INL, model agreement and the control
 |---|---|---|
 | CPU time of one 200-cycle whole-channel transient at tt | 97 s, against the plan's target of 60 s | gain deck at 500 nA (212 slots), tt, one thread, at commit a80b4f4 |
 | analog power at tt, converting 500 nA | 11.9 uW | loop bench at tt, at commit a80b4f4 |
-| wall time of the whole CI on this machine (8 cores) | CI_WALL | CI_RUN |
+| wall time of the whole CI on this machine (8 cores) | 836 s (13 min 56 s) | `.ci/run` on a clean clone of commit 0a58eee with an empty HOME, SIGNOFF OPEN |
 
 ## Ports
 
