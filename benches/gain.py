@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cuspa import channel  # noqa: E402
+from cuspa import channel, residue  # noqa: E402
 from cuspa.residue import ReadoutError  # noqa: E402
 
 INPUTS_NA = [20, 60, 200, 500, 900]
@@ -56,7 +56,7 @@ def run(header, netlist, base, current_na):
         raise ReadoutError(f"ngspice failed at {current_na} nA (exit {status}); see {folder / 'run.log'}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = channel.frame_error(channel.load(folder / "gain.txt", SOURCES), vdd, FRAME_LEN)
-    test_counts = current_na * 1e-9 * FRAME_LEN * 1e-6 / 1.25e-12
+    test_counts = residue.ideal_count(current_na * 1e-9, FRAME_LEN)
     return current_na, 100 * result["err_counts"] / test_counts, result
 
 
@@ -76,7 +76,7 @@ def main():
     for current_na, error_pct, result in results:
         print(f"error_pct_{current_na}na = {error_pct:.5g}")
         print(f"count_{current_na}na = {result['count']}")
-    print(f"error_pct = {max(abs(error_pct) for _, error_pct, _ in results):.5g}")
+    print(f"error_pct = {abs(residue.worst(error_pct for _, error_pct, _ in results)):.5g}")
     return 0
 
 

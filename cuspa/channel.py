@@ -68,7 +68,6 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
     current = mean_over(wave["time"], wave["sources"], start, stop)
     ideal = residue.ideal_count(current, frame_len)
     supply = -mean_over(wave["time"], wave["supply"], start, stop)
-    return {"count": count, "reading": reading, "ideal": ideal, "err_counts": reading - ideal,
-            "error_pct": 100 * (reading - ideal) / ideal, "step_mv": step * 1e3, "feedback_pf": node.feedback * 1e12,
-            "current_na": current * 1e9,
-            "power_uw": supply * vdd * 1e6, "frame_start_us": span[0] * 1e6}
+    return {"count": count, "reading": reading, "ideal": ideal, "err_counts": reading - ideal, "step_mv": step * 1e3,
+            "feedback_pf": node.feedback * 1e12, "current_na": current * 1e9, "power_uw": supply * vdd * 1e6,
+            "frame_start_us": span[0] * 1e6}
