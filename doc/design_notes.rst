@@ -1,6 +1,9 @@
 Design notes
 ============
 
+Every figure in these notes comes from ngspice on the schematic netlists. Each note names the bench and the commit
+that its run used.
+
 Integrator reset margin
 -----------------------
 With a 3.2 pF Miller capacitor and no nulling resistor the phase margin in reset was 28 degrees, because the
@@ -21,8 +24,9 @@ signal both ways. The stability bench now injects at the VCM pin, with the photo
 Normal-mode bandwidth
 ---------------------
 Compensation sized for the reset case leaves the normal-mode crossover near 55 kHz, so a packet's charge moves from
-the photodiode capacitance to C_F over several slots and the summing node moves by about 45 mV per packet. The
-residue readout accounts for the summing-node charge, but the loop and gain benches must still confirm it.
+the photodiode capacitance to C_F over several slots. In the loop bench at tt (sign-off run at commit a80b4f4) IN
+moves between 49 mV below and 68 mV above VCM through the frame. The residue readout takes the summing-node charge
+into account, and count plus residue reads within 0.011 count of ideal at every corner in that run.
 
 Bias schematic short
 --------------------
@@ -40,7 +44,8 @@ Pedestal stack at the slow corner
 The first pedestal was a 30-device series stack under a 20-device diode array, 134 devices in all, which cost more
 simulation time than the rest of the bias cell. A stack of six L=20 devices had no operating point at ss_cold. The
 pedestal is now one W=76 L=4 diode (20 fingers) and ten 0.42/12 devices in series: 19.2 pA at tt, 17.2 pA at
-ss_cold, 21.2 pA at ff_hot, 18.0 pA at 70 C (bias bench, tt and both extremes, this session).
+ss_cold, 21.2 pA at ff_hot, 18.0 pA at 70 C (``signoff sim`` of the bias bench at
+each corner, commit 5bdb530).
 
 Whole-channel simulation time
 -----------------------------
@@ -62,14 +67,15 @@ short a device added to the comparator's offset. It is now 0.84/1.
 
 Bias settling after the pedestal change
 ---------------------------------------
-After the pedestal was rebuilt, the IDAC current settles to 0.1% in 263 us after the supply ramp at tt (137 us at
-ss_cold, 145 us at ff_hot). INT_RST holds the loop for 256 slots after rst_n, so the margin is the time from the
-ramp to rst_n, 10 us in the loop bench. The loop bench reads within a few thousandths of a count at tt, so this is
-noted here and not yet changed.
+After the pedestal was rebuilt, the IDAC current reaches 0.1% of its operating point 263 us after the start of a
+10 us supply ramp at tt, against 137 us at ss_cold and 145 us at ff_hot (bias bench at each corner, commit 5bdb530).
+At tt it is within 0.15% after 150 us and then creeps with a time constant near 150 us. In the loop bench INT_RST
+falls 286.5 us after the start of its ramp, and the frame at tt reads within 0.005 count (sign-off run at commit
+a80b4f4), so this is noted here and in the pending list, and not yet changed.
 
 Packet step bent by the preset
 ------------------------------
-The first gain run at tt read one mismatch sample 3.8% high at 20 nA. Its packet step came out at 142 mV against
+The first gain run at tt (``signoff sim``, commit 5bdb530) read one mismatch sample 3.8% high at 20 nA. Its packet step came out at 142 mV against
 about 157 mV in every other run. The step is fitted from the change of held charge per slot, and the 2.4 pC preset
 early in the frame made three slots rise far faster than the rest. With only four packets in the frame, the fit
 took part of that rise as packet charge. The fit now takes the bench's input current in each slot as a third
@@ -77,7 +83,8 @@ term, so a preset slot carries its own rise. Read again from the same run, every
 
 False decisions at zero input
 -----------------------------
-The offset bench failed at 70 C in mismatch samples, with a packet delivered while VINT sat near 0.6 V, 300 mV
+The offset bench failed at 70 C in mismatch samples (``signoff sim`` at commit 5bdb530 and the sign-off run at
+commit eb07aec), with a packet delivered while VINT sat near 0.6 V, 300 mV
 below VREF. Two different events were found. With xtrtol=7, the timing node of chain A fell from 1.75 V to 0.08 V
 in one 28 ns step, because the chain's detector output floats low while CLK is high and closes a regenerative loop
 with the timing node. Tighter step control (xtrtol=2) removed that one. The second remained at every setting tried,
@@ -85,12 +92,12 @@ from a 5 ns largest step to chgtol=1e-17, at a different slot in each: when chai
 PD = 1 in the step where its clear was released. The clear input was a three-input NAND of CLK and both arbiter
 outputs, so a win by chain B released the clear and left the latch holding its state by itself while CLK was
 high. The clear is now a NAND of CLK and chain A's arbiter output, so a win by B drives the latch low until the
-falling edge and the latch holds only while CLK is low. With that change the five mismatch samples at 70 C run
+falling edge and the latch holds only while CLK is low. With that change (commit a80b4f4) the five mismatch samples at 70 C run
 without a packet, and the comparator bench still holds PD at all three corners.
 
 Summing-node term at the capacitor corners
 ------------------------------------------
-The first whole run read the gain at 20 nA 4.1% low at ss_cold and 2.5% high at ff_hot, with tt within 0.2%. The
+The first whole sign-off run (commit eb07aec) read the gain at 20 nA 4.1% low at ss_cold and 2.5% high at ff_hot, with tt within 0.2%. The
 error was about a tenth of a count in every frame whatever the input, so it came from the readout and not from
 the packet. The summing-node term scales with 1 / C_F, and the readout used the nominal 8 pF while the packet
 step showed 8.45 pF at ss_cold and 7.55 pF at ff_hot. IN settles by several millivolts through the frame after

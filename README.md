@@ -25,8 +25,8 @@ about 20 pA keeps the loop counting at zero input.
 
 The figures below come from the whole sign-off run of 2026-12-22 (`signoff run signoff/cuspa.toml` at commit a80b4f4),
 on the schematic netlists. IDAC settling at tt and ff_hot and the pedestal come from `signoff sim` runs of the bias
-bench at each corner, and the OTA offset from the integrator_dc bench with 20 mismatch samples, on the same
-schematics. No layout exists yet, so nothing here is extracted, and the loop model is not built.
+bench at each corner (commit 5bdb530, whose bias cell is unchanged since), and the OTA offset from the
+integrator_dc bench with 20 mismatch samples at tt (commit 7985dbc), on the same schematics. No layout exists yet, so nothing here is extracted, and the loop model is not built.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
