@@ -1,15 +1,17 @@
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIG := signoff/cuspa.toml
 BENCH ?= loop
 CORNER ?= tt
 IPH ?= 500n
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test bench convert signoff headroom clean
+.PHONY: all netlists rtl layout test bench convert signoff headroom clean
 
-all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl)
+all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl) layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +20,15 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# each drawn cell is one magic script, run in build/layout, which writes CELL.gds there
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 
 rtl: build/rtl/cuspa_ctrl.vvp build/rtl/cuspa_ctrl_fast.vvp
 
@@ -43,8 +54,10 @@ convert: all
 headroom: netlists
 	$(PYTHON) tools/headroom.py build/headroom
 
+# every configuration, as CI runs them
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
