@@ -102,6 +102,19 @@ if pm_vint_1p25 < phase_margin_deg
   let phase_margin_deg = pm_vint_1p25
 end
 print phase_margin_deg
+
+* slowest normal-mode crossover
+let fc_khz_vint_0p55 = {$plot_vint_0p55}.fc_khz_vint_0p55
+let fc_khz_vint_0p9 = {$plot_vint_0p9}.fc_khz_vint_0p9
+let fc_khz_vint_1p25 = {$plot_vint_1p25}.fc_khz_vint_1p25
+let normal_crossover_khz = fc_khz_vint_0p55
+if fc_khz_vint_0p9 < normal_crossover_khz
+  let normal_crossover_khz = fc_khz_vint_0p9
+end
+if fc_khz_vint_1p25 < normal_crossover_khz
+  let normal_crossover_khz = fc_khz_vint_1p25
+end
+print normal_crossover_khz
 .endc
 
 .end
