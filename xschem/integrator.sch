@@ -398,10 +398,3 @@ C {devices/lab_pin.sym} 880 900 0 0 {name=l111 lab=rst_off}
 N 920 900 960 900 {lab=VSS}
 C {devices/lab_pin.sym} 960 900 0 1 {name=l112 lab=VSS}
 T {switch drivers, minimum size} 660 960 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1200 800 0 0 {name=CWV m=1 value=150f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 770 0 1 {name=l113 lab=VINT}
-C {devices/lab_pin.sym} 1200 830 0 1 {name=l114 lab=VSS}
-C {devices/capa.sym} 1400 800 0 0 {name=CWI m=1 value=20f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1400 770 0 1 {name=l115 lab=IN}
-C {devices/lab_pin.sym} 1400 830 0 1 {name=l116 lab=VSS}
-T {wire estimates: vint route to chain a with the met3 plates, in route to the pin} 1160 860 0 0 0.3 0.3 {}
