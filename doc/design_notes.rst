@@ -104,3 +104,173 @@ step showed 8.45 pF at ss_cold and 7.55 pF at ff_hot. IN settles by several mill
 reset at ss_cold, and the preset moves it by 50 mV, so the wrong ratio left up to 0.14 count. The readout now
 takes C_F from the measured step (1.25 pC over the step), and read again from the same runs the error at 20 nA
 is -1.1% at ss_cold and +0.1% at ff_hot.
+
+Normal-mode loop speed
+----------------------
+The first Miller capacitor (6.5 pF with 63 kOhm) was sized for reset, where the T-switch closes the loop with a
+feedback factor of 1 and the output drives the photodiode. In normal mode the feedback factor is
+C_F / (C_F + C_PD + C_IN), about 0.28, so the same capacitor left the crossover near 55 kHz and a packet moved from
+the photodiode to C_F over several slots. In a scratch copy of the gain deck at 500 nA and tt (one ngspice process,
+212 slots, schematic netlists of commit cae9c31) packets came in runs of four and six, and one slot after a run the
+summing node still held 1.4 to 1.7 packets.
+
+The Miller capacitor is now split. CCN (0.66 pF) stays in and sets the normal-mode crossover. CCR (5.7 pF) is
+switched in by MCS while INT_RST is high, which keeps the reset case as it was. MCS sits on the comp side of CCR,
+so while it is open CCR floats on VINT and comp sees only its junction. Its leakage and the charge it releases at
+the end of reset go to comp, inside the OTA, and never reach the summing node. The output sink was shortened from
+24/6 to 8/2 at the load's current density, so that its gate no longer loads comp, and the nulling resistor grew to
+four 20 um parts (about 75 kOhm), which keeps the zero near the output pole in both modes. Parallel units became
+single devices with ``nf``.
+
+Stability bench (``signoff sim``, schematic of commit 4114ee6, and ``signoff run signoff/integrator.toml``,
+extracted cell of commit 9a7b658):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - normal-mode crossover, slowest VINT
+     - phase margin, worst VINT
+     - phase margin in reset
+   * - tt, schematic
+     - 502 kHz
+     - 75.6 deg
+     - 88.0 deg
+   * - ss_cold, schematic
+     - 525 kHz
+     - 77.4 deg
+     - 93.9 deg
+   * - ff_hot, schematic
+     - 470 kHz
+     - 73.8 deg
+     - 80.4 deg
+   * - tt, extracted
+     - 478 kHz
+     - 73.7 deg
+     - 88.5 deg
+   * - ss_cold, extracted
+     - 497 kHz
+     - 75.4 deg
+     - 94.1 deg
+   * - ff_hot, extracted
+     - 450 kHz
+     - 71.8 deg
+     - 81.2 deg
+
+Whole channel at 500 nA, scratch copy of the gain deck with the sign-off header (one ngspice process, 212 slots).
+The charge is (C_F + C_PD + C_IN) times the change of IN from the boundary before a run of packets to the boundary
+one slot after it ends, in packets. Runs and VINT are counted from 20 us on, after the preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - count plus residue minus ideal
+     - longest run
+     - charge one slot after a run
+     - VINT
+     - CPU time of one thread
+   * - tt, old cell (cae9c31)
+     - +0.014
+     - 6
+     - up to 1.68
+     - 0.731 to 1.038 V
+     - 190 s
+   * - tt, schematic (4114ee6)
+     - +0.009
+     - 3 (15 pairs, 15 triples)
+     - -0.005
+     - 0.718 to 1.045 V
+     - 186 s
+   * - ss_cold, schematic
+     - +0.007
+     - 3
+     - -0.004
+     - 0.730 to 1.021 V
+     - 194 s
+   * - ff_hot, schematic
+     - +0.010
+     - 3
+     - -0.006
+     - 0.700 to 1.036 V
+     - 210 s
+   * - tt, extracted (9a7b658)
+     - +0.011
+     - 4 (once)
+     - -0.008
+     - 0.706 to 1.049 V
+     - 174 s
+   * - ss_cold, extracted
+     - +0.006
+     - 4 (once)
+     - -0.007
+     - 0.689 to 1.020 V
+     - 161 s
+   * - ff_hot, extracted
+     - +0.012
+     - 4 (six times)
+     - -0.010
+     - 0.661 to 1.080 V
+     - 168 s
+
+The CPU times were taken with other jobs on the machine. On the same machine and load, ``signoff sim
+signoff/cuspa.toml supply --corner tt`` took 15.8 to 16.8 s of user CPU on the cell of commit cae9c31.
+
+Runs of packets at mid-scale
+----------------------------
+The summing node now settles within the slot, but at 500 nA packets still come in runs of two to four. A packet is
+a current for the whole slot, so VINT falls by about 156 mV over the slot and not at its start. The race of the
+two delay chains is decided within the first 100 to 200 ns after the rising edge, while the packet that started at
+the same edge has removed only a small part of its charge. A run therefore lasts until VINT at the start of a slot
+lies below the comparator's threshold. With VINT crossing the threshold up to one slot's rise (62.5 mV at 500 nA)
+above it, a second packet always follows and a third follows for much of that range. At 200 nA the runs are pairs
+(tt, schematic of commit 4114ee6), and a scratch integrator with a 1.1 MHz crossover gave pairs there too. In the
+empty slots of these runs the decision went either way for VINT between 0.885 and 0.926 V at 150 ns into the slot,
+which gives the occasional run of four. Shorter runs need a comparator that decides later in the slot or a packet
+that starts earlier, not a faster integrator.
+
+Integrator layout
+-----------------
+``layout/integrator.tcl`` places every device with Magic's sky130 generators in one row above the VDD and VSS
+rails: the bias mirror, the input pair as ABBA, the mirror load as ABBA, the output sink, the switches with their
+drivers, and the nulling resistor as four straight 20 um parts turned along the row and joined at their ends. Each
+device has its own guard ring, the input pair's tied to the tail. A channel of metal2 tracks above the row carries
+every signal net, and the ports are labelled on those tracks and rails at the left edge. The 18 MIM units lie in
+two rows above the channel (C_F in columns 0 to 4, the reset C_C in columns 5 to 8, the normal-mode C_C at column
+8 of the upper row). Their bottom plates form one metal3 sheet on VINT, and the top plates are joined on metal4.
+The cell measures 17,624 um2 and carries 1,283 fF of wiring capacitance, of which 0.38 pF lies between IN and VINT
+and adds to C_F (``signoff run signoff/integrator.toml``, commit 9a7b658). ``doc/integrator_layout.png`` is drawn
+from the GDS by ``layout/integrator_png.py``.
+
+The nulling resistor was first drawn as the generator's snake of four parts, which Magic extracts as one resistor
+of 76.2 um against the schematic's 80 um, and LVS failed on that length. Four straight parts wired in series
+extract at their drawn length. The first DRC runs found metal1 spacing errors where the gate bar was thinner than
+the generator's gate contacts, and minimum-area errors on the unused bottom contacts of the 0.15 um devices. The
+gate bars now match the contacts' height, and the bottom contacts get a bar of the same size.
+
+Crossings
+---------
+The stability bench was run once on the extracted cell (``signoff sim`` of a scratch configuration, commit 9a7b658)
+at the crossings of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - normal-mode crossover, slowest VINT
+     - phase margin, worst of all four cases
+   * - ss, 1.6 V, 70 C
+     - 448 kHz
+     - 71.7 deg
+   * - ff, 2.0 V, 0 C
+     - 500 kHz
+     - 75.2 deg
+   * - ff, 1.6 V, 70 C
+     - 433 kHz
+     - 73.0 deg
+   * - ss, res and cap low, 1.6 V, 0 C
+     - 527 kHz
+     - 72.4 deg
+   * - ff, res and cap high, 2.0 V, 70 C
+     - 424 kHz
+     - 74.6 deg
