@@ -218,16 +218,16 @@ signoff/cuspa.toml supply --corner tt`` took 15.8 to 16.8 s of user CPU on the c
 
 Runs of packets at mid-scale
 ----------------------------
-The summing node now settles within the slot, but at 500 nA packets still come in runs of two to four. A packet is
-a current for the whole slot, so VINT falls by about 156 mV over the slot and not at its start. The race of the
-two delay chains is decided within the first 100 to 200 ns after the rising edge, while the packet that started at
-the same edge has removed only a small part of its charge. A run therefore lasts until VINT at the start of a slot
-lies below the comparator's threshold. With VINT crossing the threshold up to one slot's rise (62.5 mV at 500 nA)
-above it, a second packet always follows and a third follows for much of that range. At 200 nA the runs are pairs
-(tt, schematic of commit 4114ee6), and a scratch integrator with a 1.1 MHz crossover gave pairs there too. In the
-empty slots of these runs the decision went either way for VINT between 0.885 and 0.926 V at 150 ns into the slot,
-which gives the occasional run of four. Shorter runs need a comparator that decides later in the slot or a packet
-that starts earlier, not a faster integrator.
+The summing node now settles within the slot, but at 500 nA packets still come in runs of two to four. A packet is a
+current for the whole slot, so VINT falls by about 156 mV over the slot and not at its start. The race of the two
+delay chains is decided within the first 100 to 200 ns after the rising edge, while the packet that started at the
+same edge has removed only a small part of its charge. A run therefore lasts until VINT at the start of a slot lies
+below the comparator's threshold. With VINT crossing the threshold up to one slot's rise (62.5 mV at 500 nA) above
+it, a second packet always follows and a third follows for much of that range. At 200 nA the runs are pairs, with
+one single packet in the frame (tt, schematic of commit 4114ee6), and a scratch integrator with a 1.1 MHz crossover
+gave pairs only there. In the empty slots of these runs the decision went either way for VINT between 0.885 and
+0.926 V at 150 ns into the slot, which gives the occasional run of four. Shorter runs need a comparator that decides
+later in the slot or a packet that starts earlier, not a faster integrator.
 
 Integrator layout
 -----------------
