@@ -61,6 +61,7 @@ STACKS = {
          [("XMRO", "switch", "static"), ("XMRI", "switch", "static")]),
         ("mid, clamp switch, VCM", [("XMRM", "switch", "static")]),
         ("reset drivers", [("XMDP*", "switch", "static"), ("XMDN*", "switch", "static")]),
+        ("comp, reset compensation switch, compr", [("XMCS", "switch", "static")]),
     ],
     "idac": [
         ("IDAC, cascode, STEER, steering switch, OUT (IN) or DUMP",
