@@ -1,6 +1,7 @@
 Cuspa packet charge against supply
 
 .include benches/lib/photodiode.spice
+.include benches/lib/reference.spice
 
 .param supply={vdd}
 
@@ -11,7 +12,7 @@ vcm vcm_source 0 0.6
 rcm vcm_source vcm 1k
 vdump dump_source 0 0.6
 rdump dump_source dump 1k
-iref iref 0 100n
+xref iref vss reference
 
 * Reset holds the integrator at vcm through the operating point and lets go at 2 us.
 * DAC_EN then gives a packet of one slot and one of two slots, with 1 ns edges. A steady

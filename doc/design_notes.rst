@@ -104,3 +104,77 @@ step showed 8.45 pF at ss_cold and 7.55 pF at ff_hot. IN settles by several mill
 reset at ss_cold, and the preset moves it by 50 mV, so the wrong ratio left up to 0.14 count. The readout now
 takes C_F from the measured step (1.25 pC over the step), and read again from the same runs the error at 20 nA
 is -1.1% at ss_cold and +0.1% at ff_hot.
+
+Bias bench integration method
+-----------------------------
+The IDAC settling tail of the bias bench at tt (263 us to 0.1% in the sign-off run at commit a80b4f4) came from
+the simulator. With trapezoidal integration at default tolerances a current of about 1 nA left the well of the
+idac cascode while every terminal voltage stood still. With the pedestal and reference of the next note the same
+deck still read 302 us at tt under trapezoidal integration, and 139 us with ``method=gear``. The bias and start-up
+benches now run with gear. IDAC then reaches 0.1% of its operating point 138.6 us after the start of the supply
+ramp at tt, 135.4 us at ss_cold and 144.4 us at ff_hot (``signoff sim`` of the bias bench, schematic).
+
+Pedestal start-up
+-----------------
+The pedestal did not exist when the 256 reset slots ended. ``signoff sim`` of the bias bench read 0.4 pA at tt,
+0.01 pA at ss_cold and 4.6 pA at ff_hot at 256 us, against a settled 17 to 21 pA. The ten 0.42/12 devices of the
+stack had eight inner nodes with no path but the stack itself. The start-up boost lifts NPD by 0.45 V within a
+microsecond, which coupled the inner nodes up to about 0.3 V and left each device with 0.1 V of gate drive, so
+the stack drained its own charge at femtoamperes for hundreds of microseconds.
+
+The pedestal now divides the 50 nA leg current twice by about 50, through single devices whose diode nodes carry
+50 nA and 1 nA. Four 2.5/4 diode units (NPD) set a 1/20 device near 1 nA, a 2/8 pmos pair turns it round (PPD),
+and two 10.3/8 diode units (NPE) set the 1/20 output device at IPED. Each ratio is taken between devices of one
+kind whose lengths do not change much with the corner. The output has no inner node, and the slowest node is NPE,
+charged at 1 nA.
+
++------------+------------------+------------------+-------------------------+------------------------+
+| corner     | IPED at 27 C     | IPED at 70 C     | within 2 pA of settled  | error at 256 us        |
++============+==================+==================+=========================+========================+
+| tt         | 20.8 pA          | 19.5 pA          | 111 us                  | below 0.001 pA         |
++------------+------------------+------------------+-------------------------+------------------------+
+| ss_cold    | 17.2 pA (0 C)    | 15.6 pA          | 149 us                  | below 0.001 pA         |
++------------+------------------+------------------+-------------------------+------------------------+
+| ff_hot     | 24.3 pA          | 24.3 pA          | 64 us                   | below 0.001 pA         |
++------------+------------------+------------------+-------------------------+------------------------+
+
+The settled values come from the bias bench (schematic), the settling times from the same deck with the
+pedestal current written out. While NPE rises during the first 100 us the output carries up to 40 pA the other way
+(ff_hot), which the integrator's reset absorbs. At ss_cold and 1.6 V the new devices keep their drains far above
+saturation: 0.71 V across the 1/20 divider (0.04 V needed), 0.6 V across the output (0.035 V) and 1.26 V across
+the pmos output (0.04 V). The bias bench prints the pedestal and its distance from the settled value at 256 us.
+
+The bench's ideal 100 nA source pulled the IREF pin to -0.46 V during the ramp. The benches now draw IREF through
+the reference sink of the bench library, and the pin stays above -0.03 V.
+
+Cost of the unit array
+----------------------
+Every channel bench will simulate the extracted bias cell, and Magic's extraction writes one device for every
+finger and for every parallel device. On a test cell outside the project, two parallel 2/18 devices and one
+two-finger device each came out as two devices, so sharing the series nodes of the unit stacks or drawing a
+stack level as one many-finger device would not shorten an extracted run. The effect on the schematic was
+counted with valgrind on the transient of the bias bench at tt (one thread, instructions, so the load of the
+machine does not enter):
+
++---------------------------------------------------------+------------------------+----------------------+
+| bias cell netlist                                       | devices in the array   | transient            |
++=========================================================+========================+======================+
+| 33 units of three separate devices (as drawn)           | 99                     | 3.86e9 instructions  |
++---------------------------------------------------------+------------------------+----------------------+
+| series nodes shared, devices separate                   | 99                     | 3.85e9               |
++---------------------------------------------------------+------------------------+----------------------+
+| one device per stack level and function, nf units       | 24                     | 2.06e9               |
++---------------------------------------------------------+------------------------+----------------------+
+| 29 units, dummies removed                               | 87                     | 3.56e9               |
++---------------------------------------------------------+------------------------+----------------------+
+
+Shared series nodes save nothing, and the merged schematic halves only runs that no sign-off row uses. The units
+therefore stay as separate stacks in the schematic and in the layout, each unit keeps its own position in the
+common-centroid plan, and the dummies stay. The finger count was cut where matching does not depend on it. The
+idac cascode is five 5 um fingers instead of 25 of 1 um, with the reference cascode one 2 um finger at the same
+current density, which moved IDAC by 0.02%. With the pedestal of the previous note the extracted bias cell holds
+123 devices (99 in the array) and the idac 19, against 143 and 39 that the first schematics would have given.
+
+Note that ngspice's default compatibility mode picks the wrong model for a pfet_01v8 with nf above 1 at L = 18
+(W = 4 with nf = 2 stops on a negative saturation velocity, and W = 50 with nf = 25 reads 27% below 25 units).
+Under ``ngbehavior=hsa``, which the sign-off runs set, nf = 25 equals 25 units within 0.01%.

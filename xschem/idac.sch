@@ -12,12 +12,12 @@ C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=DUMP}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=DAC_EN}
 T {cascode and steering pair} 0 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCAS W=25 L=1 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCAS W=25 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=VCASP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=IDAC}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=STEER}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {25 fingers of 1 um match the reference cascode, near weak inversion for headroom} 80 -40 0 0 0.25 0.25 {}
+T {five 5 um fingers at the reference cascode's current density, near weak inversion for headroom} 80 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 200 0 0 {name=MSWOUT W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l5 lab=GOUT}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l6 lab=STEER}
