@@ -178,3 +178,46 @@ current density, which moved IDAC by 0.02%. With the pedestal of the previous no
 Note that ngspice's default compatibility mode picks the wrong model for a pfet_01v8 with nf above 1 at L = 18
 (W = 4 with nf = 2 stops on a negative saturation velocity, and W = 50 with nf = 25 reads 27% below 25 units).
 Under ``ngbehavior=hsa``, which the sign-off runs set, nf = 25 equals 25 units within 0.01%.
+
+Drawn bias and idac cells
+-------------------------
+Both cells are drawn by Magic scripts (``layout/bias.tcl``, ``layout/idac.tcl``) from the kit's device
+generators, and ``tools/layout_png.py`` draws ``doc/bias_layout.png`` and ``doc/idac_layout.png`` from the
+results. The bias array follows the schematic's plan: rows a to c, columns 1 to 11, each unit three 2/18 devices
+stacked in one column with its series nodes on short metal1 bars. The reference units sit at a06 and c06, the
+legs at b01 and b11, the dummies at the four corners, and every unit sees the same neighbours on two sides. The
+gates of a row meet on two metal2 lines, and the unit drains reach metal2 buses between the rows, where an n-tap
+strip also feeds the sources. The nmos row below holds the NBD mirror (IBOTA and VCASP sinks and the start-up
+sense around the diode), the start-up boost and the two pedestal mirrors, each ratio laid out symmetrically about
+its smaller device. The pedestal output device, whose drain is IPED, has its own p-tap ring. In the idac the
+cascode's five fingers put their sources on a bus below and their drains (STEER) on a bus above, the out switch
+sits in its own n-tap ring with OUT taken straight up to its pin, and no driver line crosses OUT.
+
++-------+------------+------------------+----------------------------------------------------+
+| cell  | area       | wiring           | largest nets                                       |
++=======+============+==================+====================================================+
+| bias  | 16,810 um2 | 2,052 fF         | IREF 582 fF, IDAC 85 fF, VCASP 46 fF, IPED 2.0 fF  |
++-------+------------+------------------+----------------------------------------------------+
+| idac  | 529 um2    | 79 fF            | GOUT 10.7 fF, STEER 6.2 fF, OUT 1.0 fF             |
++-------+------------+------------------+----------------------------------------------------+
+
+Each cell has its own configuration with one row on the extracted netlist, and both pass with zero DRC errors in
+Magic's full rules and the KLayout deck and an LVS match:
+
++--------------------------------+-----------+-----------+-----------+-------------+
+| row (extracted)                | tt        | ss_cold   | ff_hot    | limit       |
++================================+===========+===========+===========+=============+
+| ``startup.settle_us``          | 143.5 us  | 139.8 us  | 149.6 us  | at most 256 |
++--------------------------------+-----------+-----------+-----------+-------------+
+| ``packet.charge_change_pct``   | 0.0005%   | 0.0022%   | 0.0006%   | at most 0.3 |
++--------------------------------+-----------+-----------+-----------+-------------+
+
+The start-up bench loads the bias cell with the idac's cascode and dump switch, the integrator's bias diode and a
+held summing node. The packet bench feeds the idac from a 1.25 uA source with the bias cell's output resistance
+and capacitance at IDAC (0.5 GOhm and 0.87 pF, measured on the extracted bias cell at all three corners), takes
+VCASP from a copy of the bias cell's diode, holds OUT through 1 kOhm with the photodiode's 20 pF and DUMP through
+1 kOhm, and integrates the charge at OUT over one packet of one slot and one of two. The charge of a transition
+stays within 0.025 fC.
+
+The planted layout fault in ``signoff/bias.toml`` starts each row's gate lines at the first DAC unit instead of
+the first drawn unit, which leaves the leg unit b01 off IREF. LVS reports three pfet gates on a net of their own.

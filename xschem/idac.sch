@@ -93,11 +93,3 @@ C {devices/lab_pin.sym} 1780 700 0 0 {name=l57 lab=GOUT}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l58 lab=GDUMP}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l60 lab=VSS}
-C {devices/capa.sym} -600 500 0 0 {name=CWIREO value=20f m=1}
-C {devices/lab_pin.sym} -600 470 0 0 {name=l61 lab=OUT}
-C {devices/lab_pin.sym} -600 530 0 0 {name=l62 lab=VSS}
-T {wire estimate, to summing node} -570 460 0 0 0.25 0.25 {}
-C {devices/capa.sym} -300 500 0 0 {name=CWIRED value=20f m=1}
-C {devices/lab_pin.sym} -300 470 0 0 {name=l63 lab=DUMP}
-C {devices/lab_pin.sym} -300 530 0 0 {name=l64 lab=VSS}
-T {wire estimate, to dump pin} -270 460 0 0 0.25 0.25 {}

@@ -1,0 +1,208 @@
+set scale [lindex [cif scale out] 0]
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# a kit device from Magic's generator, centred at (x, y)
+proc device {name kind x y args} {
+    global scale
+    box 0um 0um 0um 0um
+    eval magic::gencell sky130::sky130_fd_pr__$kind $name $args guard 0
+    select cell $name
+    set b [box values]
+    set w [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
+    set h [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
+    move to [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]]
+    select clear
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}subdiff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect ${kind}subdiffcont [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
+        rect li $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
+        rect viali [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
+        rect m1 $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
+    } else {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect ${kind}subdiffcont [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
+        rect li [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
+        rect viali [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
+        rect m1 [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
+    }
+}
+
+# one-finger device with horizontal leads from both strips to vias 0.75 um out, and a via on its gate
+proc small {name kind x y w l} {
+    device $name $kind $x $y w $w l $l nf 1
+    set strip [expr {$l / 2.0 + 0.145}]
+    rect m1 [expr {$x - 0.91}] [expr {$y - 0.115}] [expr {$x - $strip}] [expr {$y + 0.115}]
+    rect m1 [expr {$x + $strip}] [expr {$y - 0.115}] [expr {$x + 0.91}] [expr {$y + 0.115}]
+    set top [expr {$kind eq "nfet_01v8" ? 0.39 : 0.435}]
+    set yg [expr {$y + $w / 2.0 + $top + 0.03}]
+
+    # the unused lower gate contact is too small alone
+    rect m1 [expr {$x - 0.16}] [expr {$y - $w / 2.0 - $top - 0.13}] [expr {$x + 0.16}] [expr {$y - $w / 2.0 - $top + 0.23}]
+    via1 $x $yg
+    return $yg
+}
+
+proc drcreport {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC count: [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "DRC: $why : [llength $boxes] at [lindex $boxes 0]"
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+load idac
+
+set ytop 10.3
+set ybottom -6.5
+
+# cascode: five 5 um fingers, sources on the idac bus below, drains on the steered bus above
+device MCAS pfet_01v8 0 0 w 5 l 1 nf 5
+rect m1 -3.06 2.705 3.06 2.935
+for {set i 0} {$i <= 5} {incr i} {
+    set x [expr {($i - 2.5) * 1.29}]
+    via1 $x 0
+    if {$i % 2 == 0} {
+        rect m2 [expr {$x - 0.2}] -3.8 [expr {$x + 0.2}] 0
+    } else {
+        rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 3.8
+    }
+}
+rect m2 -3.425 -4.0 3.425 -3.6
+rect m2 -2.135 3.6 3.425 4.0
+via1 -2.8 2.965
+rect m2 -4.6 2.805 -2.6 3.125
+via2 -4.4 2.965
+rect m3 -4.6 2.965 -4.2 $ytop
+
+# steering pair, the out switch inside its own tap ring; no gate line crosses out
+set ysw 6.0
+set ygo [small MSWOUT pfet_01v8_lvt -2.5 $ysw 1 0.35]
+set ygd [small MSWDUMP pfet_01v8_lvt 3.0 $ysw 1 0.35]
+foreach x {-1.75 2.25} {
+    via1 $x $ysw
+    rect m2 [expr {$x - 0.2}] 3.8 [expr {$x + 0.2}] $ysw
+}
+via1 -3.25 $ysw
+rect m2 -3.45 $ysw -3.05 $ytop
+via1 3.75 $ysw
+rect m2 3.55 $ysw 3.95 $ytop
+tap n -5.1 3.5 0.1 4.1
+tap n -5.1 7.9 0.1 8.5
+tap n -5.1 3.5 -4.5 8.5
+tap n -0.5 3.5 0.1 8.5
+
+# switch gates to the driver tracks
+set ytrack(enb) 2.5
+set ytrack(en) 1.7
+set ytrack(gdump) 0.9
+set ytrack(gout) 0.1
+rect m2 -2.7 $ygo -2.3 7.3
+via2 -2.5 7.3
+rect m3 -2.5 7.1 7.8 7.5
+rect m3 7.4 $ytrack(gout) 7.8 7.5
+rect m2 2.8 $ygd 3.2 8.2
+via2 3.0 8.2
+rect m3 3.0 8.0 8.6 8.4
+rect m3 8.2 $ytrack(gdump) 8.6 8.4
+
+# drivers: input buffer, then the cross-coupled nor pair
+set yp 6.0
+set yn -3.0
+set columns {
+    MINP1 MINN1 dac_en enb vdd
+    MINP2 MINN2 enb en vdd
+    MNOR1_PA MNOR1_NA en gout mid
+    MNOR1_PB MNOR1_NB gdump gout out
+    MNOR2_PA MNOR2_NA enb gdump mid
+    MNOR2_PB MNOR2_NB gout gdump out
+}
+set k 0
+foreach {pname nname gate ndrain pkind} $columns {
+    set x [expr {11.0 + 2.5 * $k}]
+    set ypg [small $pname pfet_01v8 $x $yp 0.84 0.15]
+    set yng [small $nname nfet_01v8 $x $yn 0.42 0.15]
+    rect m2 [expr {$x - 0.2}] $yng [expr {$x + 0.2}] $ypg
+    if {$gate ne "dac_en"} { via2 $x $ytrack($gate) }
+
+    # nmos: drain on the left to its track, source on the right down to the tap
+    set xl [expr {$x - 0.75}]
+    set xr [expr {$x + 0.75}]
+    via1 $xl $yn
+    rect m2 [expr {$xl - 0.2}] $yn [expr {$xl + 0.2}] $ytrack($ndrain)
+    via2 $xl $ytrack($ndrain)
+    rect m1 [expr {$xr - 0.135}] -5.5 [expr {$xr + 0.135}] $yn
+
+    # pmos
+    switch $pkind {
+        vdd {
+            via1 $xl $yp
+            rect m2 [expr {$xl - 0.2}] $ytrack($ndrain) [expr {$xl + 0.2}] $yp
+            rect m1 [expr {$xr - 0.135}] $yp [expr {$xr + 0.135}] 9.6
+        }
+        mid {
+            rect m1 [expr {$xl - 0.135}] $yp [expr {$xl + 0.135}] 9.6
+            rect m1 $xr [expr {$yp - 0.115}] [expr {$x + 2.5 - 0.75}] [expr {$yp + 0.115}]
+        }
+        out {
+            via1 $xr $yp
+            rect m2 [expr {$xr - 0.2}] $ytrack($ndrain) [expr {$xr + 0.2}] $yp
+            via2 $xr $ytrack($ndrain)
+        }
+    }
+    incr k
+}
+set xlast [expr {11.0 + 2.5 * 5}]
+rect m3 10.0 [expr {$ytrack(enb) - 0.2}] [expr {11.0 + 2.5 * 4 + 0.25}] [expr {$ytrack(enb) + 0.2}]
+rect m3 12.5 [expr {$ytrack(en) - 0.2}] [expr {11.0 + 2.5 * 2 + 0.25}] [expr {$ytrack(en) + 0.2}]
+rect m3 7.4 [expr {$ytrack(gout) - 0.2}] [expr {$xlast + 0.25}] [expr {$ytrack(gout) + 0.2}]
+rect m3 8.2 [expr {$ytrack(gdump) - 0.2}] [expr {$xlast + 1.0}] [expr {$ytrack(gdump) + 0.2}]
+rect m2 10.8 $ybottom 11.2 -2.37
+
+# wells and taps
+rect nwell -6.0 -3.6 7.0 [expr {$ytop - 0.1}]
+rect nwell 7.0 3.8 [expr {$xlast + 2.0}] [expr {$ytop - 0.1}]
+tap n -5.4 9.3 [expr {$xlast + 1.4}] 9.9
+tap p 9.0 -5.8 [expr {$xlast + 1.4}] -5.2
+
+pin VDD m1 -5.0 9.4 -4.5 9.8
+pin VSS m1 9.5 -5.7 10.0 -5.3
+pin IDAC m2 -3.0 -4.0 -2.5 -3.6
+pin VCASP m3 -4.6 [expr {$ytop - 0.5}] -4.2 $ytop
+pin OUT m2 -3.45 [expr {$ytop - 0.5}] -3.05 $ytop
+pin DUMP m2 3.55 [expr {$ytop - 0.5}] 3.95 $ytop
+pin DAC_EN m2 10.8 $ybottom 11.2 [expr {$ybottom + 0.5}]
+
+drcreport
+gds write idac
+quit -noprompt
