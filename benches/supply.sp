@@ -3,6 +3,10 @@ Cuspa packet charge against supply
 .include benches/lib/photodiode.spice
 .include benches/lib/reference.spice
 
+* Trapezoidal integration rang at the idac's out node, a few femtofarads behind the zero-volt
+* meter, once the cells were extracted; gear does not.
+.option method=gear
+
 .param supply={vdd}
 
 * supplies and bench-set levels through a real source impedance

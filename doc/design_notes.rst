@@ -123,25 +123,27 @@ microsecond, which coupled the inner nodes up to about 0.3 V and left each devic
 the stack drained its own charge at femtoamperes for hundreds of microseconds.
 
 The pedestal now divides the 50 nA leg current twice by about 50, through single devices whose diode nodes carry
-50 nA and 1 nA. Four 2.5/4 diode units (NPD) set a 1/20 device near 1 nA, a 2/8 pmos pair turns it round (PPD),
-and two 10.3/8 diode units (NPE) set the 1/20 output device at IPED. Each ratio is taken between devices of one
-kind whose lengths do not change much with the corner. The output has no inner node, and the slowest node is NPE,
-charged at 1 nA.
+50 nA and 1 nA. Ten 1/4 diode units (NPD) set a 1/20 device near 1 nA, a 2/8 pmos pair turns it round (PPD), and
+two 12.8/8 diode units (NPE) set the 1/20 output device at IPED. The output has no inner node, and the slowest
+node is NPE, charged at 1 nA. A first version with four 2.5/4 units in the first divider read 28.2 pA at ff,
+2.0 V and 0 C (bias bench, scratch configuration), because the threshold of a 1 um wide device moves against
+that of a wider one from corner to corner. With the first divider's units as wide as its 1/20 device, the
+pedestal stays between 16.2 pA (ss, 70 C) and 24.2 pA (ff, 0 C) at every process and temperature that was run.
 
 +------------+------------------+------------------+-------------------------+------------------------+
 | corner     | IPED at 27 C     | IPED at 70 C     | within 2 pA of settled  | error at 256 us        |
 +============+==================+==================+=========================+========================+
-| tt         | 20.8 pA          | 19.5 pA          | 111 us                  | below 0.001 pA         |
+| tt         | 19.7 pA          | 18.7 pA          | 105 us                  | below 0.001 pA         |
 +------------+------------------+------------------+-------------------------+------------------------+
-| ss_cold    | 17.2 pA (0 C)    | 15.6 pA          | 149 us                  | below 0.001 pA         |
+| ss_cold    | 17.6 pA (0 C)    | 16.2 pA          | 130 us                  | below 0.001 pA         |
 +------------+------------------+------------------+-------------------------+------------------------+
-| ff_hot     | 24.3 pA          | 24.3 pA          | 64 us                   | below 0.001 pA         |
+| ff_hot     | 21.5 pA          | 21.5 pA          | 66 us                   | below 0.001 pA         |
 +------------+------------------+------------------+-------------------------+------------------------+
 
 The settled values come from the bias bench (schematic), the settling times from the same deck with the
-pedestal current written out. While NPE rises during the first 100 us the output carries up to 40 pA the other way
+pedestal current written out. While NPE rises during the first 100 us the output carries up to 38 pA the other way
 (ff_hot), which the integrator's reset absorbs. At ss_cold and 1.6 V the new devices keep their drains far above
-saturation: 0.71 V across the 1/20 divider (0.04 V needed), 0.6 V across the output (0.035 V) and 1.26 V across
+saturation: 0.70 V across the 1/20 divider (0.04 V needed), 0.6 V across the output (0.035 V) and 1.26 V across
 the pmos output (0.04 V). The bias bench prints the pedestal and its distance from the settled value at 256 us.
 
 The bench's ideal 100 nA source pulled the IREF pin to -0.46 V during the ramp. The benches now draw IREF through
@@ -173,7 +175,7 @@ therefore stay as separate stacks in the schematic and in the layout, each unit 
 common-centroid plan, and the dummies stay. The finger count was cut where matching does not depend on it. The
 idac cascode is five 5 um fingers instead of 25 of 1 um, with the reference cascode one 2 um finger at the same
 current density, which moved IDAC by 0.02%. With the pedestal of the previous note the extracted bias cell holds
-123 devices (99 in the array) and the idac 19, against 143 and 39 that the first schematics would have given.
+129 devices (99 in the array) and the idac 19, against 144 and 39 that the first schematics would have given.
 
 Note that ngspice's default compatibility mode picks the wrong model for a pfet_01v8 with nf above 1 at L = 18
 (W = 4 with nf = 2 stops on a negative saturation velocity, and W = 50 with nf = 25 reads 27% below 25 units).
@@ -196,7 +198,7 @@ sits in its own n-tap ring with OUT taken straight up to its pin, and no driver 
 +-------+------------+------------------+----------------------------------------------------+
 | cell  | area       | wiring           | largest nets                                       |
 +=======+============+==================+====================================================+
-| bias  | 16,810 um2 | 2,052 fF         | IREF 582 fF, IDAC 85 fF, VCASP 46 fF, IPED 2.0 fF  |
+| bias  | 16,810 um2 | 2,065 fF         | IREF 582 fF, IDAC 85 fF, VCASP 48 fF, IPED 2.0 fF  |
 +-------+------------+------------------+----------------------------------------------------+
 | idac  | 529 um2    | 79 fF            | GOUT 10.7 fF, STEER 6.2 fF, OUT 1.0 fF             |
 +-------+------------+------------------+----------------------------------------------------+
@@ -221,3 +223,38 @@ stays within 0.025 fC.
 
 The planted layout fault in ``signoff/bias.toml`` starts each row's gate lines at the first DAC unit instead of
 the first drawn unit, which leaves the leg unit b01 off IREF. LVS reports three pfet gates on a net of their own.
+
+Supply bench integration method
+-------------------------------
+Run with the extracted bias and idac at the crossings below, the supply bench read a change of 0.46% (ss, 1.6 V,
+70 C) and 0.90% (ff, 1.6 V, 70 C) against 0.02% on the schematics, with transition charges of several
+femtocoulombs that changed sign from one supply to the next. Between packets the meter current swung by 3 uA each
+way: trapezoidal integration rang on the idac's OUT node, about 1 fF of wiring behind the zero-volt meter. The
+supply bench now runs with gear, which reads 0.006% at both crossings and takes less CPU than before.
+
+Crossings
+---------
+The bias and supply benches were run once at each crossing from a scratch copy of the channel configuration, on
+the schematics and with the bias and idac cells extracted (``signoff sim``, this note's commit). The pedestal is
+printed at the corner's temperature and at 70 C, where the offset row holds it.
+
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| crossing                    | ``bias.settle_us``     | IPED           | IPED, 70 C   | ``supply.charge_change`` |
+|                             | schematic / extracted  |                |              | schematic / extracted    |
++=============================+========================+================+==============+==========================+
+| ss, 1.6 V, 70 C             | 148.9 / 154.4 us       | 16.2 pA        | 16.2 pA      | 0.0018 / 0.0065%         |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ff, 2.0 V, 0 C              | 131.4 / 135.9 us       | 24.2 pA        | 21.5 pA      | 0.011 / 0.014%           |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ff, 1.6 V, 70 C             | 144.8 / 150.3 us       | 20.7 pA        | 20.7 pA      | 0.026 / 0.0059%          |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ss, res and cap low, 1.6 V, | 135.4 / 139.8 us       | 17.6 pA        | 16.2 pA      | 0.0014 / 0.0046%         |
+| 0 C                         |                        |                |              |                          |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ff, res and cap high,       | 144.6 / 149.8 us       | 21.5 pA        | 21.5 pA      | 0.026 / 0.0058%          |
+| 2.0 V, 70 C                 |                        |                |              |                          |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+
+Every crossing keeps IDAC within 0.04% of 1.25 uA, the pedestal error at 256 us below 0.002 pA and the IREF pin
+above -0.04 V. The two failures that these runs found, the pedestal at ff and 0 C and the supply bench's ringing,
+are mended as described above, and the table shows the mended design.

@@ -261,7 +261,7 @@ set bus_ends(ibota) {}
 set bus_ends(vcasp) {}
 set bus_ends(su) {}
 foreach {name net} $nbd_row {
-    set x [expr {$i * 5.5}]
+    set x [expr {$i * 5.0}]
     nmos $name $x 2 4
     lappend xs $x
     lappend ys [gate_via $x $yn 2 nfet]
@@ -284,7 +284,7 @@ via2 $xnbd [expr {$yn + 1.6}]
 rect m2 $xnbd [expr {$yn + 1.4}] 0 [expr {$yn + 1.8}]
 
 # start-up boost
-set xboost 50.0
+set xboost 45.5
 nmos MBOOST $xboost 0.42 1
 source_to_vss $xboost 1 1
 lappend bus_ends(iref) [drain_to_bus $xboost 1 -1 iref]
@@ -293,10 +293,14 @@ rect m2 [expr {$xboost - 0.2}] $ybus(su) [expr {$xboost + 0.2}] $yg
 via2 $xboost $ybus(su)
 lappend bus_ends(su) $xboost
 
-# pedestal, first divider: four diode units around the 1/20 device
+# pedestal, first divider: ten 1/4 diode units around the 1/20 device
 set xs {}
 set ys {}
-foreach {name x w l} {MPEDD_1 60.0 2.5 4 MPEDD_2 65.5 2.5 4 MPEDN 79.3 1 20 MPEDD_3 93.1 2.5 4 MPEDD_4 98.6 2.5 4} {
+set pedestal {}
+for {set i 1} {$i <= 5} {incr i} { lappend pedestal MPEDD_$i [expr {46.0 + 5.0 * $i}] 1 4 }
+lappend pedestal MPEDN 84.8 1 20
+for {set i 6} {$i <= 10} {incr i} { lappend pedestal MPEDD_$i [expr {68.6 + 5.0 * $i}] 1 4 }
+foreach {name x w l} $pedestal {
     nmos $name $x $w $l
     lappend xs $x
     lappend ys [gate_via $x $yn $w nfet]
@@ -311,36 +315,36 @@ gate_line $xs $ys [expr {$yn + 1.47}] [expr {$yn + 2.27}]
 
 # pedestal input from leg p, down the npd trunk
 set ynpd -37.0
-rect m2 98.4 [expr {$yn + 2.27}] 98.8 $ynpd
-via2 98.6 $ynpd
-rect m3 98.6 [expr {$ynpd - 0.2}] $trunk(npd) [expr {$ynpd + 0.2}]
+rect m2 118.4 [expr {$yn + 2.27}] 118.8 $ynpd
+via2 118.6 $ynpd
+rect m3 118.6 [expr {$ynpd - 0.2}] $trunk(npd) [expr {$ynpd + 0.2}]
 via3 $trunk(npd) $ynpd
 
 # pedestal, second divider: two diodes around the output device, which has its own guard ring
 set xs {}
 set ys {}
-foreach {name x w l} {MPEDE_1 110.0 10.3 8 MPEDS 127.5 1 20 MPEDE_2 145.0 10.3 8} {
+foreach {name x w l} {MPEDE_1 126.0 12.8 8 MPEDS 142.9 1 20 MPEDE_2 159.8 12.8 8} {
     nmos $name $x $w $l
     lappend xs $x
     lappend ys [gate_via $x $yn $w nfet]
     if {$name ne "MPEDS"} {
         source_to_vss $x $l 1
-        diode $x $l $w [expr {$yn + 5.97}]
+        diode $x $l $w [expr {$yn + 7.22}]
     }
 }
-set ynpe0 [expr {$yn + 5.77}]
-set ynpe1 [expr {$yn + 6.57}]
+set ynpe0 [expr {$yn + 7.02}]
+set ynpe1 [expr {$yn + 7.82}]
 gate_line $xs $ys $ynpe0 $ynpe1
-pring 116.0 [expr {$yn - 2.14}] 139.0 [expr {$yn + 2.14}]
-rect m1 119.8 $ytap 120.2 [expr {$yn - 1.84}]
-lead 127.5 20 1 $yn [expr {$yn - 1.84}]
-set xiped [expr {127.5 - 10.145}]
+pring 131.4 [expr {$yn - 2.14}] 154.4 [expr {$yn + 2.14}]
+rect m1 134.8 $ytap 135.2 [expr {$yn - 1.84}]
+lead 142.9 20 1 $yn [expr {$yn - 1.84}]
+set xiped [expr {142.9 - 10.145}]
 via1 $xiped $yn
 set yiped [expr {$ybus(su) - 1.5}]
 rect m2 [expr {$xiped - 0.2}] $yiped [expr {$xiped + 0.2}] $yn
 
 # tap ring of the nmos region
-pring -11.5 [expr {$ytap - 0.3}] 152.6 -31.5
+pring -11.5 [expr {$ytap - 0.3}] 165.6 -31.5
 
 # metal3 buses
 foreach net {ibota vcasp iref ppd su} {
@@ -351,7 +355,7 @@ foreach net {ibota vcasp iref ppd su} {
 set bus_span(ibota) [list -11.0 [lindex $bus_span(ibota) 1]]
 set bus_span(vcasp) [list -11.0 194.25]
 set bus_span(iref) [list [lindex $bus_span(iref) 0] $trunk(iref)]
-set bus_span(ppd) [list [lindex $bus_span(ppd) 0] 168.1]
+set bus_span(ppd) [list [lindex $bus_span(ppd) 0] 170.1]
 set bus_span(su) [list 0.0 [lindex $bus_span(su) 1]]
 foreach net {ibota vcasp iref ppd su} {
     rect m3 [lindex $bus_span($net) 0] [expr {$ybus($net) - 0.2}] [lindex $bus_span($net) 1] [expr {$ybus($net) + 0.2}]
@@ -375,9 +379,9 @@ via2 -11.2 -20.0
 via1 -11.2 -20.0
 
 # pmos corner under the right end of the array
-rect nwell 165.4 -48.0 [expr {$right + 0.6}] [expr {$array_bottom - 0.6}]
+rect nwell 167.0 -48.0 [expr {$right + 0.6}] [expr {$array_bottom - 0.6}]
 set ystrip -36.5
-ntap 166.0 [expr {$ystrip - 0.3}] $right [expr {$ystrip + 0.3}]
+ntap 167.6 [expr {$ystrip - 0.3}] $right [expr {$ystrip + 0.3}]
 vntap [expr {$right - 0.6}] [expr {$ystrip - 0.3}] $right $array_bottom
 
 # vcasp diode, two 0.5/20 in series
@@ -401,20 +405,20 @@ via2 194.0 $ybus(vcasp)
 
 # pedestal pmos mirror, gates and the diode on a line below
 set yp -40.5
-set xs {172.0 183.0}
-device MPEDP_1 pfet_01v8 172.0 $yp w 2 l 8 nf 1
-device MPEDP_2 pfet_01v8 183.0 $yp w 2 l 8 nf 1
+set xs {174.0 185.0}
+device MPEDP_1 pfet_01v8 174.0 $yp w 2 l 8 nf 1
+device MPEDP_2 pfet_01v8 185.0 $yp w 2 l 8 nf 1
 foreach x $xs {
     lead $x 8 1 $yp $ystrip
     via1 $x [expr {$yp - 1.0 - 0.465}]
 }
-lead 172.0 8 -1 $yp -42.6
-set xppd [lead_x 172.0 8 -1]
+lead 174.0 8 -1 $yp -42.6
+set xppd [lead_x 174.0 8 -1]
 via1 $xppd -42.6
-rect m2 [expr {$xppd - 0.2}] -42.8 183.2 -41.8
+rect m2 [expr {$xppd - 0.2}] -42.8 185.2 -41.8
 rect m2 [expr {$xppd - 0.2}] $ybus(ppd) [expr {$xppd + 0.2}] -42.6
 via2 $xppd $ybus(ppd)
-set xnpe [expr {183.0 - 4.145}]
+set xnpe [expr {185.0 - 4.145}]
 via1 $xnpe $yp
 rect m2 [expr {$xnpe - 0.2}] $yp [expr {$xnpe + 0.2}] $ynpe1
 rect m2 145.0 $ynpe0 [expr {$xnpe + 0.2}] $ynpe1
