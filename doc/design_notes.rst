@@ -274,3 +274,157 @@ at the crossings of the specification's ranges.
    * - ff, res and cap high, 2.0 V, 70 C
      - 424 kHz
      - 74.6 deg
+
+Bias bench integration method
+-----------------------------
+The IDAC settling tail of the bias bench at tt (263 us to 0.1% in the sign-off run at commit a80b4f4) came from
+the simulator. With trapezoidal integration at default tolerances a current of about 1 nA left the well of the
+idac cascode while every terminal voltage stood still. With the pedestal and reference of the next note the same
+deck still read 302 us at tt under trapezoidal integration, and 139 us with ``method=gear``. The bias and start-up
+benches now run with gear. IDAC then reaches 0.1% of its operating point 138.6 us after the start of the supply
+ramp at tt, 135.4 us at ss_cold and 144.4 us at ff_hot (``signoff sim`` of the bias bench, schematic).
+
+Pedestal start-up
+-----------------
+The pedestal did not exist when the 256 reset slots ended. ``signoff sim`` of the bias bench read 0.4 pA at tt,
+0.01 pA at ss_cold and 4.6 pA at ff_hot at 256 us, against a settled 17 to 21 pA. The ten 0.42/12 devices of the
+stack had eight inner nodes with no path but the stack itself. The start-up boost lifts NPD by 0.45 V within a
+microsecond, which coupled the inner nodes up to about 0.3 V and left each device with 0.1 V of gate drive, so
+the stack drained its own charge at femtoamperes for hundreds of microseconds.
+
+The pedestal now divides the 50 nA leg current twice by about 50, through single devices whose diode nodes carry
+50 nA and 1 nA. Ten 1/4 diode units (NPD) set a 1/20 device near 1 nA, a 2/8 pmos pair turns it round (PPD), and
+two 12.8/8 diode units (NPE) set the 1/20 output device at IPED. The output has no inner node, and the slowest
+node is NPE, charged at 1 nA. A first version with four 2.5/4 units in the first divider read 28.2 pA at ff,
+2.0 V and 0 C (bias bench, scratch configuration), because the threshold of a 1 um wide device moves against
+that of a wider one from corner to corner. With the first divider's units as wide as its 1/20 device, the
+pedestal stays between 16.2 pA (ss, 70 C) and 24.2 pA (ff, 0 C) at every process and temperature that was run.
+
++------------+------------------+------------------+-------------------------+------------------------+
+| corner     | IPED at 27 C     | IPED at 70 C     | within 2 pA of settled  | error at 256 us        |
++============+==================+==================+=========================+========================+
+| tt         | 19.7 pA          | 18.7 pA          | 105 us                  | below 0.001 pA         |
++------------+------------------+------------------+-------------------------+------------------------+
+| ss_cold    | 17.6 pA (0 C)    | 16.2 pA          | 130 us                  | below 0.001 pA         |
++------------+------------------+------------------+-------------------------+------------------------+
+| ff_hot     | 21.5 pA          | 21.5 pA          | 66 us                   | below 0.001 pA         |
++------------+------------------+------------------+-------------------------+------------------------+
+
+The settled values come from the bias bench (schematic), the settling times from the same deck with the
+pedestal current written out. While NPE rises during the first 100 us the output carries up to 38 pA the other way
+(ff_hot), which the integrator's reset absorbs. At ss_cold and 1.6 V the new devices keep their drains far above
+saturation: 0.70 V across the 1/20 divider (0.04 V needed), 0.6 V across the output (0.035 V) and 1.26 V across
+the pmos output (0.04 V). The bias bench prints the pedestal and its distance from the settled value at 256 us.
+
+The bench's ideal 100 nA source pulled the IREF pin to -0.46 V during the ramp. The benches now draw IREF through
+the reference sink of the bench library, and the pin stays above -0.03 V.
+
+Cost of the unit array
+----------------------
+Every channel bench will simulate the extracted bias cell, and Magic's extraction writes one device for every
+finger and for every parallel device. On a test cell outside the project, two parallel 2/18 devices and one
+two-finger device each came out as two devices, so sharing the series nodes of the unit stacks or drawing a
+stack level as one many-finger device would not shorten an extracted run. The effect on the schematic was
+counted with valgrind on the transient of the bias bench at tt (one thread, instructions, so the load of the
+machine does not enter):
+
++---------------------------------------------------------+------------------------+----------------------+
+| bias cell netlist                                       | devices in the array   | transient            |
++=========================================================+========================+======================+
+| 33 units of three separate devices (as drawn)           | 99                     | 3.86e9 instructions  |
++---------------------------------------------------------+------------------------+----------------------+
+| series nodes shared, devices separate                   | 99                     | 3.85e9               |
++---------------------------------------------------------+------------------------+----------------------+
+| one device per stack level and function, nf units       | 24                     | 2.06e9               |
++---------------------------------------------------------+------------------------+----------------------+
+| 29 units, dummies removed                               | 87                     | 3.56e9               |
++---------------------------------------------------------+------------------------+----------------------+
+
+Shared series nodes save nothing, and the merged schematic halves only runs that no sign-off row uses. The units
+therefore stay as separate stacks in the schematic and in the layout, each unit keeps its own position in the
+common-centroid plan, and the dummies stay. The finger count was cut where matching does not depend on it. The
+idac cascode is five 5 um fingers instead of 25 of 1 um, with the reference cascode one 2 um finger at the same
+current density, which moved IDAC by 0.02%. With the pedestal of the previous note the extracted bias cell holds
+129 devices (99 in the array) and the idac 19, against 144 and 39 that the first schematics would have given.
+
+Note that ngspice's default compatibility mode picks the wrong model for a pfet_01v8 with nf above 1 at L = 18
+(W = 4 with nf = 2 stops on a negative saturation velocity, and W = 50 with nf = 25 reads 27% below 25 units).
+Under ``ngbehavior=hsa``, which the sign-off runs set, nf = 25 equals 25 units within 0.01%.
+
+Drawn bias and idac cells
+-------------------------
+Both cells are drawn by Magic scripts (``layout/bias.tcl``, ``layout/idac.tcl``) from the kit's device
+generators, and ``tools/layout_png.py`` draws ``doc/bias_layout.png`` and ``doc/idac_layout.png`` from the
+results. The bias array follows the schematic's plan: rows a to c, columns 1 to 11, each unit three 2/18 devices
+stacked in one column with its series nodes on short metal1 bars. The reference units sit at a06 and c06, the
+legs at b01 and b11, the dummies at the four corners, and every unit sees the same neighbours on two sides. The
+gates of a row meet on two metal2 lines, and the unit drains reach metal2 buses between the rows, where an n-tap
+strip also feeds the sources. The nmos row below holds the NBD mirror (IBOTA and VCASP sinks and the start-up
+sense around the diode), the start-up boost and the two pedestal mirrors, each ratio laid out symmetrically about
+its smaller device. The pedestal output device, whose drain is IPED, has its own p-tap ring. In the idac the
+cascode's five fingers put their sources on a bus below and their drains (STEER) on a bus above, the out switch
+sits in its own n-tap ring with OUT taken straight up to its pin, and no driver line crosses OUT.
+
++-------+------------+------------------+----------------------------------------------------+
+| cell  | area       | wiring           | largest nets                                       |
++=======+============+==================+====================================================+
+| bias  | 16,810 um2 | 2,065 fF         | IREF 582 fF, IDAC 85 fF, VCASP 48 fF, IPED 2.0 fF  |
++-------+------------+------------------+----------------------------------------------------+
+| idac  | 529 um2    | 79 fF            | GOUT 10.7 fF, STEER 6.2 fF, OUT 1.0 fF             |
++-------+------------+------------------+----------------------------------------------------+
+
+Each cell has its own configuration with one row on the extracted netlist, and both pass with zero DRC errors in
+Magic's full rules and the KLayout deck and an LVS match:
+
++--------------------------------+-----------+-----------+-----------+-------------+
+| row (extracted)                | tt        | ss_cold   | ff_hot    | limit       |
++================================+===========+===========+===========+=============+
+| ``startup.settle_us``          | 143.5 us  | 139.8 us  | 149.6 us  | at most 256 |
++--------------------------------+-----------+-----------+-----------+-------------+
+| ``packet.charge_change_pct``   | 0.0005%   | 0.0022%   | 0.0006%   | at most 0.3 |
++--------------------------------+-----------+-----------+-----------+-------------+
+
+The start-up bench loads the bias cell with the idac's cascode and dump switch, the integrator's bias diode and a
+held summing node. The packet bench feeds the idac from a 1.25 uA source with the bias cell's output resistance
+and capacitance at IDAC (0.5 GOhm and 0.87 pF, measured on the extracted bias cell at all three corners), takes
+VCASP from a copy of the bias cell's diode, holds OUT through 1 kOhm with the photodiode's 20 pF and DUMP through
+1 kOhm, and integrates the charge at OUT over one packet of one slot and one of two. The charge of a transition
+stays within 0.025 fC.
+
+The planted layout fault in ``signoff/bias.toml`` starts each row's gate lines at the first DAC unit instead of
+the first drawn unit, which leaves the leg unit b01 off IREF. LVS reports three pfet gates on a net of their own.
+
+Supply bench integration method
+-------------------------------
+Run with the extracted bias and idac at the crossings below, the supply bench read a change of 0.46% (ss, 1.6 V,
+70 C) and 0.90% (ff, 1.6 V, 70 C) against 0.02% on the schematics, with transition charges of several
+femtocoulombs that changed sign from one supply to the next. Between packets the meter current swung by 3 uA each
+way: trapezoidal integration rang on the idac's OUT node, about 1 fF of wiring behind the zero-volt meter. The
+supply bench now runs with gear, which reads 0.006% at both crossings and takes less CPU than before.
+
+Crossings
+---------
+The bias and supply benches were run once at each crossing from a scratch copy of the channel configuration, on
+the schematics and with the bias and idac cells extracted (``signoff sim``, this note's commit). The pedestal is
+printed at the corner's temperature and at 70 C, where the offset row holds it.
+
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| crossing                    | ``bias.settle_us``     | IPED           | IPED, 70 C   | ``supply.charge_change`` |
+|                             | schematic / extracted  |                |              | schematic / extracted    |
++=============================+========================+================+==============+==========================+
+| ss, 1.6 V, 70 C             | 148.9 / 154.4 us       | 16.2 pA        | 16.2 pA      | 0.0018 / 0.0065%         |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ff, 2.0 V, 0 C              | 131.4 / 135.9 us       | 24.2 pA        | 21.5 pA      | 0.011 / 0.014%           |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ff, 1.6 V, 70 C             | 144.8 / 150.3 us       | 20.7 pA        | 20.7 pA      | 0.026 / 0.0059%          |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ss, res and cap low, 1.6 V, | 135.4 / 139.8 us       | 17.6 pA        | 16.2 pA      | 0.0014 / 0.0046%         |
+| 0 C                         |                        |                |              |                          |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+| ff, res and cap high,       | 144.6 / 149.8 us       | 21.5 pA        | 21.5 pA      | 0.026 / 0.0058%          |
+| 2.0 V, 70 C                 |                        |                |              |                          |
++-----------------------------+------------------------+----------------+--------------+--------------------------+
+
+Every crossing keeps IDAC within 0.04% of 1.25 uA, the pedestal error at 256 us below 0.002 pA and the IREF pin
+above -0.04 V. The two failures that these runs found, the pedestal at ff and 0 C and the supply bench's ringing,
+are mended as described above, and the table shows the mended design.
