@@ -335,3 +335,61 @@ C {devices/lab_pin.sym} 2350 -870 0 1 {name=l70 lab=VSS}
 C {devices/capa.sym} 2500 -900 0 0 {name=CWOUT m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 2500 -930 0 1 {name=l71 lab=OUT}
 C {devices/lab_pin.sym} 2500 -870 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -400 0 0 {name=MNKEEP1
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -430 0 1 {name=l73 lab=det}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=l74 lab=keep1}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=l75 lab=detb}
+N 1720 -400 1760 -400 {lab=VSS}
+C {devices/lab_pin.sym} 1760 -400 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -240 0 0 {name=MNKEEP2
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l77 lab=keep1}
+C {devices/lab_pin.sym} 1720 -210 0 1 {name=l78 lab=keep2}
+C {devices/lab_pin.sym} 1680 -240 0 0 {name=l79 lab=detb}
+N 1720 -240 1760 -240 {lab=VSS}
+C {devices/lab_pin.sym} 1760 -240 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -80 0 0 {name=MNKEEP3
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -110 0 1 {name=l81 lab=keep2}
+C {devices/lab_pin.sym} 1720 -50 0 1 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 1680 -80 0 0 {name=l83 lab=detb}
+N 1720 -80 1760 -80 {lab=VSS}
+C {devices/lab_pin.sym} 1760 -80 0 1 {name=l84 lab=VSS}
+T {weak keeper, so det is never left floating while clk is high} 1640 -490 0 0 0.25 0.25 {}
