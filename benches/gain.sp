@@ -3,6 +3,7 @@ Cuspa whole channel at one input, one settled 200-cycle frame
 .include spice/cuspa_channel.spice
 .include benches/lib/photodiode.spice
 .include benches/lib/controller.spice
+.include benches/lib/reference.spice
 
 * settled start: supplies from the operating point, 8 reset slots
 vsupply vdd_source 0 {vdd}
@@ -14,7 +15,7 @@ vdump_source vdump_source 0 0.6
 rdump vdump_source vdump 100
 vref_source vref_source 0 0.9
 rref vref_source vref 10k
-iref iref 0 100n
+xreference iref vss reference value=100n
 
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_source clk 1k
@@ -35,19 +36,25 @@ xcontroller vdd vss clk rst_n pd dac_en int_rst count_valid over_range
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + controller_fast frame_len=200
 
+* d_cosim holds INT_RST low in the operating point, which leaves C_F open and the OTA without feedback,
+* so the summing node and the output start at VCM
+.ic v(in)=0.6 v(vint)=0.6
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save time v(clk) v(vint) v(in) v(dac_en) v(count_valid) i(vsupply) i(vpreset)
+save time v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) i(vpreset)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
-option xtrtol=2
+* xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device evaluations leak
+* tens of picoamperes from the summing node. Gear settles the bias and reads the offset exactly as this does.
+option xtrtol=7 klu
 tran 10n 212u 0 50n
 let iph = 0 * time + iph_value
 let idark = 0 * time + idark_value
 let ipreset = i(vpreset)
-wrdata gain.txt v(clk) v(vint) v(in) v(dac_en) v(count_valid) i(vsupply) iph idark ipreset
+wrdata gain.txt v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) iph idark ipreset
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
 .endc

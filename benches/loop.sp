@@ -3,6 +3,7 @@ Cuspa whole channel from a supply ramp, one 200-cycle frame
 .include spice/cuspa_channel.spice
 .include benches/lib/photodiode.spice
 .include benches/lib/controller.spice
+.include benches/lib/reference.spice
 
 .param iph=500n
 .param idark=30p
@@ -19,7 +20,7 @@ vdump_source vdump_source 0 pwl(0 0 20u 0.6)
 rdump vdump_source vdump 100
 vref_source vref_source 0 pwl(0 0 20u 0.9)
 rref vref_source vref 10k
-iref iref 0 pwl(0 0 20u 100n)
+xreference iref vss reference value=100n
 
 * clock and reset
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -38,14 +39,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save time v(clk) v(vint) v(in) v(dac_en) v(count_valid) v(int_rst) i(vsupply)
+save time v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) v(int_rst) i(vsupply)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
-option xtrtol=2
+* xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device evaluations leak
+* tens of picoamperes from the summing node. Gear settles the bias and reads the offset exactly as this does.
+option xtrtol=7 klu
 tran 10n 492u 0 50n
 let iph = 0 * time + iph_value
 let idark = 0 * time + idark_value
-wrdata loop.txt v(clk) v(vint) v(in) v(dac_en) v(count_valid) i(vsupply) iph idark
+wrdata loop.txt v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) iph idark
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
 meas tran int_rst_fall when v(int_rst)=0.9 fall=1

@@ -3,6 +3,7 @@ Cuspa zero-input offset of the whole channel, C_F calibrated by a known current
 .include spice/cuspa_channel.spice
 .include benches/lib/photodiode.spice
 .include benches/lib/controller.spice
+.include benches/lib/reference.spice
 
 * settled start: supplies from the operating point, 8 reset slots
 vsupply vdd_source 0 {vdd}
@@ -14,7 +15,7 @@ vdump_source vdump_source 0 0.6
 rdump vdump_source vdump 100
 vref_source vref_source 0 0.9
 rref vref_source vref 10k
-iref iref 0 100n
+xreference iref vss reference value=100n
 
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_source clk 1k
@@ -29,14 +30,20 @@ xcontroller vdd vss clk rst_n pd dac_en int_rst count_valid over_range
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + controller_fast frame_len=200
 
+* d_cosim holds INT_RST low in the operating point, which leaves C_F open and the OTA without feedback,
+* so the summing node and the output start at VCM
+.ic v(in)=0.6 v(vint)=0.6
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save time v(clk) v(vint) v(in) v(dac_en)
-option xtrtol=2
+save time v(clk) v(vint) v(in) v(vcm) v(dac_en)
+* xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device evaluations leak
+* tens of picoamperes from the summing node. Gear settles the bias and reads the offset exactly as this does.
+option xtrtol=7 klu
 tran 10n 392u 0 50n
-wrdata offset.txt v(clk) v(vint) v(in) v(dac_en)
+wrdata offset.txt v(clk) v(vint) v(in) v(vcm) v(dac_en)
 .endc
 
 .end

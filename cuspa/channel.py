@@ -7,8 +7,12 @@ from .residue import ReadoutError, SummingNode
 from .waveforms import WaveformError, read_table, rising_edges, sample
 
 COUNT_BITS = 14
-WAVES = {"clk": "v(clk)", "vint": "v(vint)", "in": "v(in)", "dac_en": "v(dac_en)", "count_valid": "v(count_valid)",
-         "supply": "i(vsupply)"}
+WAVES = {"clk": "v(clk)", "vint": "v(vint)", "in": "v(in)", "vcm": "v(vcm)", "dac_en": "v(dac_en)",
+         "count_valid": "v(count_valid)", "supply": "i(vsupply)"}
+
+# IN sits within the OTA's offset (1.9 mV sigma) of VCM while INT_RST holds the integrator, so a frame that starts
+# farther out began from a wrong operating point
+START_LIMIT = 10e-3
 BITS = [f"count{bit}" for bit in range(COUNT_BITS)]
 
 
@@ -61,6 +65,9 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
         raise ReadoutError("the frame starts before the first clock edge")
     span = edges[first:last + 1]
     bounds = residue.boundaries({**wave, "vdd": np.full_like(wave["time"], vdd)}, span)
+    start_offset = bounds.summing[0] - sample(wave["time"], wave["vcm"], bounds.times[:1])[0]
+    if abs(start_offset) > START_LIMIT:
+        raise ReadoutError(f"the frame starts with IN {start_offset * 1e3:.1f} mV from VCM")
     inputs = [mean_over(wave["time"], wave["sources"], start, stop) for start, stop in zip(bounds.times[:-1], bounds.times[1:])]
     step, node = residue.calibrated_step(bounds, node, inputs)
     reading = residue.frame_reading(count, bounds, 0, frame_len, step, node)
@@ -70,4 +77,18 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
     supply = -mean_over(wave["time"], wave["supply"], start, stop)
     return {"count": count, "reading": reading, "ideal": ideal, "err_counts": reading - ideal, "step_mv": step * 1e3,
             "feedback_pf": node.feedback * 1e12, "current_na": current * 1e9, "power_uw": supply * vdd * 1e6,
-            "frame_start_us": span[0] * 1e6}
+            "frame_start_us": span[0] * 1e6, "start_offset_mv": start_offset * 1e3, "bounds": bounds, "node": node}
+
+
+def regularity(result, frame_len):
+    """Charge left one slot after an isolated packet, worst in the frame, and the longest run of packets.
+
+    A frame of bursts holds no isolated packet, so its charge left is missing and its row fails as unmeasured.
+    """
+    bounds, node = result["bounds"], result["node"]
+    figures = {"longest_run": residue.longest_run(bounds, 0, frame_len)}
+    try:
+        left = residue.summing_charge(bounds, node, 0, frame_len)
+    except ReadoutError as error:
+        return figures, str(error)
+    return {"charge_left_packets": float(np.max(np.abs(left))), **figures}, None

@@ -125,6 +125,36 @@ def ideal_count(current, slots):
     return current * slots * SLOT / PACKET
 
 
+def summing_charge(bounds, node, first, last):
+    """Charge left on the summing node one slot after each isolated packet of slots first to last, in packets.
+
+    A packet is isolated when the slots on either side of it carry none. Its charge is read as
+    (C_F + C_PD + C_IN) times the change of IN from the boundary before the packet to the boundary one slot after it.
+    """
+    if not 0 <= first < last < len(bounds.times):
+        raise ReadoutError("frame boundaries outside the run")
+    full = bounds.packets >= 0.5
+    left = []
+    for slot in range(max(first, 1), last - 1):
+        if full[slot] and not full[slot - 1] and not full[slot + 1]:
+            change = bounds.summing[slot + 2] - bounds.summing[slot]
+            left.append(node.feedback * node.ratio * change / PACKET)
+    if not left:
+        raise ReadoutError("the frame holds no isolated packet")
+    return np.array(left)
+
+
+def longest_run(bounds, first, last):
+    """Most packets in consecutive slots from boundary first to boundary last."""
+    if not 0 <= first < last < len(bounds.times):
+        raise ReadoutError("frame boundaries outside the run")
+    longest = length = 0
+    for full in bounds.packets[first:last] >= 0.5:
+        length = length + 1 if full else 0
+        longest = max(longest, length)
+    return longest
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -144,6 +174,9 @@ def offset_current(time, held, calibration, zero, known, feedback=8e-12):
         inside = (time >= start) & (time <= stop)
         if np.count_nonzero(inside) < 3 or stop - start <= 0:
             raise ReadoutError(f"no samples between {start:g} s and {stop:g} s, so a slope is missing")
+        if time[inside][0] - start > SLOT or stop - time[inside][-1] > SLOT:
+            raise ReadoutError(f"the run covers {time[inside][0]:.4g} s to {time[inside][-1]:.4g} s of the window "
+                               f"{start:g} s to {stop:g} s, so it was cut short")
         slopes.append(np.polyfit(time[inside], held[inside], 1)[0])
     with_known, without = slopes
     if with_known - without <= 0:

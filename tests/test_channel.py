@@ -8,7 +8,7 @@ from synthetic import VDD, loop
 SUPPLY = 5e-6
 
 
-def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None, **options):
+def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None, cut=None, **options):
     """A wrdata table of the channel bench from the synthetic loop, with the controller's outputs added."""
     wave, decisions = loop(current, slots, packet=packet, **options)
     time = wave["time"]
@@ -23,7 +23,7 @@ def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, t
         for bit in range(channel.COUNT_BITS):
             bits[bit, during] = VDD * ((count >> bit) & 1)
     columns = {"time": time, "v(clk)": wave["clk"], "v(vint)": wave["vint"], "v(in)": wave["in"],
-               "v(dac_en)": wave["dac_en"], "v(count_valid)": count_valid, "i(vsupply)": np.full_like(time, -SUPPLY),
+               "v(vcm)": np.full_like(time, 0.6), "v(dac_en)": wave["dac_en"], "v(count_valid)": count_valid, "i(vsupply)": np.full_like(time, -SUPPLY),
                "iph": np.full_like(time, current), "idark": np.zeros_like(time), "ipreset": wave["preset"]}
     columns.update({f"v(count{bit})": bits[bit] for bit in range(channel.COUNT_BITS)})
     rows = [" ".join(columns)]
@@ -31,6 +31,8 @@ def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, t
     if truncate:
         rows = rows[:truncate]
         rows[-1] = rows[-1][: len(rows[-1]) // 2]
+    if cut:
+        rows = rows[:1 + int(np.searchsorted(time, cut))]
     path.write_text("\n".join(rows) + "\n")
     return path
 
@@ -57,7 +59,7 @@ def test_preset_at_low_input_reads_right(tmp_path):
 def test_feedback_capacitor_off_nominal_reads_right(tmp_path):
     # C_F at a corner 7.5% above nominal, with IN still settling from reset through the frame
     node = SummingNode(feedback=8.6e-12)
-    table = channel_table(tmp_path / "gain.txt", 20e-9, preset=(8, 3, 1e-6), node=node, settle=(40e-3, 40e-6))
+    table = channel_table(tmp_path / "gain.txt", 20e-9, preset=(8, 3, 1e-6), node=node, settle=(10e-3, 40e-6))
     result = channel.frame_error(channel.load(table, ("iph", "idark", "ipreset")), VDD, 200)
     assert result["feedback_pf"] == pytest.approx(8.6, rel=0.01)
     assert abs(result["err_counts"]) < 0.02
@@ -84,6 +86,24 @@ def test_truncated_table_fails(tmp_path):
         channel.load(path)
 
 
+def test_table_cut_at_a_line_boundary_fails(tmp_path):
+    path = channel_table(tmp_path / "loop.txt", 500e-9, cut=150e-6)
+    with pytest.raises(ReadoutError, match="never ended"):
+        channel.frame_error(channel.load(path), VDD, 200)
+
+
+@pytest.mark.parametrize("settle, fails", [(3e-3, False), (-3e-3, False), (135e-3, True), (-40e-3, True)])
+def test_frame_starting_off_vcm_fails(tmp_path, settle, fails):
+    # IN still settling from a wrong operating point when the frame starts, as at ss_cold and 900 nA
+    path = channel_table(tmp_path / "gain.txt", 500e-9, settle=(settle, 1e-3))
+    wave = channel.load(path)
+    if fails:
+        with pytest.raises(ReadoutError, match="from VCM"):
+            channel.frame_error(wave, VDD, 200)
+    else:
+        assert channel.frame_error(wave, VDD, 200)["start_offset_mv"] == pytest.approx(settle * 1e3, rel=0.05)
+
+
 def test_missing_column_fails(tmp_path):
     path = channel_table(tmp_path / "loop.txt", 500e-9)
     text = path.read_text().replace("v(count_valid)", "v(count_ok)", 1)
@@ -97,19 +117,29 @@ def test_post_prints_the_loop_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(post, "FRAME_LEN", 200)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert post.main(["post", "loop"]) == 0
+    assert post.main(["post", "loop", "0.3"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert abs(float(printed["err_counts"])) < 0.02
     assert float(printed["power_uw"]) == pytest.approx(9.0, rel=1e-6)
+    assert float(printed["charge_left_packets"]) < 1e-6
+    assert int(printed["longest_run"]) == 1
+
+
+def test_post_without_c_in_fails(tmp_path, monkeypatch):
+    channel_table(tmp_path / "loop.txt", 500e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["post", "loop"]) == 2
+    assert post.main(["post", "loop", "a few"]) == 2
 
 
 def test_post_fails_without_its_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert post.main(["post", "loop"]) == 1
+    assert post.main(["post", "loop", "0.3"]) == 1
 
 
-def offset_table(path, offset, calibration=10e-9, packets=False):
+def offset_table(path, offset, calibration=10e-9, packets=False, cut=None, summing_offset=0.0):
     """Zero-input drift of an ideal integrator with the offset deck's calibration window."""
     time = np.arange(0, 392e-6, 20e-9)
     phase = (time - 0.5e-6) % 1e-6
@@ -118,9 +148,13 @@ def offset_table(path, offset, calibration=10e-9, packets=False):
     known = calibration * np.clip(time - start, 0, stop - start)
     vint = 0.6 + (offset * time + known) / 8e-12
     dac_en = np.where(packets & (time > 200e-6) & (time < 201e-6), VDD, 0.0)
-    columns = {"time": time, "v(clk)": clk, "v(vint)": vint, "v(in)": np.full_like(time, 0.6), "v(dac_en)": dac_en}
+    summing = np.full_like(time, 0.6 + summing_offset)
+    columns = {"time": time, "v(clk)": clk, "v(vint)": vint, "v(in)": summing, "v(vcm)": np.full_like(time, 0.6),
+               "v(dac_en)": dac_en}
     rows = [" ".join(columns)] + [" ".join(f"{values[row]:.12e}" for values in columns.values())
                                   for row in range(time.size)]
+    if cut:
+        rows = rows[:1 + int(np.searchsorted(time, cut))]
     (path / "offset.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -141,3 +175,25 @@ def test_offset_with_a_packet_in_the_drift_fails(tmp_path):
     offset_table(tmp_path, 20e-12, packets=True)
     with pytest.raises(ReadoutError, match="holds packets"):
         post.offset(tmp_path, VDD)
+
+
+def test_offset_table_cut_at_a_line_boundary_fails(tmp_path):
+    offset_table(tmp_path, 20e-12, cut=200e-6)
+    with pytest.raises(ReadoutError, match="cut short"):
+        post.offset(tmp_path, VDD)
+
+
+def test_offset_starting_off_vcm_fails(tmp_path):
+    offset_table(tmp_path, 20e-12, summing_offset=3e-3)
+    assert post.offset(tmp_path, VDD)["start_offset_mv"] == pytest.approx(3.0, rel=1e-6)
+    offset_table(tmp_path, 20e-12, summing_offset=-40e-3)
+    with pytest.raises(ReadoutError, match="from VCM"):
+        post.offset(tmp_path, VDD)
+
+
+def test_regularity_of_bursts_leaves_the_charge_left_out():
+    bounds = residue.Boundaries(times=np.arange(9) * 1e-6, vint=np.full(9, 0.9), summing=np.full(9, 0.6),
+                                packets=np.array([0, 1, 1, 0, 1, 1, 1, 0, 0.0]))
+    figures, missing = channel.regularity({"bounds": bounds, "node": SummingNode()}, 8)
+    assert figures == {"longest_run": 3}
+    assert "no isolated packet" in missing

@@ -144,3 +144,40 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time vint\n0 0.5\n1e-6 0.55\n2e-6 0.6\n")
     with pytest.raises(WaveformError, match="no column"):
         read_table(path, ["time", "vint", "in"])
+
+
+def regular_bounds(packets, summing):
+    slots = len(packets)
+    return residue.Boundaries(times=np.arange(slots + 1) * 1e-6, vint=np.full(slots + 1, 0.9),
+                              summing=np.asarray(summing, dtype=float), packets=np.asarray(packets + [0], dtype=float))
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_charge_left_after_an_isolated_packet(scale):
+    # slot 2 and slot 6 hold isolated packets; slots 8 and 9 are a pair and count for nothing here
+    node = SummingNode()
+    per_packet = PACKET / (node.feedback * node.ratio)
+    packets = [0, 0, 1, 0, 0, 0, 1, 0, 1, 1, 0, 0]
+    summing = 0.6 + per_packet * scale * np.array([0, 0, 0, 0.5, 0.05, 0, 0, 0.3, -0.08, 0, 0, 0, 0])
+    left = residue.summing_charge(regular_bounds(packets, summing), node, 0, 12)
+    assert left == pytest.approx([0.05 * scale, -0.08 * scale], abs=1e-9)
+
+
+def test_charge_left_needs_an_isolated_packet():
+    packets = [0, 1, 1, 0, 1, 1, 0, 0]
+    with pytest.raises(ReadoutError, match="no isolated packet"):
+        residue.summing_charge(regular_bounds(packets, np.full(9, 0.6)), SummingNode(), 0, 8)
+
+
+@pytest.mark.parametrize("packets, expected", [([0, 1, 1, 0, 1, 1, 1, 0], 3), ([1, 0, 1, 0, 0, 1, 0, 0], 1),
+                                               ([1, 1, 0, 0, 0, 0, 0, 0], 2), ([0, 0, 0, 0, 0, 1, 1, 1], 3)])
+def test_longest_run_of_packets(packets, expected):
+    assert residue.longest_run(regular_bounds(packets, np.full(9, 0.6)), 0, 8) == expected
+
+
+def test_regularity_outside_the_run_fails():
+    bounds = regular_bounds([0, 1, 0, 0], np.full(5, 0.6))
+    with pytest.raises(ReadoutError, match="outside"):
+        residue.longest_run(bounds, 0, 9)
+    with pytest.raises(ReadoutError, match="outside"):
+        residue.summing_charge(bounds, SummingNode(), 0, 9)

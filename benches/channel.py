@@ -1,0 +1,154 @@
+"""Whole-channel benches: C_IN at the corner first, then the channel decks one after another, then the readout.
+
+Usage: python3 benches/channel.py loop|gain|offset, as a sign-off command bench. SIGNOFF_IPH sets the loop
+bench's photocurrent (make convert).
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cuspa import netlist, post  # noqa: E402
+from cuspa.residue import ReadoutError, SummingNode  # noqa: E402
+
+GAIN_INPUTS_NA = [20, 60, 200, 500, 900]
+IMAGES = ("cuspa_ctrl.vvp", "cuspa_ctrl_fast.vvp")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(name, header, cells, params=None, replace=None):
+    """A bench deck with the sign-off header and cells, absolute includes and the run's own controller."""
+    title, *body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    text = "\n".join(body)
+    text = re.sub(r"^\.include benches/lib/controller\.spice$", ".include controller.spice", text, flags=re.M)
+    text = re.sub(r"^\.include (benches|spice)/", lambda match: f".include {ROOT}/{match.group(1)}/", text, flags=re.M)
+    for key, value in (params or {}).items():
+        text, found = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value}", text, flags=re.M)
+        if found != 1:
+            raise BenchError(f"{name}.sp has no single .param {key}")
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise BenchError(f"{name}.sp has no {old}")
+        text = text.replace(old, new)
+    return f"{title}\n.include {header}\n.include {cells}\n{text}\n"
+
+
+def prepare(folder):
+    # ngspice lowercases the sim_args path, so the run links the images under lowercase names beside the deck
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    text = (ROOT / "benches" / "lib" / "controller.spice").read_text()
+    for image in IMAGES:
+        target = ROOT / "build" / "rtl" / image
+        if not target.is_file():
+            raise BenchError(f"{target} is missing; run make rtl")
+        link = folder / image
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(target)
+        text = text.replace(f"$ROOT/build/rtl/{image}", f"./{image}")
+    (folder / "controller.spice").write_text(text)
+
+
+def simulate(folder, name, text):
+    """Runs one deck in the folder and returns its log; any failure of ngspice is an error."""
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"channel: {name}.sp took {used:.1f} s of user CPU", file=sys.stderr, flush=True)
+    log = log_path.read_text()
+    if status or re.search(r"^\s*error", log, flags=re.M | re.I):
+        raise BenchError(f"ngspice failed on {name}.sp (exit {status}); see {log_path}")
+    return log
+
+
+def input_capacitance(folder, header, cells):
+    """C_IN at this corner and sample, checked against a known 1 pF."""
+    feedback = netlist.capacitors_between(Path(cells).read_text(), "integrator", "in", "vint", "xchannel.xintegrator")
+    text = deck("input_cap", header, cells, replace={"feedback_capacitance": " + ".join(feedback)})
+    figures = dict(FIGURE.findall(simulate(folder, "input_cap", text)))
+    try:
+        c_in, c_test = float(figures["c_in_pf"]), float(figures["c_test_pf"])
+    except (KeyError, ValueError):
+        raise BenchError(f"input_cap.sp printed no C_IN; see {folder / 'input_cap.log'}") from None
+    if not 0.99 < c_test < 1.01:
+        raise BenchError(f"a known 1 pF at IN read {c_test:.4g} pF, so the C_IN method is wrong")
+    if not 0 < c_in < 2:
+        raise BenchError(f"C_IN of {c_in:.4g} pF is outside any plausible range")
+    return c_in, figures
+
+
+def loop(folder, header, cells, node):
+    iph = os.environ.get("SIGNOFF_IPH", "500n")
+    simulate(folder, "loop", deck("loop", header, cells, params={"iph": iph}))
+    return post.loop(folder, float(os.environ["SIGNOFF_VDD"]), node)
+
+
+def gain(folder, header, cells, node):
+    # one process at a time: d_cosim serves one simulation a process, and a bench holds one core
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures, errors = {}, []
+    for current_na in GAIN_INPUTS_NA:
+        name = f"gain_{current_na}na"
+        text = deck("gain", header, cells, params={"iph": f"{current_na}n"},
+                    replace={"wrdata gain.txt": f"wrdata {name}.txt"})
+        simulate(folder, name, text)
+        error_pct, result = post.gain(folder / f"{name}.txt", vdd, current_na, node)
+        figures[f"error_pct_{current_na}na"] = error_pct
+        figures[f"count_{current_na}na"] = result["count"]
+        figures[f"start_offset_{current_na}na_mv"] = result["start_offset_mv"]
+        errors.append(error_pct)
+    figures["error_pct"] = abs(max(errors, key=abs))
+    return figures
+
+
+def offset(folder, header, cells, node):
+    simulate(folder, "offset", deck("offset", header, cells))
+    return post.offset(folder, float(os.environ["SIGNOFF_VDD"]), node)
+
+
+BENCHES = {"loop": loop, "gain": gain, "offset": offset}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 benches/channel.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"channel: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR or SIGNOFF_VDD missing or wrong ({error})",
+              file=sys.stderr)
+        return 2
+    try:
+        prepare(folder)
+        c_in, _ = input_capacitance(folder, header, cells)
+        print(f"c_in_pf = {c_in:.6g}", flush=True)
+        figures = BENCHES[argv[1]](folder, header, cells, SummingNode(input=c_in * 1e-12))
+    except (BenchError, ReadoutError) as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
