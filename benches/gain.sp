@@ -47,9 +47,10 @@ set wr_vecnames
 save time v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) i(vpreset)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
-* xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device evaluations leak
-* tens of picoamperes from the summing node. Gear settles the bias and reads the offset exactly as this does.
-option xtrtol=7 klu
+* Gear, because trapezoidal integration stalls on a timestep too small at the end of the supply ramp at
+* ff_hot. xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device
+* evaluations leak tens of picoamperes from the summing node.
+option method=gear xtrtol=7 klu
 tran 10n 212u 0 50n
 let iph = 0 * time + iph_value
 let idark = 0 * time + idark_value

@@ -39,9 +39,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save time v(clk) v(vint) v(in) v(vcm) v(dac_en)
-* xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device evaluations leak
-* tens of picoamperes from the summing node. Gear settles the bias and reads the offset exactly as this does.
-option xtrtol=7 klu
+* Gear, because trapezoidal integration stalls on a timestep too small at the end of the supply ramp at
+* ff_hot. xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device
+* evaluations leak tens of picoamperes from the summing node.
+option method=gear xtrtol=7 klu
 tran 10n 392u 0 50n
 wrdata offset.txt v(clk) v(vint) v(in) v(vcm) v(dac_en)
 .endc
