@@ -1,7 +1,6 @@
-"""Whole-channel benches: C_IN at the corner first, then the channel decks one after another, then the readout.
+"""Usage: python3 benches/channel.py loop|gain|offset, as a sign-off command bench.
 
-Usage: python3 benches/channel.py loop|gain|offset, as a sign-off command bench. SIGNOFF_IPH sets the loop
-bench's photocurrent (make convert).
+SIGNOFF_IPH, set by signoff sim --at iph=..., sets the loop bench's photocurrent (make convert).
 """
 
 import os
@@ -81,16 +80,19 @@ def input_capacitance(folder, header, cells):
     """C_IN at this corner and sample, checked against a known 1 pF."""
     feedback = netlist.capacitors_between(Path(cells).read_text(), "integrator", "in", "vint", "xchannel.xintegrator")
     text = deck("input_cap", header, cells, replace={"feedback_capacitance": " + ".join(feedback)})
-    figures = dict(FIGURE.findall(simulate(folder, "input_cap", text)))
+    return checked_capacitance(dict(FIGURE.findall(simulate(folder, "input_cap", text))))
+
+
+def checked_capacitance(figures):
     try:
         c_in, c_test = float(figures["c_in_pf"]), float(figures["c_test_pf"])
     except (KeyError, ValueError):
-        raise BenchError(f"input_cap.sp printed no C_IN; see {folder / 'input_cap.log'}") from None
+        raise BenchError("input_cap.sp printed no C_IN or no check") from None
     if not 0.99 < c_test < 1.01:
         raise BenchError(f"a known 1 pF at IN read {c_test:.4g} pF, so the C_IN method is wrong")
     if not 0 < c_in < 2:
         raise BenchError(f"C_IN of {c_in:.4g} pF is outside any plausible range")
-    return c_in, figures
+    return c_in
 
 
 def loop(folder, header, cells, node):
@@ -139,7 +141,7 @@ def main(argv):
         return 2
     try:
         prepare(folder)
-        c_in, _ = input_capacitance(folder, header, cells)
+        c_in = input_capacitance(folder, header, cells)
         print(f"c_in_pf = {c_in:.6g}", flush=True)
         figures = BENCHES[argv[1]](folder, header, cells, SummingNode(input=c_in * 1e-12))
     except (BenchError, ReadoutError) as error:

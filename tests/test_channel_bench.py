@@ -1,0 +1,50 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("channel_bench", ROOT / "benches" / "channel.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_deck_takes_the_header_cells_and_parameters():
+    text = bench.deck("gain", "/run/header.spice", "/run/cells.spice", params={"iph": "20n"},
+                      replace={"wrdata gain.txt": "wrdata gain_20na.txt"})
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param iph=20n" in lines and ".param iph=500n" not in lines
+    assert ".include controller.spice" in lines
+    assert f".include {ROOT}/spice/cuspa_channel.spice" in lines
+    assert any(line.startswith("wrdata gain_20na.txt") for line in lines)
+
+
+def test_deck_without_the_parameter_fails():
+    with pytest.raises(bench.BenchError, match="no single .param"):
+        bench.deck("offset", "/h", "/c", params={"iph": "20n"})
+
+
+def test_input_capacitance_deck_needs_its_feedback_capacitance():
+    with pytest.raises(bench.BenchError, match="has no"):
+        bench.deck("gain", "/h", "/c", replace={"feedback_capacitance": "1p"})
+    text = bench.deck("input_cap", "/h", "/c", replace={"feedback_capacitance": "8p"})
+    assert "let feedback = 8p" in text
+
+
+def test_figures_are_read_from_a_log():
+    log = "c_f_pf = 8.12045\nnoise\nc_in_pf = 0.196482\nc_test_pf = 0.999999\n"
+    assert dict(bench.FIGURE.findall(log)) == {"c_f_pf": "8.12045", "c_in_pf": "0.196482", "c_test_pf": "0.999999"}
+
+
+@pytest.mark.parametrize("figures, message", [({"c_in_pf": "0.2", "c_test_pf": "0.5"}, "known 1 pF"),
+                                              ({"c_in_pf": "0.2", "c_test_pf": "2.0"}, "known 1 pF"),
+                                              ({"c_in_pf": "-0.1", "c_test_pf": "1.0"}, "plausible"),
+                                              ({"c_in_pf": "0.2"}, "no C_IN"), ({"c_in_pf": "", "c_test_pf": "1"}, "no C_IN")])
+def test_a_wrong_capacitance_reading_fails(figures, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.checked_capacitance(figures)
+
+
+def test_a_checked_capacitance_reading_passes():
+    assert bench.checked_capacitance({"c_in_pf": "0.196482", "c_test_pf": "0.999999"}) == pytest.approx(0.196482)
