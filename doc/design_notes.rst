@@ -131,7 +131,8 @@ and 0.13 mV from it when INT_RST falls, so the eight reset slots of the settled-
 
 The readout fails a frame, or the offset deck's calibration window, that starts with IN more than 10 mV from
 VCM. In reset IN sits within the OTA's input offset of VCM (1.9 mV sigma). In the sign-off runs at tt, ss_cold
-and ff_hot (commit 3864636) every settled start lies within 0.3 mV of VCM.
+and ff_hot (commit 3864636) every settled start lies within 0.3 mV of VCM, and in the five mismatch samples of the
+gain and offset benches at tt within 3.2 mV.
 
 Time-step settings of the channel decks
 ---------------------------------------
