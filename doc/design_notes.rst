@@ -125,103 +125,6 @@ single devices with ``nf``.
 Stability bench (``signoff sim``, schematic of commit 4114ee6, and ``signoff run signoff/integrator.toml``,
 extracted cell of commit 9a7b658):
 
-Floating detector output in the delay chain
--------------------------------------------
-The detector output ``det`` of each delay chain is pulled low while CLK is low and was left floating while CLK is
-high, until the detector pull-up lifts it. With only a few femtofarads and no conductance on that node, one long
-time step could settle it high, and the regeneration device then pulled the timing node low (chain A fell from
-1.75 V to 0.08 V in one 28 ns step, offset bench at 70 C with xtrtol=7, commit 5bdb530). A keeper of three
-0.42/10 nfet_01v8 in series, gated by ``detb``, now holds ``det`` low with about 4 uS and lets go once the output
-buffer switches. A single 0.42/20 device cannot serve, because its BSIM4 parameter check fails at ss (negative
-pclm) and the run ends in NaN.
-
-The keeper delays the decision, because the detector pull-up must first carry the keeper's current. At
-VINT = VREF +- 10 mV the decision now takes 251 ns at tt, 370 ns at ss_cold and 170 ns at ff_hot, against 200 ns,
-303 ns and 131 ns without the keeper (comparator bench, schematic, commit bb398ee). The same offset deck without
-the keeper at xtrtol=7 gave no false packet in five mismatch samples at 70 C at commit cae9c31, so the event
-could not be reproduced once the PD latch was mended, and the keeper stands as the cure for its cause.
-
-Operating point of the settled-start decks
-------------------------------------------
-d_cosim holds INT_RST low in the operating point, so C_F is open there and the OTA has no feedback. At ss_cold
-and 900 nA that operating point put IN at -0.51 V and VINT on the rail, and IN was still 135 mV above VCM when
-INT_RST fell after the eight reset slots (gain deck cut to 30 us, commit cae9c31). The gain and offset decks now
-start IN and VINT at VCM with ``.ic`` (without ``uic``). In the same run IN then sits 0.9 mV from VCM after 5 us
-and 0.13 mV from it when INT_RST falls, so the eight reset slots of the settled-start controller are kept.
-
-The readout fails a frame, or the offset deck's calibration window, that starts with IN more than 10 mV from
-VCM. In reset IN sits within the OTA's input offset of VCM (1.9 mV sigma). In the sign-off runs at tt, ss_cold
-and ff_hot (commit 3864636) every settled start lies within 0.3 mV of VCM, and in the five mismatch samples of the
-gain and offset benches at tt within 3.2 mV.
-
-Time-step settings of the channel decks
----------------------------------------
-The channel decks run with ``method=gear xtrtol=7 klu`` and a 50 ns largest step, without ``bypass``. Each
-setting was judged on count plus residue against a tight run (gear, xtrtol=1, 20 ns largest step) of the gain
-deck of commit 7a8008c at tt, on the schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - setting
-     - error at 20 nA
-     - error at 500 nA
-     - iterations at 500 nA
-   * - tight run
-     - -0.0008 count
-     - +0.0065 count
-     - 346,651
-   * - gear, xtrtol=7, klu (chosen)
-     - -0.0003 count
-     - +0.0008 count
-     - 140,467
-   * - the same with a 200 ns largest step
-     - +0.0060 count
-     - -0.0020 count
-     - 128,967
-   * - trapezoidal, xtrtol=7, klu
-     - -0.0063 count
-     - +0.0050 count
-     - 107,669
-   * - gear, xtrtol=7, klu, bypass=1
-     - +0.0025 count
-     - -0.0044 count
-     - 142,734
-   * - trapezoidal, xtrtol=7, klu, bypass=1, 200 ns
-     - -0.0206 count
-     - +0.0419 count
-     - 97,937
-
-``bypass=1`` halves the device evaluation time, but it skips devices whose terminals move less than the
-tolerance, and their charge is then lost. In the offset deck of the same commit at 70 C (mismatch sample 1, cut
-to 200 us) it read -75 pA with gear and +2 pA with trapezoidal integration, where both methods read +17.1 pA
-without it. In the
-loop deck it also bent the bias settling: the IDAC current wandered by 0.15% after 240 us with trapezoidal
-integration and took 233 us to reach 0.1% with gear.
-
-Without ``bypass`` the two methods agree at tt and ss_cold: from the supply ramp the IDAC current reaches 0.1%
-of its final value 142.5 us into the loop deck at tt and 139.5 us at ss_cold with either, monotonically, and
-within 0.01% after 190 us. At ff_hot trapezoidal integration stopped with a timestep too small 21 us into the
-ramp (on the body node of chain B's detector pull-up), while gear reached 0.1% at 146.5 us. Gear costs about
-30% more iterations than trapezoidal integration and is used in every channel deck. The 0.15% tail of the bias
-bench at tt does not appear in these decks by either method.
-
-Summing-node capacitance
-------------------------
-The residue readout takes the summing-node charge as (C_F + C_PD + C_IN) times the change of IN. C_IN, the
-capacitance at IN besides C_F and the photodiode, is measured at the start of every loop, gain and offset run,
-at the corner and sample of that run (``benches/input_cap.sp``). The channel sits at rest with the clock low,
-and a servo (an inductor with a 0.3 V source from VINT to IN) sets the loop's operating point while leaving the
-loop closed through C_F above a few hertz. An AC current into IN gives
-
-    C_IN = Im((1 - v_IN / R_sh) / v_IN) / omega - C_PD - C_F (1 - Re(v_VINT / v_IN))
-
-where R_sh is the photodiode's 1 GOhm shunt and C_F is read from the integrator's own feedback capacitor
-instances, their mismatch included. A known 1 pF
-added at IN reads back as 1.000 pF. C_IN is taken at 20 kHz, where the loop gain is about 10. It falls above
-100 kHz (0.19 pF at 100 kHz, 0.07 pF at 630 kHz, negative above 1 MHz at tt), where the OTA's phase shift turns
-part of the input current into a loss.
-
 .. list-table::
    :header-rows: 1
 
@@ -257,40 +160,6 @@ part of the input current into a loss.
 Whole channel at 500 nA, scratch copy of the gain deck with the sign-off header (one ngspice process, 212 slots).
 The charge is (C_F + C_PD + C_IN) times the change of IN from the boundary before a run of packets to the boundary
 one slot after it ends, in packets. Runs and VINT are counted from 20 us on, after the preset.
-
-     - C_IN
-   * - tt
-     - 0.196 pF
-   * - ss_cold
-     - 0.190 pF
-   * - ff_hot
-     - 0.205 pF
-   * - tt at 70 C
-     - 0.202 pF
-
-The readout is sensitive to both capacitances wherever IN has moved between the frame's boundaries, and the
-present integrator leaves IN tens of millivolts from its start after a burst of packets. Read again from the
-gain runs of the table above (20 nA and 500 nA at tt), C_PD 2% high moves the gain error by -0.69% at 20 nA and
--0.02% at 500 nA, and C_IN 0.3 pF high by -0.51% and -0.015%. Taking C_IN as zero moves it by +0.34% at 20 nA.
-
-Readout of a cut run
---------------------
-The offset readout fitted its two slopes to whatever boundaries lay inside each window, so a table cut cleanly at
-a line boundary at 200 us of 392 us read 20 pA and passed. Each window must now hold boundaries within one slot of
-both of its ends. A channel frame already failed without its count_valid, and tests cut both tables at a line
-boundary.
-
-Run cost
---------
-A clean clone on a slower machine ran the gain bench's five inputs as five ngspice processes inside one sign-off
-worker, the load rose near 20, and the loop bench at tt ran past its 30-minute time-out. Each channel bench now
-runs one ngspice at a time: the C_IN deck, then the channel deck or the gain deck at each input in turn.
-
-CPU times below are user time of one ngspice thread on this machine, from the sign-off runs of commit 3864636
-(``signoff sim`` at tt, ss_cold and ff_hot with ``-j 2``, schematic). The machine's speed varies with the load of
-other jobs, so each figure is given with the supply figure, the user CPU of ``signoff sim signoff/cuspa.toml
-supply --corner tt``, measured beside it: 26.8 s during these runs, and 14.8 s to 16.0 s when the machine was
-idle.
 
 .. list-table::
    :header-rows: 1
@@ -379,8 +248,8 @@ extract at their drawn length. The first DRC runs found metal1 spacing errors wh
 the generator's gate contacts, and minimum-area errors on the unused bottom contacts of the 0.15 um devices. The
 gate bars now match the contacts' height, and the bottom contacts get a bar of the same size.
 
-Crossings
----------
+Integrator crossings
+--------------------
 The stability bench was run once on the extracted cell (``signoff sim`` of a scratch configuration, commit 9a7b658)
 at the crossings of the specification's ranges.
 
@@ -533,8 +402,8 @@ femtocoulombs that changed sign from one supply to the next. Between packets the
 way: trapezoidal integration rang on the idac's OUT node, about 1 fF of wiring behind the zero-volt meter. The
 supply bench now runs with gear, which reads 0.006% at both crossings and takes less CPU than before.
 
-Crossings
----------
+Bias and idac crossings
+-----------------------
 The bias and supply benches were run once at each crossing from a scratch copy of the channel configuration, on
 the schematics and with the bias and idac cells extracted (``signoff sim``, this note's commit). The pedestal is
 printed at the corner's temperature and at 70 C, where the offset row holds it.
@@ -559,6 +428,144 @@ printed at the corner's temperature and at 70 C, where the offset row holds it.
 Every crossing keeps IDAC within 0.04% of 1.25 uA, the pedestal error at 256 us below 0.002 pA and the IREF pin
 above -0.04 V. The two failures that these runs found, the pedestal at ff and 0 C and the supply bench's ringing,
 are mended as described above, and the table shows the mended design.
+
+Floating detector output in the delay chain
+-------------------------------------------
+The detector output ``det`` of each delay chain is pulled low while CLK is low and was left floating while CLK is
+high, until the detector pull-up lifts it. With only a few femtofarads and no conductance on that node, one long
+time step could settle it high, and the regeneration device then pulled the timing node low (chain A fell from
+1.75 V to 0.08 V in one 28 ns step, offset bench at 70 C with xtrtol=7, commit 5bdb530). A keeper of three
+0.42/10 nfet_01v8 in series, gated by ``detb``, now holds ``det`` low with about 4 uS and lets go once the output
+buffer switches. A single 0.42/20 device cannot serve, because its BSIM4 parameter check fails at ss (negative
+pclm) and the run ends in NaN.
+
+The keeper delays the decision, because the detector pull-up must first carry the keeper's current. At
+VINT = VREF +- 10 mV the decision now takes 251 ns at tt, 370 ns at ss_cold and 170 ns at ff_hot, against 200 ns,
+303 ns and 131 ns without the keeper (comparator bench, schematic, commit bb398ee). The same offset deck without
+the keeper at xtrtol=7 gave no false packet in five mismatch samples at 70 C at commit cae9c31, so the event
+could not be reproduced once the PD latch was mended, and the keeper stands as the cure for its cause.
+
+Operating point of the settled-start decks
+------------------------------------------
+d_cosim holds INT_RST low in the operating point, so C_F is open there and the OTA has no feedback. At ss_cold
+and 900 nA that operating point put IN at -0.51 V and VINT on the rail, and IN was still 135 mV above VCM when
+INT_RST fell after the eight reset slots (gain deck cut to 30 us, commit cae9c31). The gain and offset decks now
+start IN and VINT at VCM with ``.ic`` (without ``uic``). In the same run IN then sits 0.9 mV from VCM after 5 us
+and 0.13 mV from it when INT_RST falls, so the eight reset slots of the settled-start controller are kept.
+
+The readout fails a frame, or the offset deck's calibration window, that starts with IN more than 10 mV from
+VCM. In reset IN sits within the OTA's input offset of VCM (1.9 mV sigma). In the sign-off runs at tt, ss_cold
+and ff_hot (commit 3864636) every settled start lies within 0.3 mV of VCM, and in the five mismatch samples of the
+gain and offset benches at tt within 3.2 mV.
+
+Time-step settings of the channel decks
+---------------------------------------
+The channel decks run with ``method=gear xtrtol=7 klu`` and a 50 ns largest step, without ``bypass``. Each
+setting was judged on count plus residue against a tight run (gear, xtrtol=1, 20 ns largest step) of the gain
+deck of commit 7a8008c at tt, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - error at 20 nA
+     - error at 500 nA
+     - iterations at 500 nA
+   * - tight run
+     - -0.0008 count
+     - +0.0065 count
+     - 346,651
+   * - gear, xtrtol=7, klu (chosen)
+     - -0.0003 count
+     - +0.0008 count
+     - 140,467
+   * - the same with a 200 ns largest step
+     - +0.0060 count
+     - -0.0020 count
+     - 128,967
+   * - trapezoidal, xtrtol=7, klu
+     - -0.0063 count
+     - +0.0050 count
+     - 107,669
+   * - gear, xtrtol=7, klu, bypass=1
+     - +0.0025 count
+     - -0.0044 count
+     - 142,734
+   * - trapezoidal, xtrtol=7, klu, bypass=1, 200 ns
+     - -0.0206 count
+     - +0.0419 count
+     - 97,937
+
+``bypass=1`` halves the device evaluation time, but it skips devices whose terminals move less than the
+tolerance, and their charge is then lost. In the offset deck of the same commit at 70 C (mismatch sample 1, cut
+to 200 us) it read -75 pA with gear and +2 pA with trapezoidal integration, where both methods read +17.1 pA
+without it. In the
+loop deck it also bent the bias settling: the IDAC current wandered by 0.15% after 240 us with trapezoidal
+integration and took 233 us to reach 0.1% with gear.
+
+Without ``bypass`` the two methods agree at tt and ss_cold: from the supply ramp the IDAC current reaches 0.1%
+of its final value 142.5 us into the loop deck at tt and 139.5 us at ss_cold with either, monotonically, and
+within 0.01% after 190 us. At ff_hot trapezoidal integration stopped with a timestep too small 21 us into the
+ramp (on the body node of chain B's detector pull-up), while gear reached 0.1% at 146.5 us. Gear costs about
+30% more iterations than trapezoidal integration and is used in every channel deck. The 0.15% tail of the bias
+bench at tt does not appear in these decks by either method.
+
+Summing-node capacitance
+------------------------
+The residue readout takes the summing-node charge as (C_F + C_PD + C_IN) times the change of IN. C_IN, the
+capacitance at IN besides C_F and the photodiode, is measured at the start of every loop, gain and offset run,
+at the corner and sample of that run (``benches/input_cap.sp``). The channel sits at rest with the clock low,
+and a servo (an inductor with a 0.3 V source from VINT to IN) sets the loop's operating point while leaving the
+loop closed through C_F above a few hertz. An AC current into IN gives
+
+    C_IN = Im((1 - v_IN / R_sh) / v_IN) / omega - C_PD - C_F (1 - Re(v_VINT / v_IN))
+
+where R_sh is the photodiode's 1 GOhm shunt and C_F is read from the integrator's own feedback capacitor
+instances, their mismatch included. A known 1 pF
+added at IN reads back as 1.000 pF. C_IN is taken at 20 kHz, where the loop gain is about 10. It falls above
+100 kHz (0.19 pF at 100 kHz, 0.07 pF at 630 kHz, negative above 1 MHz at tt), where the OTA's phase shift turns
+part of the input current into a loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C_IN
+   * - tt
+     - 0.196 pF
+   * - ss_cold
+     - 0.190 pF
+   * - ff_hot
+     - 0.205 pF
+   * - tt at 70 C
+     - 0.202 pF
+
+The readout is sensitive to both capacitances wherever IN has moved between the frame's boundaries, and the
+present integrator leaves IN tens of millivolts from its start after a burst of packets. Read again from the
+gain runs of the table above (20 nA and 500 nA at tt), C_PD 2% high moves the gain error by -0.69% at 20 nA and
+-0.02% at 500 nA, and C_IN 0.3 pF high by -0.51% and -0.015%. Taking C_IN as zero moves it by +0.34% at 20 nA.
+
+Readout of a cut run
+--------------------
+The offset readout fitted its two slopes to whatever boundaries lay inside each window, so a table cut cleanly at
+a line boundary at 200 us of 392 us read 20 pA and passed. Each window must now hold boundaries within one slot of
+both of its ends. A channel frame already failed without its count_valid, and tests cut both tables at a line
+boundary.
+
+Run cost
+--------
+A clean clone on a slower machine ran the gain bench's five inputs as five ngspice processes inside one sign-off
+worker, the load rose near 20, and the loop bench at tt ran past its 30-minute time-out. Each channel bench now
+runs one ngspice at a time: the C_IN deck, then the channel deck or the gain deck at each input in turn.
+
+CPU times below are user time of one ngspice thread on this machine, from the sign-off runs of commit 3864636
+(``signoff sim`` at tt, ss_cold and ff_hot with ``-j 2``, schematic). The machine's speed varies with the load of
+other jobs, so each figure is given with the supply figure, the user CPU of ``signoff sim signoff/cuspa.toml
+supply --corner tt``, measured beside it: 26.8 s during these runs, and 14.8 s to 16.0 s when the machine was
+idle.
+
+.. list-table::
+   :header-rows: 1
 
    * - bench
      - runs
