@@ -13,19 +13,24 @@ module cuspa_ctrl #(
 );
 
     localparam int SETTLE_BITS = $clog2(RESET_SLOTS + 1);
+    localparam int RUN_LIMIT = 32;
 
     logic [SETTLE_BITS-1:0] settle;
-    logic                   decision;
     logic [13:0]            length;
     logic [13:0]            slot;
     logic [13:0]            tally;
-    logic                   last_full;
+    logic [5:0]             run;
+    logic                   run_seen;
+    logic                   last_over;
 
     logic        reset_end;
     logic [13:0] total;
     logic        frame_end;
     logic        frame_start;
     logic        full;
+    logic [5:0]  run_next;
+    logic        run_over;
+    logic        over;
 
     // length stays 0 through reset and while idle, so no frame can end then
     assign reset_end   = int_rst && settle == SETTLE_BITS'(RESET_SLOTS);
@@ -34,20 +39,30 @@ module cuspa_ctrl #(
     assign frame_start = int_rst ? reset_end : length == 0 || frame_end;
     assign full        = total == length;
 
-    // pd is sampled on the falling edge, while the phase detector holds its decision. A decision taken
-    // during reset is dropped, so the first packet can come no earlier than slot 1 of frame 0.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            decision <= 1'b0;
-        else
-            decision <= pd && !int_rst;
-    end
+    // Over range: a frame is flagged when it is full, or when it holds a run of RUN_LIMIT packets, which
+    // no input below about 1.2 uA gives. The run counts across frame boundaries.
+    assign run_next = !dac_en ? '0 : run == 6'(RUN_LIMIT) ? run : run + 6'd1;
+    assign run_over = run_next == 6'(RUN_LIMIT);
+    assign over     = full || run_seen || run_over;
 
+    // pd is sampled on the rising edge, while the phase detector still holds the decision that the race in
+    // the second half of the last slot made. A decision taken during reset is dropped, so the first packet
+    // can come no earlier than slot 1 of frame 0.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             dac_en <= 1'b0;
         else
-            dac_en <= decision;
+            dac_en <= pd && !int_rst;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run      <= '0;
+            run_seen <= 1'b0;
+        end else begin
+            run      <= run_next;
+            run_seen <= !frame_start && (run_seen || run_over);
+        end
     end
 
     // integrator reset
@@ -85,13 +100,13 @@ module cuspa_ctrl #(
             count       <= '0;
             count_valid <= 1'b0;
             over_range  <= 1'b0;
-            last_full   <= 1'b0;
+            last_over   <= 1'b0;
         end else begin
             count_valid <= frame_end;
             if (frame_end) begin
                 count      <= total;
-                over_range <= full || last_full;
-                last_full  <= full;
+                over_range <= over || last_over;
+                last_over  <= over;
             end
         end
     end

@@ -41,13 +41,13 @@ def run(vvp_file, test):
     return result.returncode, figures, log
 
 
-@pytest.mark.parametrize("test", ["two_frames", "over_range", "length_changes", "longest_frame", "random"])
+@pytest.mark.parametrize("test", ["two_frames", "over_range", "long_runs", "length_changes", "longest_frame", "random"])
 def test_frames(benches, test):
     code, figures, log = run(benches[8], test)
     assert code == 0 and figures == {"failures": 0, "reset_unknowns": 0}, log
 
 
-@pytest.mark.parametrize("test", ["reset", "two_frames", "over_range"])
+@pytest.mark.parametrize("test", ["reset", "two_frames", "over_range", "long_runs"])
 def test_full_reset_length(benches, test):
     code, figures, log = run(benches[256], test)
     assert code == 0 and figures == {"failures": 0, "reset_unknowns": 0}, log

@@ -12,8 +12,8 @@ rclk clks clk 1k
 vrst rsts 0 pwl(0 0 0.8u 0 0.81u {vdd})
 rrst rsts rst_n 1k
 
-* pd high from 100 ns into every third slot to the next rising edge, with slow edges
-vpd pds 0 pulse(0 {vdd} 1.1u 100n 20n 780n 3u)
+* pd high from 600 ns into every third slot to the next falling edge, with slow edges
+vpd pds 0 pulse(0 {vdd} 1.5u 100n 20n 880n 3u)
 rpd pds pd 1k
 
 xctrl vdd vss clk rst_n pd dac_en int_rst count_valid over_range

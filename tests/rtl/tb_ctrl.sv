@@ -7,11 +7,12 @@ module tb_ctrl;
     localparam int PERIOD = 1000;
     localparam int MAX_SLOTS = 40000;
 
-    // shapes of the phase detector output within a slot
+    // shapes of the phase detector output for the race in the second half of a slot
     localparam int PD_LOW = 0;
-    localparam int PD_HELD = 1;   // high from 100 ns to the next rising edge
-    localparam int PD_EARLY = 2;  // high from 100 ns to 400 ns, gone before the falling edge
-    localparam int PD_LATE = 3;   // high from 600 ns, after the falling edge
+    localparam int PD_HELD = 1;   // high from 600 ns to the next falling edge
+    localparam int PD_EARLY = 2;  // high from 600 ns to 900 ns, gone before the rising edge
+    localparam int PD_LATE = 3;   // high from 20 ns after the next rising edge to the next falling edge
+    localparam int RUN_LIMIT = 32;
 
     logic        clk, rst_n, pd;
     logic [13:0] frame_len;
@@ -62,19 +63,20 @@ module tb_ctrl;
     task automatic run(input int slots);
         for (int n = 1; n <= slots; n++) begin
             clk = 1;
-            #1 pd = 0;
-            #19;
+            #20;
             seen_dac_en[n] = dac_en;
             seen_int_rst[n] = int_rst;
             seen_valid[n] = count_valid;
             seen_over[n] = over_range;
             seen_count[n] = count;
-            #80 pd = pd_shape[n] == PD_HELD || pd_shape[n] == PD_EARLY;
-            #200 if (length_plan[n] >= 0) frame_len = length_plan[n];
-            #100 if (pd_shape[n] == PD_EARLY) pd = 0;
-            #100 clk = 0;
-            #100 if (pd_shape[n] == PD_LATE) pd = 1;
-            #400;
+            if (pd_shape[n - 1] == PD_LATE)
+                pd = 1;
+            #280 if (length_plan[n] >= 0) frame_len = length_plan[n];
+            #200 clk = 0;
+            pd = 0;
+            #100 pd = pd_shape[n] == PD_HELD || pd_shape[n] == PD_EARLY;
+            #300 if (pd_shape[n] == PD_EARLY) pd = 0;
+            #100;
         end
     endtask
 
@@ -96,22 +98,28 @@ module tb_ctrl;
     int want_count[MAX_SLOTS];
 
     task automatic predict(input int slots, input int first_length);
-        int length, position, tally, value;
-        bit previous_full, full;
+        int length, position, tally, value, packets_in_row;
+        bit previous_over, over, long_run;
         int count_now, over_now;
 
         value = first_length;
         length = 0;
         count_now = 0;
         over_now = 0;
-        previous_full = 0;
+        previous_over = 0;
+        packets_in_row = 0;
+        long_run = 0;
         for (int n = 1; n <= slots; n++) begin
             want_dac_en[n] = n > 1 && pd_shape[n - 1] == PD_HELD && n - 1 > RESET_SLOTS;
             want_valid[n] = 0;
+            if (n > 1)
+                packets_in_row = want_dac_en[n - 1] ? packets_in_row + 1 : 0;
+            long_run = long_run || packets_in_row >= RUN_LIMIT;
             if (n == RESET_SLOTS + 1) begin
                 length = value;
                 position = 0;
                 tally = 0;
+                long_run = 0;
             end else if (n > RESET_SLOTS + 1) begin
                 tally += want_dac_en[n - 1];
                 position++;
@@ -119,15 +127,17 @@ module tb_ctrl;
                     length = value;
                     position = 0;
                     tally = 0;
+                    long_run = 0;
                 end else if (position == length) begin
                     want_valid[n] = 1;
                     count_now = tally;
-                    full = tally == length;
-                    over_now = full || previous_full;
-                    previous_full = full;
+                    over = tally == length || long_run;
+                    over_now = over || previous_over;
+                    previous_over = over;
                     length = value;
                     position = 0;
                     tally = 0;
+                    long_run = 0;
                 end
             end
             want_count[n] = count_now;
@@ -226,6 +236,29 @@ module tb_ctrl;
         compare(slots);
     endtask
 
+    // runs of packets in frames that are not full, over range from reset release included
+    task automatic long_runs();
+        int slots = RESET_SLOTS + 510;
+        int base = RESET_SLOTS;
+
+        hold_pd(base, base + 98);
+        hold_pd(base + 130, base + 160);
+        hold_pd(base + 230, base + 261);
+        hold_pd(base + 390, base + 410);
+        hold_pd(base + 412, base + 440);
+        start(100);
+        run(slots);
+
+        check(seen_count[base + 101] == 98 && seen_over[base + 101], "frame 0, over range from reset, is not flagged");
+        check(seen_count[base + 201] == 31 && seen_over[base + 201], "over_range misses the frame after frame 0");
+        check(seen_count[base + 301] == 32 && seen_over[base + 301], "a run of 32 inside frame 2 is not flagged");
+        check(seen_count[base + 401] == 10 && seen_over[base + 401], "over_range misses the frame after frame 2");
+        check(seen_count[base + 501] == 40 && !seen_over[base + 501], "runs of 11 and 29 raise over_range");
+
+        predict(slots, 100);
+        compare(slots);
+    endtask
+
     // frame_len of 0 keeps the counter idle, and a new length waits for the next frame start
     task automatic length_changes();
         int slots = RESET_SLOTS + 90;
@@ -316,8 +349,8 @@ module tb_ctrl;
             seen_dac_en[n] = dac_en;
             seen_valid[n] = count_valid;
             seen_count[n] = count;
-            #80 pd = 1;
-            #400 clk = 0;
+            #480 clk = 0;
+            pd = 0;
             if (n == again)
                 fork
                     begin
@@ -327,7 +360,8 @@ module tb_ctrl;
                         #1002 rst_n = 1;
                     end
                 join_none
-            #500 pd = 0;
+            #100 pd = 1;
+            #400;
         end
 
         for (int n = 1; n <= RESET_SLOTS; n++) begin
@@ -359,6 +393,8 @@ module tb_ctrl;
             over_range_frames();
         else if (test == "length_changes")
             length_changes();
+        else if (test == "long_runs")
+            long_runs();
         else if (test == "longest_frame")
             longest_frame();
         else if (test == "random")
