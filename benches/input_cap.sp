@@ -4,7 +4,7 @@ Cuspa summing-node capacitance besides C_F and C_PD, from an AC current into IN
 .include benches/lib/photodiode.spice
 .include benches/lib/reference.spice
 
-* channel at rest: clock low, so both chains sit in reset, DAC_EN and INT_RST low
+* channel at rest: clock high, so both chains sit in reset, DAC_EN and INT_RST low
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 vss vss 0 0
@@ -14,7 +14,7 @@ vdump_source vdump_source 0 0.6
 rdump vdump_source vdump 100
 vref_source vref_source 0 0.9
 rref vref_source vref 10k
-vclk clk_source 0 0
+vclk clk_source 0 {vdd}
 rclk clk_source clk 1k
 vdac_en dac_en_source 0 0
 rdac_en dac_en_source dac_en 1k

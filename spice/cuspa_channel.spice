@@ -6,7 +6,7 @@ xintegrator vdd vss vcm in vint int_rst ibota integrator
 xidac vdd vss idac vcasp in vdump dac_en idac
 xbias vdd vss iref idac vcasp ibota in bias
 
-* comparator: chain a races chain b from every rising clock edge
+* comparator: chain a races chain b from every falling clock edge
 xchain_a vdd vss clk vint arrival_a delay_chain
 xchain_b vdd vss clk vref arrival_b delay_chain
 xphase vdd vss arrival_a arrival_b clk pd phase_det

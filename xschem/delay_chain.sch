@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 -820 0 0 {name=p3 lab=CLK}
 C {devices/ipin.sym} -400 -780 0 0 {name=p4 lab=VCTRL}
 C {devices/opin.sym} -400 -740 0 0 {name=p5 lab=OUT}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MPCK1
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -28,9 +28,9 @@ C {devices/lab_pin.sym} 20 -870 0 1 {name=l2 lab=clkb}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l3 lab=CLK}
 N 20 -900 60 -900 {lab=VDD}
 C {devices/lab_pin.sym} 60 -900 0 1 {name=l4 lab=VDD}
-T {local clock buffer, minimum size} -60 -990 0 0 0.25 0.25 {}
+T {clock buffer, first stage doubled to drive the race and reset switches} -60 -990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -740 0 0 {name=MNCK1
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -102,7 +102,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -930 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 520 -870 0 1 {name=l18 lab=tim}
-C {devices/lab_pin.sym} 480 -900 0 0 {name=l19 lab=clkd}
+C {devices/lab_pin.sym} 480 -900 0 0 {name=l19 lab=clkb}
 N 520 -900 560 -900 {lab=VDD}
 C {devices/lab_pin.sym} 560 -900 0 1 {name=l20 lab=VDD}
 T {full-speed reset of tim, about 5 ns at ss_cold} 440 -990 0 0 0.25 0.25 {}
@@ -122,7 +122,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -770 0 1 {name=l21 lab=tim}
 C {devices/lab_pin.sym} 520 -710 0 1 {name=l22 lab=stv}
-C {devices/lab_pin.sym} 480 -740 0 0 {name=l23 lab=clkd}
+C {devices/lab_pin.sym} 480 -740 0 0 {name=l23 lab=clkb}
 N 520 -740 560 -740 {lab=VSS}
 C {devices/lab_pin.sym} 560 -740 0 1 {name=l24 lab=VSS}
 T {clocked switch above the starve device keeps its source and gate quiet} 440 -830 0 0 0.25 0.25 {}
@@ -205,10 +205,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -610 0 1 {name=l39 lab=detn}
 C {devices/lab_pin.sym} 1120 -550 0 1 {name=l40 lab=VSS}
-C {devices/lab_pin.sym} 1080 -580 0 0 {name=l41 lab=clkb}
+C {devices/lab_pin.sym} 1080 -580 0 0 {name=l41 lab=clkd}
 N 1120 -580 1160 -580 {lab=VSS}
 C {devices/lab_pin.sym} 1160 -580 0 1 {name=l42 lab=VSS}
-T {pull-down opens while clk is high, so the slow tim edge draws no crowbar current} 1040 -670 0 0 0.25 0.25 {}
+T {pull-down opens while clk is low, so the slow tim edge draws no crowbar current} 1040 -670 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -740 0 0 {name=MNREG
 W=0.42
 L=0.15
@@ -245,7 +245,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -610 0 1 {name=l47 lab=regn}
 C {devices/lab_pin.sym} 1420 -550 0 1 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 1380 -580 0 0 {name=l49 lab=clkd}
+C {devices/lab_pin.sym} 1380 -580 0 0 {name=l49 lab=clkb}
 N 1420 -580 1460 -580 {lab=VSS}
 C {devices/lab_pin.sym} 1460 -580 0 1 {name=l50 lab=VSS}
 T {cut during reset so it never fights mprst} 1340 -670 0 0 0.25 0.25 {}
@@ -330,7 +330,7 @@ C {devices/capa.sym} 2200 -900 0 0 {name=CWTIM m=1 value=5f footprint=1206 devic
 C {devices/lab_pin.sym} 2200 -930 0 1 {name=l67 lab=tim}
 C {devices/lab_pin.sym} 2200 -870 0 1 {name=l68 lab=VSS}
 C {devices/capa.sym} 2350 -900 0 0 {name=CWCLK m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2350 -930 0 1 {name=l69 lab=clkd}
+C {devices/lab_pin.sym} 2350 -930 0 1 {name=l69 lab=clkb}
 C {devices/lab_pin.sym} 2350 -870 0 1 {name=l70 lab=VSS}
 C {devices/capa.sym} 2500 -900 0 0 {name=CWOUT m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 2500 -930 0 1 {name=l71 lab=OUT}
@@ -392,4 +392,4 @@ C {devices/lab_pin.sym} 1720 -50 0 1 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 1680 -80 0 0 {name=l83 lab=detb}
 N 1720 -80 1760 -80 {lab=VSS}
 C {devices/lab_pin.sym} 1760 -80 0 1 {name=l84 lab=VSS}
-T {weak keeper, so det is never left floating while clk is high} 1640 -490 0 0 0.25 0.25 {}
+T {weak keeper, so det is never left floating while clk is low} 1640 -490 0 0 0.25 0.25 {}

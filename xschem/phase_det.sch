@@ -11,7 +11,7 @@ C {devices/ipin.sym} -400 -780 0 0 {name=p4 lab=B}
 C {devices/ipin.sym} -400 -740 0 0 {name=p5 lab=CLK}
 C {devices/opin.sym} -400 -700 0 0 {name=p6 lab=PD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MPCK1
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -29,9 +29,9 @@ C {devices/lab_pin.sym} 20 -870 0 1 {name=l2 lab=clkn}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l3 lab=CLK}
 N 20 -900 60 -900 {lab=VDD}
 C {devices/lab_pin.sym} 60 -900 0 1 {name=l4 lab=VDD}
-T {local clock buffer} -60 -990 0 0 0.25 0.25 {}
+T {clock inverter, doubled to close the latch well before the chains reset} -60 -990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -740 0 0 {name=MNCK1
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -49,44 +49,6 @@ C {devices/lab_pin.sym} 20 -710 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -20 -740 0 0 {name=l7 lab=CLK}
 N 20 -740 60 -740 {lab=VSS}
 C {devices/lab_pin.sym} 60 -740 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -900 0 0 {name=MPCK2
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -930 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 220 -870 0 1 {name=l10 lab=clkp}
-C {devices/lab_pin.sym} 180 -900 0 0 {name=l11 lab=clkn}
-N 220 -900 260 -900 {lab=VDD}
-C {devices/lab_pin.sym} 260 -900 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -740 0 0 {name=MNCK2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -770 0 1 {name=l13 lab=clkp}
-C {devices/lab_pin.sym} 220 -710 0 1 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 180 -740 0 0 {name=l15 lab=clkn}
-N 220 -740 260 -740 {lab=VSS}
-C {devices/lab_pin.sym} 260 -740 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -900 0 0 {name=MPARA1
 W=0.84
 L=0.15
@@ -336,7 +298,7 @@ C {devices/lab_pin.sym} 2020 -870 0 1 {name=l66 lab=setn}
 C {devices/lab_pin.sym} 1980 -900 0 0 {name=l67 lab=wina}
 N 2020 -900 2060 -900 {lab=VDD}
 C {devices/lab_pin.sym} 2060 -900 0 1 {name=l68 lab=VDD}
-T {set while clk high and a won} 1940 -990 0 0 0.25 0.25 {}
+T {set while clk low and a won} 1940 -990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -900 0 0 {name=MPSET2
 W=0.84
 L=0.15
@@ -353,7 +315,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 -930 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 2220 -870 0 1 {name=l70 lab=setn}
-C {devices/lab_pin.sym} 2180 -900 0 0 {name=l71 lab=clkp}
+C {devices/lab_pin.sym} 2180 -900 0 0 {name=l71 lab=clkn}
 N 2220 -900 2260 -900 {lab=VDD}
 C {devices/lab_pin.sym} 2260 -900 0 1 {name=l72 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -740 0 0 {name=MNSET1
@@ -391,7 +353,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 -770 0 1 {name=l77 lab=set1}
 C {devices/lab_pin.sym} 2220 -710 0 1 {name=l78 lab=VSS}
-C {devices/lab_pin.sym} 2180 -740 0 0 {name=l79 lab=clkp}
+C {devices/lab_pin.sym} 2180 -740 0 0 {name=l79 lab=clkn}
 N 2220 -740 2260 -740 {lab=VSS}
 C {devices/lab_pin.sym} 2260 -740 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -900 0 0 {name=MPCLR1
@@ -410,10 +372,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2520 -930 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 2520 -870 0 1 {name=l82 lab=clrn}
-C {devices/lab_pin.sym} 2480 -900 0 0 {name=l83 lab=clkp}
+C {devices/lab_pin.sym} 2480 -900 0 0 {name=l83 lab=clkn}
 N 2520 -900 2560 -900 {lab=VDD}
 C {devices/lab_pin.sym} 2560 -900 0 1 {name=l84 lab=VDD}
-T {clear while clk high until chain a wins, so a win by b is driven and never held} 2440 -990 0 0 0.25 0.25 {}
+T {clear while clk low until chain a wins, so a win by b is driven and never held} 2440 -990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -900 0 0 {name=MPCLR2
 W=0.84
 L=0.15
@@ -449,7 +411,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2520 -770 0 1 {name=l93 lab=clrn}
 C {devices/lab_pin.sym} 2520 -710 0 1 {name=l94 lab=clr1}
-C {devices/lab_pin.sym} 2480 -740 0 0 {name=l95 lab=clkp}
+C {devices/lab_pin.sym} 2480 -740 0 0 {name=l95 lab=clkn}
 N 2520 -740 2560 -740 {lab=VSS}
 C {devices/lab_pin.sym} 2560 -740 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -740 0 0 {name=MNCLR2
