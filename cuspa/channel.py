@@ -81,9 +81,10 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
 
 
 def regularity(result, frame_len):
-    """Charge left one slot after an isolated packet, worst in the frame, and the longest run of packets.
+    """Charge left one slot after each run of packets, worst in the frame, and the longest run of packets.
 
-    A frame of bursts holds no isolated packet, so its charge left is missing and its row fails as unmeasured.
+    A frame without a complete run (no packets, or one run across a boundary) has no charge left, and its row
+    fails as unmeasured.
     """
     bounds, node = result["bounds"], result["node"]
     figures = {"longest_run": residue.longest_run(bounds, 0, frame_len)}

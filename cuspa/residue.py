@@ -126,21 +126,26 @@ def ideal_count(current, slots):
 
 
 def summing_charge(bounds, node, first, last):
-    """Charge left on the summing node one slot after each isolated packet of slots first to last, in packets.
+    """Charge left on the summing node one slot after each run of packets in slots first to last, in packets.
 
-    A packet is isolated when the slots on either side of it carry none. Its charge is read as
-    (C_F + C_PD + C_IN) times the change of IN from the boundary before the packet to the boundary one slot after it.
+    A run is one or more packets in consecutive slots with an empty slot on either side. Its charge left is
+    (C_F + C_PD + C_IN) times the change of IN from the boundary before its first packet to the boundary one slot
+    after its last. A run cut by either end of the frame is left out.
     """
     if not 0 <= first < last < len(bounds.times):
         raise ReadoutError("frame boundaries outside the run")
     full = bounds.packets >= 0.5
     left = []
+    start = None
     for slot in range(max(first, 1), last - 1):
-        if full[slot] and not full[slot - 1] and not full[slot + 1]:
-            change = bounds.summing[slot + 2] - bounds.summing[slot]
+        if full[slot] and not full[slot - 1]:
+            start = slot
+        if start is not None and full[slot] and not full[slot + 1]:
+            change = bounds.summing[slot + 2] - bounds.summing[start]
             left.append(node.feedback * node.ratio * change / PACKET)
+            start = None
     if not left:
-        raise ReadoutError("the frame holds no isolated packet")
+        raise ReadoutError("the frame holds no complete run of packets")
     return np.array(left)
 
 

@@ -191,9 +191,29 @@ def test_offset_starting_off_vcm_fails(tmp_path):
         post.offset(tmp_path, VDD)
 
 
-def test_regularity_of_bursts_leaves_the_charge_left_out():
-    bounds = residue.Boundaries(times=np.arange(9) * 1e-6, vint=np.full(9, 0.9), summing=np.full(9, 0.6),
-                                packets=np.array([0, 1, 1, 0, 1, 1, 1, 0, 0.0]))
-    figures, missing = channel.regularity({"bounds": bounds, "node": SummingNode()}, 8)
+def regularity_bounds(packets, level):
+    node = SummingNode()
+    summing = 0.6 + PACKET / (node.feedback * node.ratio) * np.asarray(level, dtype=float)
+    return residue.Boundaries(times=np.arange(len(level)) * 1e-6, vint=np.full(len(level), 0.9), summing=summing,
+                              packets=np.asarray(packets + [0], dtype=float))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_regularity_picks_the_worst_run(order):
+    # two runs that leave 0.03 and -0.07 packet, in either order
+    packets = [0, 1, 1, 0, 0, 1, 0, 0, 0]
+    level = [0, 0, 0.6, 0.9, 0.03, 0.03, 0.5, -0.04, -0.04, -0.04]
+    if order < 0:
+        packets = [0, 1, 0, 0, 0, 1, 1, 0, 0]
+        level = [0, 0, 0.5, -0.07, -0.07, -0.07, 0.5, 0.8, -0.04, -0.04]
+    figures, missing = channel.regularity({"bounds": regularity_bounds(packets, level), "node": SummingNode()}, 9)
+    assert missing is None
+    assert figures["longest_run"] == 2
+    assert figures["charge_left_packets"] == pytest.approx(0.07, abs=1e-9)
+
+
+def test_regularity_without_a_run_leaves_the_charge_left_out():
+    packets = [0, 0, 0, 0, 0, 1, 1, 1]
+    figures, missing = channel.regularity({"bounds": regularity_bounds(packets, np.zeros(9)), "node": SummingNode()}, 8)
     assert figures == {"longest_run": 3}
-    assert "no isolated packet" in missing
+    assert "no complete run" in missing

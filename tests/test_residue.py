@@ -153,20 +153,33 @@ def regular_bounds(packets, summing):
 
 
 @pytest.mark.parametrize("scale", [1.0, 2.0])
-def test_charge_left_after_an_isolated_packet(scale):
-    # slot 2 and slot 6 hold isolated packets; slots 8 and 9 are a pair and count for nothing here
+def test_charge_left_after_each_run(scale):
+    # runs of one, three and two packets; each is read from the boundary before it to one slot after it ends
     node = SummingNode()
     per_packet = PACKET / (node.feedback * node.ratio)
-    packets = [0, 0, 1, 0, 0, 0, 1, 0, 1, 1, 0, 0]
-    summing = 0.6 + per_packet * scale * np.array([0, 0, 0, 0.5, 0.05, 0, 0, 0.3, -0.08, 0, 0, 0, 0])
-    left = residue.summing_charge(regular_bounds(packets, summing), node, 0, 12)
-    assert left == pytest.approx([0.05 * scale, -0.08 * scale], abs=1e-9)
+    packets = [0, 0, 1, 0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0]
+    level = [0, 0, 0, 0.5, 0.05, 0.05, 0.4, 0.9, 1.0, -0.03, 0.02, 0.5, 0.9, 0.14, 0.14]
+    summing = 0.6 + per_packet * scale * np.array(level)
+    left = residue.summing_charge(regular_bounds(packets, summing), node, 0, 14)
+    assert left == pytest.approx([0.05 * scale, -0.08 * scale, 0.12 * scale], abs=1e-9)
 
 
-def test_charge_left_needs_an_isolated_packet():
-    packets = [0, 1, 1, 0, 1, 1, 0, 0]
-    with pytest.raises(ReadoutError, match="no isolated packet"):
-        residue.summing_charge(regular_bounds(packets, np.full(9, 0.6)), SummingNode(), 0, 8)
+def test_charge_left_leaves_out_runs_cut_by_the_frame():
+    # the first run starts before the frame and the last ends with it, so only the middle one is read
+    node = SummingNode()
+    per_packet = PACKET / (node.feedback * node.ratio)
+    packets = [1, 1, 0, 0, 1, 1, 0, 0, 0, 1]
+    level = [0, 0.7, 0.9, 0.4, 0.4, 0.8, 1.2, 0.46, 0.46, 0.46, 0.9]
+    summing = 0.6 + per_packet * np.array(level)
+    left = residue.summing_charge(regular_bounds(packets, summing), node, 1, 10)
+    assert left == pytest.approx([0.06], abs=1e-9)
+
+
+def test_charge_left_needs_a_complete_run():
+    with pytest.raises(ReadoutError, match="no complete run"):
+        residue.summing_charge(regular_bounds([0] * 8, np.full(9, 0.6)), SummingNode(), 0, 8)
+    with pytest.raises(ReadoutError, match="no complete run"):
+        residue.summing_charge(regular_bounds([0, 0, 0, 0, 0, 1, 1, 1], np.full(9, 0.6)), SummingNode(), 0, 8)
 
 
 @pytest.mark.parametrize("packets, expected", [([0, 1, 1, 0, 1, 1, 1, 0], 3), ([1, 0, 1, 0, 0, 1, 0, 0], 1),
