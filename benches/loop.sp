@@ -44,9 +44,11 @@ save time v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) v(int_rst) i(vsup
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13)
 * Gear, because trapezoidal integration stalls on a timestep too small at the end of the supply ramp at
 * ff_hot. xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device
-* evaluations leak tens of picoamperes from the summing node.
+* evaluations leak tens of picoamperes from the summing node. The largest step is 20 ns, because
+* with 50 ns both chains can arrive within one step and the race is decided wrongly up to about 20 mV
+* from VREF, which breaks up the packet pattern that this deck judges.
 option method=gear xtrtol=7 klu
-tran 10n 492u 0 50n
+tran 10n 492u 0 20n
 let iph = 0 * time + iph_value
 let idark = 0 * time + idark_value
 wrdata loop.txt v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) iph idark

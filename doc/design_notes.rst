@@ -591,3 +591,169 @@ deck at 500 nA and tt took 140.8 s for its 212 slots: 140,467 iterations, 26,104
 rejected, and 102 s of device evaluation. A 200-cycle transient therefore takes about 133 s against the plan's
 60 s. ``bypass=1`` would cut it by about 40% but leaks charge from the summing node, and trapezoidal integration by
 about 20% but stalls at ff_hot, so neither is used.
+
+Race in the second half of the slot
+-----------------------------------
+The chains raced from the rising edge, so each decision read VINT within 150 to 370 ns of the DAC_EN edge that
+started the slot's packet, while most of that packet was still to leave C_F. The race now runs from the falling
+edge, and the controller samples PD at the next rising edge, so a decision near VREF reads VINT 670 ns to 880 ns
+into the slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time in the slot
+     - event
+   * - 0
+     - rising edge: the controller samples PD, DAC_EN takes that decision for this slot, the chains reset, PD holds
+   * - 500 ns
+     - falling edge: PD is cleared and the race starts
+   * - by 950 ns
+     - decision made and held at full swing on PD
+
+No device was added. Each cell's clock buffer swapped the roles of its two stages. In the delay chain the first
+(inverting) stage now drives the race switch, the reset pull-up and the regeneration switch, and the second stage
+drives the detector pull-down. The first stage was doubled to 1.68/0.84 for that load, which cut its edge at
+ss_cold from 0.53 ns to 0.42 ns (10% to 90%, with the bench's 2 ns clock edge). In the phase detector the
+inverted clock gates the set and the clear, so the latch follows the arbiter while the clock is low and holds
+while it is high. Its second clock stage had no load left and was removed, and the first stage was doubled so the
+latch closes well ahead of the chains' reset. The detector keeper is gated by ``detb`` alone and works in either
+phase: the detector output of a chain that never arrives (VINT at 0.55 V) stays below 1 mV through the race at
+ff_hot, ss_cold and ss at 2.0 V.
+
+Two races between the cells were checked in the comparator bench at every corner below. At the falling edge the
+clear pulls PD low within 0.31 ns (ff_hot) to 0.77 ns (ss_cold), while the fastest chain A (VINT 1.25 V) arrives
+after 59 ns at ff_hot, so the clear is always released by a win of A and never races it. At the rising edge the
+latch closes 40 ps (ff_hot) to 190 ps (ss_cold) after CLK, and the chains' reset reaches the arbiter 1.27 ns to
+3.6 ns after CLK.
+
+The comparator bench (``signoff sim`` with ``--samples 0``, schematic, commit 7c25c1d) was run at the three
+corners and at the crossings from a scratch configuration. The decision time is the worst of the twelve slots,
+measured from the falling edge, and the reset time is measured from the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - decision
+     - chains reset
+     - supply current
+     - kick on VINT
+   * - tt
+     - 251 ns
+     - 2.2 ns
+     - 0.97 uA
+     - 1.7 mV
+   * - ss_cold
+     - 370 ns
+     - 3.6 ns
+     - 0.84 uA
+     - 1.6 mV
+   * - ff_hot
+     - 170 ns
+     - 1.5 ns
+     - 1.53 uA
+     - 1.8 mV
+   * - ss, 1.6 V, 70 C
+     - 288 ns
+     - 3.1 ns
+     - 0.80 uA
+     - 1.7 mV
+   * - ff, 2.0 V, 0 C
+     - 211 ns
+     - 1.7 ns
+     - 1.25 uA
+     - 1.7 mV
+   * - ff, 1.6 V, 70 C
+     - 188 ns
+     - 2.2 ns
+     - 0.99 uA
+     - 1.8 mV
+   * - ss, res and cap low, 1.6 V, 0 C
+     - 288 ns
+     - 3.2 ns
+     - 0.75 uA
+     - 1.5 mV
+   * - ff, res and cap high, 2.0 V, 70 C
+     - 218 ns
+     - 1.9 ns
+     - 1.67 uA
+     - 1.8 mV
+   * - ss, res and cap high, 2.0 V, 0 C
+     - 382 ns
+     - 2.4 ns
+     - 1.17 uA
+     - 1.6 mV
+   * - ss, res and cap high, 2.0 V, 70 C
+     - 336 ns
+     - 2.4 ns
+     - 1.21 uA
+     - 1.8 mV
+
+Every race was decided the right way and PD held from the decision to the next falling edge at each of them.
+The slowest decision is at ss with a 2.0 V supply and 0 C, not at ss_cold, and it still leaves 68 ns of the
+450 ns budget, or 118 ns before the rising edge.
+Over the ten mismatch samples at tt the offset lies between -4.5 mV and +3.2 mV.
+
+Wrong decisions from the time step
+----------------------------------
+With the new timing the loop bench at tt (``signoff sim``, extracted integrator, idac and bias, cells of commit
+e1c2328) still gave two runs of three packets at 500 nA, with 35 pairs and two single packets. In one empty slot
+VINT rose from 0.909 V to 0.924 V during the race and the decision was no packet, while in a later slot it fell
+from 0.911 V to 0.888 V and the decision was a packet. The same VINT, replayed from the run into the two chains
+and the phase detector alone with a 1 ns step, gave the opposite decision in the first slot. A constant VINT in
+that replay, run with the channel decks' settings (gear, ``xtrtol=7``, 50 ns largest step), decided wrongly at
+VINT - VREF of -2, +3, +5 and +7 mV. The timing node falls slowly and almost linearly, so the step grows to its
+largest value, both chains can arrive within one step, and the arbiter settles whichever way the Newton iteration
+takes it.
+
+The loop deck now limits its step to 20 ns. Run again at tt with a 20 ns and with a 10 ns largest step, the frame
+held the same packet in every one of its 200 slots, 39 pairs and nothing else, and count plus residue moved by
+0.0003 count from the 50 ns run. The window of 0.885 V to 0.926 V in which the earlier comparator's decisions went
+either way (Runs of packets at mid-scale) is of the same size and was taken with the same 50 ns step. The 20 ns step writes 57,701 time points against 43,823 at 50 ns. The loop bench's time-out was
+raised to 30 minutes for it. The gain and offset decks keep 50 ns, because their figures are count plus residue,
+which holds the charge of every packet whichever slot it falls in.
+
+The charge left on the summing node was read one slot after an isolated packet, and a frame of pairs may hold
+none. It is now read one slot after each run of packets ends, from the boundary before the run, and the worst
+run of the frame is the figure.
+
+Loop bench at 500 nA (``signoff sim``, extracted integrator, idac and bias, schematic chains and phase detector,
+this note's commit). VINT is given over the frame and from slot 10 on, after the rise from VCM that follows the
+reset. The CPU time is that of the loop deck, with three runs at once and the supply figure at 27 s to 30 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - count plus residue minus ideal
+     - longest run
+     - charge left after a run
+     - VINT, frame and from slot 10
+     - analog power
+     - CPU time
+   * - tt
+     - +0.026
+     - 2 (39 pairs)
+     - -0.010 packet
+     - 0.564 to 0.957 V, 0.787 to 0.957 V
+     - 12.4 uW
+     - 611 s
+   * - ss_cold
+     - +0.021
+     - 2 (39 pairs)
+     - -0.007 packet
+     - 0.579 to 0.973 V, 0.822 to 0.973 V
+     - 10.5 uW
+     - 560 s
+   * - ff_hot
+     - +0.024
+     - 2 (39 pairs)
+     - -0.010 packet
+     - 0.552 to 1.000 V, 0.811 to 1.000 V
+     - 15.3 uW
+     - 625 s
+
+The gain bench at tt (``signoff sim`` with ``--samples 0``, same cells and commit, 50 ns step) reads a gain error
+of +0.32% at 20 nA, +0.13% at 60 nA, +0.06% at 200 nA, +0.04% at 500 nA and +0.03% at 900 nA. Its six ngspice
+runs took 797 s of CPU with the supply figure at 30 s.
