@@ -9,7 +9,7 @@ CORNER ?= tt
 IPH ?= 500n
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout test bench convert signoff headroom clean
+.PHONY: all netlists rtl layout pictures test bench convert signoff headroom clean
 
 all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl) layout
 
@@ -29,6 +29,10 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# layout pictures for the documents, from the built cells
+pictures: layout
+	$(PYTHON_EXE) tools/layout_png.py $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 rtl: build/rtl/cuspa_ctrl.vvp build/rtl/cuspa_ctrl_fast.vvp
 

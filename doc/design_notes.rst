@@ -1,14 +1,16 @@
 Design notes
 ============
 
-Every figure in these notes comes from ngspice on the schematic netlists. Each note names the bench and the commit
-that its run used.
+Every figure in these notes comes from ngspice. Each note names the bench and the commit that its run used, and
+says whether the integrator, idac and bias cells were simulated from their schematics or extracted from their
+layouts. The notes are in the order in which the failures were met, so a later note can replace an earlier one.
 
 Integrator reset margin
 -----------------------
 With a 3.2 pF Miller capacitor and no nulling resistor the phase margin in reset was 28 degrees, because the
 feedback factor is 1 and the output drives about 21 pF. The Miller capacitor was raised to 6.5 pF with a 63 kOhm
-res_high_po nulling resistor in series.
+res_high_po nulling resistor in series. That capacitor later made the normal-mode loop slow, and the
+compensation is now switched with INT_RST (Normal-mode loop speed).
 
 Reset switch pole
 -----------------
@@ -26,7 +28,8 @@ Normal-mode bandwidth
 Compensation sized for the reset case leaves the normal-mode crossover near 55 kHz, so a packet's charge moves from
 the photodiode capacitance to C_F over several slots. In the loop bench at tt (sign-off run at commit a80b4f4) IN
 moves between 49 mV below and 68 mV above VCM through the frame. The residue readout takes the summing-node charge
-into account, and count plus residue reads within 0.011 count of ideal at every corner in that run.
+into account, and count plus residue reads within 0.011 count of ideal at every corner in that run. The note
+Normal-mode loop speed gives the fix.
 
 Bias schematic short
 --------------------
@@ -58,20 +61,22 @@ One controller a process
 ------------------------
 d_cosim loads Icarus as a shared library that serves one simulation a process and cannot be reset, so a deck
 cannot run the channel at several inputs with alter and reset. The gain bench writes one deck for each input and
-runs them as separate ngspice processes.
+runs them as separate ngspice processes, one after another (Run cost).
 
 Comparator offset from the detector pull-up
 -------------------------------------------
-The delay chain's 0.42/0.15 detector pull-up set its trip point at VDD - |Vtp|, and the threshold mismatch of so
+The delay chain's 0.42/0.15 detector pull-up set its trip point at VDD minus the pfet threshold, and the threshold mismatch of so
 short a device added to the comparator's offset. It is now 0.84/1.
 
-Bias settling after the pedestal change
----------------------------------------
-After the pedestal was rebuilt, the IDAC current reaches 0.1% of its operating point 263 us after the start of a
-10 us supply ramp at tt, against 137 us at ss_cold and 145 us at ff_hot (bias bench at each corner, commit 5bdb530).
-At tt it is within 0.15% after 150 us and then creeps with a time constant near 150 us. In the loop bench INT_RST
-falls 286.5 us after the start of its ramp, and the frame at tt reads within 0.005 count (sign-off run at commit
-a80b4f4), so this is noted here and in the pending list, and not yet changed.
+Bias settling tail from the simulator
+-------------------------------------
+After the pedestal was rebuilt, the IDAC current of the bias bench reached 0.1% of its operating point 263 us
+after the start of a 10 us supply ramp at tt, against 137 us at ss_cold and 145 us at ff_hot (bias bench at each
+corner, commit 5bdb530, schematic). At tt it was within 0.15% after 150 us and then crept with a time constant near
+150 us. No node of the circuit showed the cause. It came from the simulator: under trapezoidal integration at
+default tolerances about 1 nA left the well of the idac cascode while every terminal voltage stood still. With
+``method=gear`` the tail is gone and settling reads 139 us at tt (Bias bench integration method). Every bench
+that starts from a supply ramp now runs with gear.
 
 Packet step bent by the preset
 ------------------------------
@@ -240,7 +245,7 @@ two rows above the channel (C_F in columns 0 to 4, the reset C_C in columns 5 to
 8 of the upper row). Their bottom plates form one metal3 sheet on VINT, and the top plates are joined on metal4.
 The cell measures 17,624 um2 and carries 1,283 fF of wiring capacitance, of which 0.38 pF lies between IN and VINT
 and adds to C_F (``signoff run signoff/integrator.toml``, commit 9a7b658). ``doc/integrator_layout.png`` is drawn
-from the GDS by ``layout/integrator_png.py``.
+from the GDS by ``tools/layout_png.py`` (``make pictures``), as are the pictures of the bias and idac cells.
 
 The nulling resistor was first drawn as the generator's snake of four parts, which Magic extracts as one resistor
 of 76.2 um against the schematic's 80 um, and LVS failed on that length. Four straight parts wired in series
