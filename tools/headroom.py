@@ -100,6 +100,7 @@ STACKS = {
         ("VDD, detector, det, detector, detn, clear, VSS",
          [("XMPDET", "switch", "static"), ("XMNDET", "switch", "static"), ("XMNDETC", "switch", "static")]),
         ("tim, regeneration, regn, clear, VSS", [("XMNREG", "switch", "static"), ("XMNREGC", "switch", "static")]),
+        ("det, keeper (3), VSS", [("XMNKEEP*", "switch", "static")]),
         ("output buffers", [("XMPOB*", "switch", "static"), ("XMNOB*", "switch", "static")]),
     ],
     "phase_det": [
@@ -185,7 +186,7 @@ rdump vdump_source vdump 100
 vref_source vref_source 0 0.9
 rref vref_source vref 10k
 iref iref 0 100n
-vclk clk_source 0 0
+vclk clk_source 0 {vdd}
 rclk clk_source clk 1k
 vrst rst_source 0 {reset}
 rrst rst_source int_rst 1k
@@ -195,7 +196,7 @@ ren en_source dac_en 1k
 xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
 xphotodiode in vcm photodiode
 {hold}
-* The PD latch holds its decision while CLK is low, and ngspice drops a .nodeset during gmin
+* The PD latch holds its decision while CLK is high, and ngspice drops a .nodeset during gmin
 * stepping. These resistors steer it to the decision of this VINT and carry only leakage there.
 rsteer_q xchannel.xphase.q {q} 10k
 rsteer_qb xchannel.xphase.qb {qb} 10k
@@ -222,7 +223,7 @@ Cuspa headroom, {label}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vclk clk_source 0 pulse(0 {vdd} {edge} 2n 2n 498n 1u)
+vclk clk_source 0 pulse({vdd} 0 {edge} 2n 2n 498n 1u)
 rclk clk_source clk 1k
 cwire_clk clk vss 40f
 
@@ -265,7 +266,7 @@ def write_decks(folder, devices):
             qb="vss" if pd_high else "vdd", saves=saves, key=key)
     for key, (label, vctrl) in CHAIN_STATES.items():
         extra = ["v(clk)", "v(arrival_a)", "v(arrival_b)"]
-        extra += [f"v({path}.{node})" for path in CHAIN_PLACES["delay_chain"] for node in ("clkd", "det")]
+        extra += [f"v({path}.{node})" for path in CHAIN_PLACES["delay_chain"] for node in ("clkb", "det")]
         decks[key] = CHAIN_DECK.format(label=label, vdd=VDD, edge=EDGE, vctrl=vctrl,
                                        saves=save_lines(CHAIN_PLACES, devices, extra), stop=EDGE + DECIDE, key=key)
     for key, text in decks.items():
@@ -309,7 +310,7 @@ def windows(data):
                   EDGE + DECIDE)
     result = {}
     for path in CHAIN_PLACES["delay_chain"]:
-        start = crossing(time, data[f"v({path}.clkd)"], half, EDGE) + 3e-9
+        start = crossing(time, data[f"v({path}.clkb)"], half, EDGE) + 3e-9
         stop = min(decided, crossing(time, data[f"v({path}.det)"], half, EDGE))
         inside = (time >= start) & (time <= stop)
         if inside.sum() < 10:
@@ -421,10 +422,10 @@ def document(rows, command):
     prose = ["Every MOSFET of the five leaf cells is listed here in its stack, with the operating point of the "
              "state that is worst for it. The decks use the ss models of the combined SKY130 library with the res "
              "and cap high corners, at 0 C and VDD = 1.6 V. The channel runs with VCM and VDUMP at 0.6 V, VREF at "
-             "0.9 V and IREF at 100 nA, and CLK is low.",
+             "0.9 V and IREF at 100 nA, and CLK is high, so the chains are in reset and the phase detector holds.",
              "In the normal-mode states a transconductance of 1 mS from VINT into the summing node holds VINT at "
              "0.55 V or 1.25 V. In reset INT_RST is high and the T-switch closes the OTA around itself. The delay "
-             "chain is simulated apart, as chains A and B with the phase detector, for one rising edge of CLK with "
+             "chain is simulated apart, as chains A and B with the phase detector, for one falling edge of CLK, which starts the race, with "
              "chain A on VCTRL = 0.55 V or 1.25 V and chain B on VREF. Its discharge window opens 3 ns after the "
              "discharge switch closes and ends when the chain's own detector trips or the race is decided, and at "
              "most 450 ns after the edge.",
