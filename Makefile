@@ -7,6 +7,7 @@ CONFIG := signoff/cuspa.toml
 BENCH ?= loop
 CORNER ?= tt
 IPH ?= 500n
+SAMPLES ?=
 PYTHON ?= python3
 
 .PHONY: all netlists rtl layout pictures test bench convert signoff headroom clean
@@ -49,7 +50,7 @@ test: $(if $(wildcard rtl/cuspa_ctrl.sv),rtl)
 	$(PYTHON) -m pytest -q tests
 
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 convert: all
 	signoff sim $(CONFIG) loop --corner tt --at iph=$(IPH)

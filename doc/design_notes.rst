@@ -550,6 +550,11 @@ present integrator leaves IN tens of millivolts from its start after a burst of 
 gain runs of the table above (20 nA and 500 nA at tt), C_PD 2% high moves the gain error by -0.69% at 20 nA and
 -0.02% at 500 nA, and C_IN 0.3 pF high by -0.51% and -0.015%. Taking C_IN as zero moves it by +0.34% at 20 nA.
 
+With the loop made regular (Race in the second half of the slot) the same reading was repeated on the gain tables
+of the sign-off run at commit 5dc74dc (extracted core): C_PD 2% high moves the error at 20 nA by -0.19% at tt,
+-0.34% at ss_cold and -0.21% at ff_hot, and C_IN 0.3 pF high by -0.15%, -0.25% and -0.16%. At 500 nA both stay
+within -0.015%. The residue share of the gain budget must carry these.
+
 Readout of a cut run
 --------------------
 The offset readout fitted its two slopes to whatever boundaries lay inside each window, so a table cut cleanly at

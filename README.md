@@ -14,43 +14,69 @@ above its reference. Full scale is 1 uA, which gives 8,000 counts in a 10 ms fra
                  IBOTA (integrator), IPED (pedestal to IN)                 INT_RST, count, count_valid, over_range
 ```
 
-Each rising edge of CLK starts both delay chains. Chain A is starved by VINT and chain B by VREF, so chain A wins
-when VINT is above VREF. The phase detector holds PD from the decision to the falling edge, the controller samples
-it there and raises DAC_EN for the next slot, and the DAC steers one packet out of the summing node. The count of
-packets in a frame plus the integrator residue is the reading. After rst_n, INT_RST holds the integrator in reset
-for 256 slots while the bias settles, and frame 0 starts on the first slot after INT_RST falls. A pedestal of
-about 20 pA keeps the loop counting at zero input.
+Each rising edge of CLK starts a slot. At that edge the controller samples PD and holds DAC_EN high for the whole
+slot when PD is high, so the DAC steers one packet out of the summing node, and both delay chains are reset. The
+falling edge clears PD and starts the race. Chain A is starved by VINT and chain B by VREF, so chain A wins when
+VINT is above VREF, and the phase detector holds its decision until the next falling edge. The race thus reads
+VINT in the second half of the slot, away from the DAC_EN edge, and its decision takes effect at the next rising
+edge. The integrator's Miller capacitor is split: a small one sets a normal-mode loop of about 480 kHz, so a packet
+leaves the summing node within the slot, and a larger one is switched in while INT_RST is high, where the feedback
+factor is 1.
+
+The count of packets in a frame plus the integrator residue is the reading. After rst_n, INT_RST holds the
+integrator in reset for 256 slots while the bias settles, and frame 0 starts on the first slot after INT_RST
+falls. VINT starts that frame at VCM, 0.3 V below VREF, so the count of frame 0 alone reads about 1.9 counts low
+and count plus residue reads right. A pedestal of about 20 pA keeps the loop counting at zero input. over_range is
+set for a frame that is full or holds a run of 32 packets (no input below about 1.2 uA gives one), and for the
+frame after it.
 
 ## Results
 
-The figures below come from the whole sign-off run of 2026-12-22 (`signoff run signoff/cuspa.toml` at commit a80b4f4),
-on the schematic netlists. IDAC settling at tt and ff_hot and the pedestal come from `signoff sim` runs of the bias
-bench at each corner (commit 5bdb530, whose bias cell is unchanged since), and the OTA offset from the
-integrator_dc bench with 20 mismatch samples at tt (commit 7985dbc), on the same schematics. No layout exists yet, so nothing here is extracted, and the loop model is not built.
+The figures below come from the whole sign-off run of 2026-12-23 (`signoff run` on every configuration in
+signoff/, at commit 5dc74dc). The integrator, idac and bias are extracted from their layouts. The delay chains
+and the phase detector are simulated from their schematics, with estimated wire loads. The loop model is not
+built, so no figure comes from it yet.
 
-| figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| function: count plus residue minus ideal, 500 nA, from power-up | +0.005 count | -0.005 count | +0.010 count | +-1 at tt, +-2 at every corner |
-| analog power, converting 500 nA | 11.9 uW | 10.0 uW | 14.2 uW | 30 uW at tt |
-| gain error, worst of 20, 60, 200, 500 and 900 nA | 0.41% | 0.36% | 0.15% | 2% |
-| gain error over 5 mismatch samples at tt, worst | 1.09% | | | 2% |
-| offset at 70 C, zero input | 18.6 pA | 15.1 pA | 21.7 pA | +-100 pA (stretch +-30 pA) |
-| net zero-input current at 70 C over 5 mismatch samples at tt, least (own row) | 15.1 pA | | | above 0 |
-| change of charge per packet from 1.6 V to 2.0 V | 0.019% | 0.016% | 0.020% | 0.3% |
-| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 76.2 deg | 78.7 deg | 70.4 deg | 55 deg |
-| comparator decision after the rising edge, VINT = VREF +- 10 mV (own row) | 200 ns | 303 ns | 131 ns | 450 ns |
-| IDAC settling to 0.1% after a 10 us supply ramp | 263 us | 137 us | 145 us | 256 us at ss_cold (own row) |
-| pedestal current | 19.2 pA | 17.2 pA | 21.2 pA | 20 pA within 6 pA (plan) |
-| OTA random offset, 3 sigma, 20 mismatch samples at tt | 5.8 mV | | | 8 mV (plan) |
+| figure | tt | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|
+| function: count plus residue minus ideal, 500 nA, from power-up | +0.026 count | +0.021 count | +0.024 count | +-1 at tt, +-2 at every corner | extracted core |
+| analog power, converting 500 nA | 12.4 uW | | | 30 uW at tt | extracted core |
+| gain error, worst of 20, 60, 200, 500 and 900 nA | 0.32% | 0.34% | 0.40% | 2% | extracted core |
+| gain error over 5 mismatch samples at tt, worst | 1.24% | | | 2% | extracted core |
+| offset at 70 C, zero input | 19.0 pA | 16.7 pA | 21.7 pA | +-100 pA (stretch +-30 pA) | extracted core |
+| change of charge per packet from 1.6 V to 2.0 V | 0.006% | 0.004% | 0.003% | 0.3% | extracted |
+| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 73.7 deg | 75.4 deg | 71.8 deg | 55 deg | extracted |
+| net zero-input current at 70 C over 5 mismatch samples at tt, least (own row) | 15.3 pA | | | above 0 | extracted core |
+| comparator decision after the falling edge, VINT = VREF +- 10 mV (own row) | 251 ns | 370 ns | 170 ns | 450 ns | schematic |
+| comparator offset over 10 mismatch samples at tt (own row) | -4.5 to +3.2 mV | | | +-20 mV | schematic |
+| longest run of packets at 500 nA (own row) | 2 | 2 | 2 | 2 | extracted core |
+| summing-node charge one slot after a run of packets (own row) | 0.010 packet | 0.007 packet | 0.010 packet | 0.1 packet | extracted core |
+| IDAC settling to 0.1% after a 10 us supply ramp (own row) | | 139.9 us | | 256 us at ss_cold | extracted |
 
-The rows that are not built (dynamic range, INL, model agreement and the controller's logic rows) stand in
-`signoff/pending`, which CI prints with the reason for each.
+"Extracted core" means the whole channel with the integrator, idac and bias extracted and the comparator from its
+schematic. The rows that are not built (dynamic range, INL, model agreement and the controller's logic rows) stand
+in `signoff/pending`, which CI prints with the reason for each.
+
+The drawn cells each pass zero DRC errors (Magic's full rules and the KLayout deck), LVS, and their own row at
+every corner on the extracted netlist:
+
+| cell | area | wiring capacitance | own configuration and row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| integrator | 17,624 um2 | 1,283 fF | `signoff/integrator.toml`, phase margin | 73.7 deg | 75.4 deg | 71.8 deg |
+| idac | 529 um2 | 79 fF | `signoff/idac.toml`, change of charge per packet | 0.0005% | 0.0022% | 0.0006% |
+| bias | 16,810 um2 | 2,065 fF | `signoff/bias.toml`, start-up settling | 143.5 us | 139.8 us | 149.6 us |
+
+The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_layout.png` show the cells.
 
 | measured | value | run |
 |---|---|---|
-| CPU time of one 200-cycle whole-channel transient at tt | 97 s, against the plan's target of 60 s | gain deck at 500 nA (212 slots), tt, one thread, at commit a80b4f4 |
-| analog power at tt, converting 500 nA | 11.9 uW | loop bench at tt, at commit a80b4f4 |
-| wall time of the whole CI on this machine (8 cores) | 836 s (13 min 56 s) | `.ci/run` on a clean clone of commit 0a58eee with an empty HOME, SIGNOFF OPEN |
+| CPU of the whole sign-off | 13,318 s, with the machine's supply figure at 25.9 s | every configuration at commit 5dc74dc, 8 cores |
+| wall time of the whole sign-off | 29 min 52 s | the same run |
+| CPU of one 200-cycle whole-channel transient at tt | 215 s on the extracted core, against the plan's target of 60 s | gain at 500 nA in the same run |
+
+The supply figure is the user CPU of `signoff sim signoff/cuspa.toml supply --corner tt` on the idle machine, and
+it moved between 14.4 s and 37 s on the same machine during that day, so every timing is quoted with it. The
+Design review keeps the run table.
 
 ## Ports
 
@@ -63,38 +89,50 @@ The rows that are not built (dynamic range, INL, model agreement and the control
 | IREF | input | 100 nA drawn from the pin |
 | CLK | input | 1 MHz, 50% duty |
 | IN | analog | summing node, photodiode cathode |
-| frame_len[13:0] | input | slots per frame (10,000 for 100 S/s); 0 holds the counter idle |
+| frame_len[13:0] | input | slots per frame (10,000 for 100 S/s); 0 holds the counter idle; change it only while the counter is idle |
 | count[13:0], count_valid | output | count of the last frame, valid for one slot at each frame end |
-| over_range | output | set with count_valid for a full frame and for the frame after it |
+| over_range | output | set with count_valid for a frame that is full or holds a run of 32 packets, and for the frame after it |
 
 ## Tools
 
 The project needs the `signoff` command, installed on this machine, as its sign-off. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and this
-project is not yet signed off. The flow also uses xschem, ngspice (with d_cosim), Icarus Verilog and Python 3
-with numpy and pytest.
+project is not yet signed off. The flow also uses xschem, ngspice (with d_cosim), Icarus Verilog, Magic, Netgen,
+KLayout with its Python module (`$PYTHON_EXE`), and Python 3 with numpy 2, pytest and matplotlib.
+
+## Set-up
+
+`PDK_ROOT` must point at the folder that holds the `sky130A` kit (here `/opt/pdk`). The Python packages come from
+`requirements.txt`:
+
+```
+python3 -m pip install -r requirements.txt
+make all     # netlists, the controller's images for d_cosim, and the drawn cells' layouts
+make test    # the readout, bench and controller tests, about half a minute
+```
 
 ## Use
 
-Set-up and conversion are two commands:
-
 ```
-make convert IPH=500n    # netlists the cells, builds the controller, converts IPH on the transistor channel at tt
-make test                # the readout and controller tests
+make convert IPH=500n    # converts IPH on the transistor channel at tt
 ```
 
-`make convert` runs the loop bench through `signoff sim` and prints the frame's count with the reading and its
-error. Other steps:
+`make convert` runs the loop bench through `signoff sim`: the channel from a supply ramp, 256 reset slots and one
+200-slot frame, which is 80 counts at 500 nA. It prints nothing until the run ends, after about 8 to 10 minutes of
+one core (about 500 s of CPU at a supply figure of 26 s), and then prints the frame's count with the reading (count
+plus residue) and its error. The count alone reads about 78 there, because frame 0 starts with VINT at VCM.
 
 ```
-make all                              # netlists and the controller's images for d_cosim
-make bench BENCH=gain CORNER=ss_cold  # one bench at one corner
+make bench BENCH=gain CORNER=ss_cold  # one bench at one corner, with its mismatch samples
+make bench BENCH=gain SAMPLES=0       # the same without the mismatch samples (the gain bench has five)
+make layout                           # the drawn cells into build/layout
+make pictures                         # the layout pictures in doc/
 make headroom                         # regenerates the device table at ss_cold and 1.6 V
-make signoff                          # signoff run signoff/cuspa.toml, every row
+make signoff                          # signoff run on every configuration, as CI does (about 30 minutes on 8 cores)
 ```
 
 ## Documents
 
 The documentation under `doc` holds the Design review (findings, fixes, the runs that cover them and the run
-table), the Design notes (each design failure met, with its cause and fix) and the generated table Device headroom
-at ss_cold and 1.6 V.
+table), the Design notes (each design failure met, with its cause and fix, and the crossing runs) and the
+generated table Device headroom at ss_cold and 1.6 V.
