@@ -233,6 +233,7 @@ one single packet in the frame (tt, schematic of commit 4114ee6), and a scratch 
 gave pairs only there. In the empty slots of these runs the decision went either way for VINT between 0.885 and
 0.926 V at 150 ns into the slot, which gives the occasional run of four. Shorter runs need a comparator that decides
 later in the slot or a packet that starts earlier, not a faster integrator.
+The race was then moved to the second half of the slot (Race in the second half of the slot).
 
 Integrator layout
 -----------------
