@@ -25,6 +25,8 @@ build/netlist/%.spice: xschem/%.sch
 # each drawn cell is one magic script, run in build/layout, which writes CELL.gds there
 layout: $(LAYOUTS)
 
+build/layout/idac.gds build/layout/bias.gds: layout/common/shapes.tcl
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@

@@ -360,8 +360,10 @@ Under ``ngbehavior=hsa``, which the sign-off runs set, nf = 25 equals 25 units w
 Drawn bias and idac cells
 -------------------------
 Both cells are drawn by Magic scripts (``layout/bias.tcl``, ``layout/idac.tcl``) from the kit's device
-generators, and ``tools/layout_png.py`` draws ``doc/bias_layout.png`` and ``doc/idac_layout.png`` from the
-results. The bias array follows the schematic's plan: rows a to c, columns 1 to 11, each unit three 2/18 devices
+generators. The two scripts source the same short set of drawing primitives (rectangles, vias, tap strips, the
+DRC report and the port labels) from ``layout/common/shapes.tcl``; moving them there left both GDS files
+unchanged, shape for shape and label for label, in a KLayout XOR of the builds before and after.
+``tools/layout_png.py`` draws ``doc/bias_layout.png`` and ``doc/idac_layout.png`` from the results. The bias array follows the schematic's plan: rows a to c, columns 1 to 11, each unit three 2/18 devices
 stacked in one column with its series nodes on short metal1 bars. The reference units sit at a06 and c06, the
 legs at b01 and b11, the dummies at the four corners, and every unit sees the same neighbours on two sides. The
 gates of a row meet on two metal2 lines, and the unit drains reach metal2 buses between the rows, where an n-tap

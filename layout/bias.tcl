@@ -1,86 +1,11 @@
-set scale [lindex [cif scale out] 0]
+source [file join [file dirname [info script]] common shapes.tcl]
 
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# a kit device from Magic's generator, centred at (x, y)
-proc device {name kind x y args} {
-    global scale
-    box 0um 0um 0um 0um
-    eval magic::gencell sky130::sky130_fd_pr__$kind $name $args guard 0
-    select cell $name
-    set b [box values]
-    set w [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
-    set h [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
-    move to [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]]
-    select clear
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-# n+ tap strip with contacts up to metal1
-proc ntap {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    set ym [expr {($y1 + $y2) / 2.0}]
-    rect nsubdiffcont [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
-    rect li $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
-    rect viali [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
-    rect m1 $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
-}
-
-proc vntap {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    set xm [expr {($x1 + $x2) / 2.0}]
-    rect nsubdiffcont [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
-    rect li [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
-    rect viali [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
-    rect m1 [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-# p+ tap strips, horizontal and vertical
-proc ptap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    set ym [expr {($y1 + $y2) / 2.0}]
-    rect psubdiffcont [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
-    rect li $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
-    rect viali [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
-    rect m1 $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
-}
-
-proc vptap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    set xm [expr {($x1 + $x2) / 2.0}]
-    rect psubdiffcont [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
-    rect li [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
-    rect viali [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
-    rect m1 [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
-}
-
+# p tap ring, 0.6 um wide
 proc pring {x1 y1 x2 y2} {
-    ptap $x1 $y1 $x2 [expr {$y1 + 0.6}]
-    ptap $x1 [expr {$y2 - 0.6}] $x2 $y2
-    vptap $x1 $y1 [expr {$x1 + 0.6}] $y2
-    vptap [expr {$x2 - 0.6}] $y1 $x2 $y2
+    tap p $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    tap p $x1 [expr {$y2 - 0.6}] $x2 $y2
+    tap p $x1 $y1 [expr {$x1 + 0.6}] $y2
+    tap p [expr {$x2 - 0.6}] $y1 $x2 $y2
 }
 
 # source and drain leads of a one-finger device: a metal1 bar beside the strip on side -1 or 1
@@ -97,17 +22,6 @@ proc gate_via {x y w kind} {
     set yv [expr {$y + $w / 2.0 + $top + 0.03}]
     via1 $x $yv
     return $yv
-}
-
-proc drcreport {} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "DRC count: [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "DRC: $why : [llength $boxes] at [lindex $boxes 0]"
-    }
 }
 
 load bias
@@ -172,10 +86,10 @@ set right [expr {10 * $column_pitch + $half + 2.5}]
 set array_top [expr {$bus(other,a) + 1.1}]
 set array_bottom [expr {$tap(c) - 0.3}]
 rect nwell [expr {$left - 0.6}] [expr {$array_bottom - 0.6}] [expr {$right + 0.6}] [expr {$array_top + 0.6}]
-foreach name {a b c} { ntap $left [expr {$tap($name) - 0.3}] $right [expr {$tap($name) + 0.3}] }
-ntap $left [expr {$array_top - 0.6}] $right $array_top
-vntap $left $array_bottom [expr {$left + 0.6}] $array_top
-vntap [expr {$right - 0.6}] $array_bottom $right $array_top
+foreach name {a b c} { tap n $left [expr {$tap($name) - 0.3}] $right [expr {$tap($name) + 0.3}] }
+tap n $left [expr {$array_top - 0.6}] $right $array_top
+tap n $left $array_bottom [expr {$left + 0.6}] $array_top
+tap n [expr {$right - 0.6}] $array_bottom $right $array_top
 
 # m4 trunks on the right
 set trunk(iref) [expr {$right + 1.5}]
@@ -381,8 +295,8 @@ via1 -11.2 -20.0
 # pmos corner under the right end of the array
 rect nwell 167.0 -48.0 [expr {$right + 0.6}] [expr {$array_bottom - 0.6}]
 set ystrip -36.5
-ntap 167.6 [expr {$ystrip - 0.3}] $right [expr {$ystrip + 0.3}]
-vntap [expr {$right - 0.6}] [expr {$ystrip - 0.3}] $right $array_bottom
+tap n 167.6 [expr {$ystrip - 0.3}] $right [expr {$ystrip + 0.3}]
+tap n [expr {$right - 0.6}] [expr {$ystrip - 0.3}] $right $array_bottom
 
 # vcasp diode, two 0.5/20 in series
 set xc 200.0
@@ -447,11 +361,6 @@ rect m4 [expr {$trunk(refd) - 0.25}] -43.2 [expr {$trunk(refd) + 0.25}] $bus(oth
 rect m4 [expr {$trunk(npd) - 0.25}] $ynpd [expr {$trunk(npd) + 0.25}] $bus(other,b)
 
 # ports
-proc pin {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
 pin VDD m1 0 [expr {$array_top - 0.5}] 1 [expr {$array_top - 0.1}]
 pin VSS m1 0 [expr {$ytap - 0.2}] 1 [expr {$ytap + 0.2}]
 pin IREF m4 [expr {$trunk(iref) - 0.25}] [expr {$array_top - 0.5}] [expr {$trunk(iref) + 0.25}] $array_top

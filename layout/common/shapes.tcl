@@ -1,0 +1,78 @@
+# drawing primitives that the idac and bias scripts source: coordinates in um
+
+set scale [lindex [cif scale out] 0]
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# a kit device from Magic's generator, centred at (x, y)
+proc device {name kind x y args} {
+    global scale
+    box 0um 0um 0um 0um
+    eval magic::gencell sky130::sky130_fd_pr__$kind $name $args guard 0
+    select cell $name
+    set b [box values]
+    set w [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
+    set h [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
+    move to [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]]
+    select clear
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# tap strip of kind n or p with contacts up to metal1, along its longer side
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}subdiff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect ${kind}subdiffcont [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
+        rect li $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
+        rect viali [expr {$x1 + 0.1}] [expr {$ym - 0.085}] [expr {$x2 - 0.1}] [expr {$ym + 0.085}]
+        rect m1 $x1 [expr {$ym - 0.2}] $x2 [expr {$ym + 0.2}]
+    } else {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect ${kind}subdiffcont [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
+        rect li [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
+        rect viali [expr {$xm - 0.085}] [expr {$y1 + 0.1}] [expr {$xm + 0.085}] [expr {$y2 - 0.1}]
+        rect m1 [expr {$xm - 0.2}] $y1 [expr {$xm + 0.2}] $y2
+    }
+}
+
+# Magic's full DRC on the top cell, printed into the build log
+proc drcreport {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC count: [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "DRC: $why : [llength $boxes] at [lindex $boxes 0]"
+    }
+}
+
+# a port labelled on metal in the top cell
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
