@@ -413,7 +413,7 @@ supply bench now runs with gear, which reads 0.006% at both crossings and takes 
 Bias and idac crossings
 -----------------------
 The bias and supply benches were run once at each crossing from a scratch copy of the channel configuration, on
-the schematics and with the bias and idac cells extracted (``signoff sim``, this note's commit). The pedestal is
+the schematics and with the bias and idac cells extracted (``signoff sim``, commit 1681b02). The pedestal is
 printed at the corner's temperature and at 70 C, where the offset row holds it.
 
 +-----------------------------+------------------------+----------------+--------------+--------------------------+
@@ -739,7 +739,7 @@ none. It is now read one slot after each run of packets ends, from the boundary 
 run of the frame is the figure.
 
 Loop bench at 500 nA (``signoff sim``, extracted integrator, idac and bias, schematic chains and phase detector,
-this note's commit). VINT is given over the frame and from slot 10 on, after the rise from VCM that follows the
+commit f1340f0). VINT is given over the frame and from slot 10 on, after the rise from VCM that follows the
 reset. The CPU time is that of the loop deck, with three runs at once and the supply figure at 27 s to 30 s.
 
 .. list-table::
