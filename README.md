@@ -73,6 +73,7 @@ The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_la
 | CPU of the whole sign-off | 13,318 s, with the machine's supply figure at 25.9 s | every configuration at commit 5dc74dc, 8 cores |
 | wall time of the whole sign-off | 29 min 52 s | the same run |
 | `.ci/run` on a clean clone, empty HOME | exit 0 in 25 min 32 s of wall time and 11,268 s of user CPU, supply figure 18.8 s | commit 5419d4e, 8 cores, same figures as the sign-off run |
+| the same, again | exit 0 in 32 min 2 s of wall time and 14,033 s of user CPU, supply figure 20.3 s just after | commit 9932d92, 8 cores, same figures; over the 30 minutes, and listed in the pending list |
 | CPU of one 200-cycle whole-channel transient at tt | 215 s on the extracted core, against the plan's target of 60 s | gain at 500 nA in the same run |
 
 The supply figure is the user CPU of `signoff sim signoff/cuspa.toml supply --corner tt` on the idle machine, and
