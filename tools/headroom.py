@@ -423,12 +423,12 @@ def document(rows, command):
              "state that is worst for it. The decks use the ss models of the combined SKY130 library with the res "
              "and cap high corners, at 0 C and VDD = 1.6 V. The channel runs with VCM and VDUMP at 0.6 V, VREF at "
              "0.9 V and IREF at 100 nA, and CLK is high, so the chains are in reset and the phase detector holds.",
-             "In the normal-mode states a transconductance of 1 mS from VINT into the summing node holds VINT at "
-             "0.55 V or 1.25 V. In reset INT_RST is high and the T-switch closes the OTA around itself. The delay "
-             "chain is simulated apart, as chains A and B with the phase detector, for one falling edge of CLK, which starts the race, with "
-             "chain A on VCTRL = 0.55 V or 1.25 V and chain B on VREF. Its discharge window opens 3 ns after the "
-             "discharge switch closes and ends when the chain's own detector trips or the race is decided, and at "
-             "most 450 ns after the edge.",
+             "In the normal-mode states a transconductance of 1 mS from VINT into the summing node holds VINT at 0.55 "
+             "V or 1.25 V. In reset INT_RST is high and the T-switch closes the OTA around itself. The delay chain is "
+             "simulated apart, as chains A and B with the phase detector, for one falling edge of CLK, which starts "
+             "the race, with chain A on VCTRL = 0.55 V or 1.25 V and chain B on VREF. Its discharge window opens 3 ns "
+             "after the discharge switch closes and ends when the chain's own detector trips or the race is decided, "
+             "and at most 450 ns after the edge.",
              "The controller keeps DAC_EN low in reset, and the reset state with DAC_EN high is kept as a bound.",
              "A saturated device must keep vds - vdsat of at least 50 mV in every state of its row, and the row "
              "shows its state of least margin. A long device is a series stack of parts with one gate. Only the "
