@@ -1,0 +1,133 @@
+"""Usage: python3 benches/model.py model|agree, as a sign-off command bench.
+
+Both run the block runs of the corner and sample first, one ngspice process at a time, and take the loop model's
+parameters from them. model then runs 10 ms frames. agree runs the whole channel at five inputs and the model from
+the state that each transistor frame starts from.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import channel  # noqa: E402
+from cuspa import blocks, model, netlist, residue  # noqa: E402
+from cuspa import channel as readout  # noqa: E402
+from cuspa.model import ParameterError  # noqa: E402
+from cuspa.residue import ReadoutError, SummingNode  # noqa: E402
+
+# 200 pA, then every 25 nA to 1 uA
+LINEARITY_CURRENTS = np.concatenate([[200e-12, 1e-9, 5e-9], np.arange(1, 41) * 25e-9])
+AGREE_INPUTS_NA = [30, 150, 400, 700, 950]
+FRAME_LEN = 10_000
+AGREE_FRAME = 200
+
+
+def block_logs(folder, header, cells):
+    """Logs of every block run, keyed by run name."""
+    feedback = netlist.capacitors_between(Path(cells).read_text(), "integrator", "in", "vint", "xchannel.xintegrator")
+    logs = {"input_cap": channel.simulate(folder, "input_cap", channel.deck(
+        "input_cap", header, cells, replace={"feedback_capacitance": " + ".join(feedback)}))}
+    for name in ("model_packet", "model_loop", "comparator"):
+        logs[name] = channel.simulate(folder, name, channel.deck(name, header, cells))
+    return logs
+
+
+def block_parameters(folder, header, cells):
+    parameters = blocks.parameters(block_logs(folder, header, cells))
+    (folder / "parameters.json").write_text(json.dumps(parameters.__dict__, indent=1) + "\n")
+    figures = {"packet_pc": parameters.packet * 1e12, "transition_fc": parameters.transition * 1e15,
+               "zero_current_pa": parameters.zero_current * 1e12, "ota_gain": parameters.ota_gain,
+               "time_constant_ns": parameters.time_constant * 1e9,
+               "comparator_offset_mv": parameters.comparator_offset * 1e3,
+               "read_noise_uv": parameters.read_noise * 1e6}
+    return parameters, figures
+
+
+def run_model(folder, header, cells):
+    parameters, figures = block_parameters(folder, header, cells)
+    floor = model.dynamic_range(parameters, FRAME_LEN)
+    linearity, counts, reading = model.linearity(parameters, LINEARITY_CURRENTS, FRAME_LEN)
+    table = np.column_stack([LINEARITY_CURRENTS, counts, reading])
+    np.savetxt(folder / "transfer.txt", table, header="current_a count reading", fmt="%.6g")
+    figures.update(floor)
+    figures.update(linearity)
+    return figures
+
+
+def run_agree(folder, header, cells):
+    """Model count against transistor count, from the same start state and inputs, at each input."""
+    parameters, figures = block_parameters(folder, header, cells)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    node = SummingNode(feedback=parameters.feedback, input=parameters.input)
+    differences = []
+    for current_na in AGREE_INPUTS_NA:
+        name = f"agree_{current_na}na"
+        text = channel.deck("gain", header, cells, params={"iph": f"{current_na}n"},
+                            replace={"wrdata gain.txt": f"wrdata {name}.txt"})
+        channel.simulate(folder, name, text)
+        wave = readout.load(folder / f"{name}.txt", ("iph", "idark", "ipreset"))
+        result = readout.frame_error(wave, vdd, AGREE_FRAME, node)
+        bounds = result["bounds"]
+        inputs = slot_inputs(wave, bounds.times)
+        predicted = agree_count(parameters, bounds, inputs)
+        figures[f"count_{current_na}na"] = result["count"]
+        figures[f"model_count_{current_na}na"] = predicted
+        differences.append(predicted - result["count"])
+    figures["count_diff"] = float(np.max(np.abs(differences)))
+    figures["count_diff_signed"] = residue.worst(differences)
+    return figures
+
+
+def slot_inputs(wave, times):
+    return np.array([readout.mean_over(wave["time"], wave["sources"], start, stop)
+                     for start, stop in zip(times[:-1], times[1:])])
+
+
+def agree_count(parameters, bounds, inputs, seed=1):
+    """Model count of a frame that starts from the transistors' VINT, IN and first DAC_EN."""
+    loop = model.Loop(parameters, seed=seed)
+    loop.start(bounds.vint[0], bounds.summing[0], False)
+    pending = np.array([bounds.packets[0] >= 0.5])
+    count = 0
+    for current in inputs:
+        enable = pending
+        pending = loop.slot(enable, current)
+        count += int(enable[0])
+    return count
+
+
+BENCHES = {"model": run_model, "agree": run_agree}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 benches/model.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR or SIGNOFF_VDD missing or wrong ({error})",
+              file=sys.stderr)
+        return 2
+    try:
+        channel.prepare(folder)
+        figures = BENCHES[argv[1]](folder, header, cells)
+    except (channel.BenchError, ReadoutError, ParameterError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
