@@ -125,7 +125,11 @@ def main(argv):
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+    if figures.get("stopped"):
+        print(f"model: the loop stopped counting at zero input ({figures['zero_packets']} packets in "
+              f"{figures['zero_frames']} frames), so dr_db reads 0", file=sys.stderr)
     return 0
 
 

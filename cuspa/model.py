@@ -14,6 +14,9 @@ PACKET = 1.25e-12
 FULL_SCALE = 1e-6
 RESET_SLOTS = 256
 
+# fewer packets than this in the zero-input frames is a loop that has stopped counting
+STOPPED = 5
+
 
 class ParameterError(ValueError):
     pass
@@ -201,20 +204,19 @@ def dynamic_range(parameters, frame_len=10_000, chains=8, measured=13, seed=1):
     """Full scale over the rms zero-input floor, in dB, from chains of free-running frames.
 
     Each chain starts at its own point of the ramp below the threshold, so the chains do not repeat one another.
-    The first frame of each is left out. A loop that stops counting has no floor and raises an error.
+    The first frame of each is left out. A loop that stops counting has no floor, and its range reads 0 dB.
     """
     loop = Loop(parameters, width=chains, seed=seed)
     spread = (np.arange(chains) + 0.5) / chains
     loop.preset(parameters.threshold - spread * parameters.step)
     counts, _ = frames(loop, 0.0, measured + 1, frame_len)
     counts = counts[1:].ravel()
-    if counts.sum() < 5:
-        raise ParameterError(f"the loop counted {counts.sum()} packets in {counts.size} zero-input frames, "
-                             "so it has stopped counting")
+    result = {"zero_packets": int(counts.sum()), "zero_frames": counts.size, "zero_mean_counts": float(counts.mean())}
+    if counts.sum() < STOPPED:
+        return {"dr_db": 0.0, "floor_counts": math.nan, "stopped": 1, **result}
     floor = float(np.std(counts - counts.mean(), ddof=1))
     full = ideal_count(FULL_SCALE, frame_len)
-    return {"dr_db": 20 * math.log10(full / floor), "floor_counts": floor, "zero_mean_counts": float(counts.mean()),
-            "zero_frames": counts.size}
+    return {"dr_db": 20 * math.log10(full / floor), "floor_counts": floor, "stopped": 0, **result}
 
 
 def transfer(parameters, currents, frame_len=10_000, seed=1):
