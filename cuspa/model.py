@@ -94,12 +94,20 @@ class Loop:
 
     def __init__(self, parameters, width=1, seed=1):
         parameters.check()
-        self.parameters = parameters
+        p = self.parameters = parameters
         self.width = width
         self.random = np.random.default_rng(seed)
         self.feedback = np.zeros(width)
         self.summing = np.zeros(width)
         self.enable = np.zeros(width, dtype=bool)
+
+        # fixed factors of the slot, each named after what it scales
+        self.summing_capacitance = p.photodiode + p.input
+        self.follow = 1 / (1 + 1 / p.ota_gain)
+        self.rest = p.vcm + p.ota_offset
+        self.before = 1 - math.exp(-p.read_time / p.time_constant)
+        self.after = 1 - math.exp(-(SLOT - p.read_time) / p.time_constant)
+        self.noisy = p.current_noise > 0 or p.dac_noise > 0 or p.read_noise > 0
 
     @property
     def held(self):
@@ -107,8 +115,8 @@ class Loop:
 
     def vint(self):
         p = self.parameters
-        rest = p.vcm + p.ota_offset - self.summing / (p.photodiode + p.input)
-        return (rest + p.vref / p.ota_gain + self.feedback / p.feedback) / (1 + 1 / p.ota_gain)
+        rest = self.rest - self.summing / self.summing_capacitance
+        return (rest + p.vref / p.ota_gain + self.feedback / p.feedback) * self.follow
 
     def summing_voltage(self):
         p = self.parameters
@@ -137,10 +145,9 @@ class Loop:
         self.summing[:] = (rest - summing_voltage) * (p.photodiode + p.input)
         self.enable[:] = np.asarray(enable, dtype=bool)
 
-    def advance(self, current, duration):
+    def advance(self, current, duration, moved):
         """Constant current for a time: the summing node relaxes onto C_F exponentially."""
         tau = self.parameters.time_constant
-        moved = 1 - math.exp(-duration / tau)
         self.feedback += self.summing * moved + current * (duration - tau * moved)
         self.summing = self.summing * (1 - moved) + current * tau * moved
 
@@ -149,28 +156,29 @@ class Loop:
 
         current is the photocurrent with the photodiode's dark current, either per channel or shared.
         """
-        p = self.parameters
-        enable = np.broadcast_to(np.asarray(enable, dtype=bool), (self.width,)) & (not reset)
         if reset:
             self.reset()
             return np.zeros(self.width, dtype=bool)
+        p = self.parameters
+        enable = np.zeros(self.width, dtype=bool) | enable
 
         # each DAC_EN edge delivers its own charge
-        edges = enable != self.enable
-        self.summing -= p.transition * edges
-        self.enable = enable.copy()
+        self.summing -= p.transition * (enable != self.enable)
+        self.enable = enable
 
-        # inputs over the slot
-        density = p.current_noise + p.dac_noise * enable
-        noise = self.random.standard_normal(self.width) * np.sqrt(density * SLOT / 2) / SLOT
-        rest = p.vcm + p.ota_offset
-        shunt = (self.summing_voltage() - rest) / p.shunt
-        total = current + p.zero_current + shunt + noise - enable * (p.packet / SLOT)
+        # inputs over the slot, with the shunt's share of IN's excursion
+        total = current + p.zero_current + (self.summing_voltage() - self.rest) / p.shunt - enable * (p.packet / SLOT)
+        read_noise = 0.0
+        if self.noisy:
+            draws = self.random.standard_normal((2, self.width))
+            density = p.current_noise + p.dac_noise * enable
+            total = total + draws[0] * np.sqrt(density / (2 * SLOT))
+            read_noise = draws[1] * p.read_noise
 
         # the race reads VINT after the falling edge
-        self.advance(total, p.read_time)
-        seen = self.vint() + self.random.standard_normal(self.width) * p.read_noise
-        self.advance(total, SLOT - p.read_time)
+        self.advance(total, p.read_time, self.before)
+        seen = self.vint() + read_noise
+        self.advance(total, SLOT - p.read_time, self.after)
         return seen > p.threshold
 
 
@@ -229,15 +237,23 @@ def transfer(parameters, currents, frame_len=10_000, seed=1):
     return counts[1], reading
 
 
+def endpoint_deviation(currents, values, full):
+    """Largest deviation from the line through the first and last points, in percent of full, and its current."""
+    currents, values = np.asarray(currents, dtype=float), np.asarray(values, dtype=float)
+    if currents.size < 3 or currents.shape != values.shape:
+        raise ParameterError("an end-point line needs at least three points of current and value")
+    line = values[0] + (values[-1] - values[0]) * (currents - currents[0]) / (currents[-1] - currents[0])
+    deviation = 100 * (values - line) / full
+    worst = int(np.argmax(np.abs(deviation)))
+    return float(abs(deviation[worst])), float(currents[worst])
+
+
 def linearity(parameters, currents, frame_len=10_000, seed=1):
-    """Largest deviation from the end-point line, in percent of full scale, for count and for count plus residue."""
-    currents = np.asarray(currents, dtype=float)
+    """INL of the count and of count plus residue, in percent of full scale, with the currents where it peaks."""
     counts, reading = transfer(parameters, currents, frame_len, seed)
     full = ideal_count(FULL_SCALE, frame_len)
-    result = {}
-    for name, values in (("inl_pct_fs", counts), ("inl_residue_pct_fs", reading)):
-        line = values[0] + (values[-1] - values[0]) * (currents - currents[0]) / (currents[-1] - currents[0])
-        deviation = 100 * (values - line) / full
-        result[name] = float(np.max(np.abs(deviation)))
-        result[name.replace("inl", "worst_at_na").replace("_pct_fs", "")] = float(currents[np.argmax(np.abs(deviation))] * 1e9)
+    inl, at = endpoint_deviation(currents, counts, full)
+    inl_residue, at_residue = endpoint_deviation(currents, reading, full)
+    result = {"inl_pct_fs": inl, "inl_at_na": at * 1e9, "inl_residue_pct_fs": inl_residue,
+              "inl_residue_at_na": at_residue * 1e9}
     return result, counts, reading
