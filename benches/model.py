@@ -40,19 +40,27 @@ def block_logs(folder, header, cells):
 
 
 def block_parameters(folder, header, cells):
-    parameters = blocks.parameters(block_logs(folder, header, cells))
+    logs = block_logs(folder, header, cells)
+    parameters = blocks.parameters(logs)
+    supplies = {**blocks.figures("model_loop", logs["model_loop"]), **blocks.figures("comparator", logs["comparator"])}
     (folder / "parameters.json").write_text(json.dumps(parameters.__dict__, indent=1) + "\n")
     figures = {"packet_pc": parameters.packet * 1e12, "transition_fc": parameters.transition * 1e15,
                "zero_current_pa": parameters.zero_current * 1e12, "ota_gain": parameters.ota_gain,
                "time_constant_ns": parameters.time_constant * 1e9,
                "comparator_offset_mv": parameters.comparator_offset * 1e3,
-               "read_noise_uv": parameters.read_noise * 1e6}
+               "read_noise_uv": parameters.read_noise * 1e6,
+               "current_noise_fa": parameters.current_noise ** 0.5 * 1e15,
+               "dac_noise_fa": parameters.dac_noise ** 0.5 * 1e15}
+    figures.update({name: supplies[name] for name in ("bias_supply_ua", "dac_supply_ua", "ota_supply_ua")})
+    figures["comparator_supply_ua"] = supplies["i_avg_ua"]
     return parameters, figures
 
 
 def run_model(folder, header, cells):
     parameters, figures = block_parameters(folder, header, cells)
-    floor = model.dynamic_range(parameters, FRAME_LEN)
+    zero = model.zero_input_counts(parameters, FRAME_LEN)
+    np.savetxt(folder / "zero_counts.txt", zero, header="count of each zero-input frame, chain after chain", fmt="%d")
+    floor = model.dynamic_range(parameters, FRAME_LEN, counts=zero)
     linearity, counts, reading = model.linearity(parameters, LINEARITY_CURRENTS, FRAME_LEN)
     table = np.column_stack([LINEARITY_CURRENTS, counts, reading])
     np.savetxt(folder / "transfer.txt", table, header="current_a count reading", fmt="%.6g")

@@ -21,9 +21,13 @@ rcm vcm_source vcm 1k
 vanode anode_source 0 0.6
 ranode anode_source anode 1k
 
-xbias vdd vss iref idac vcasp ibota in bias
-xdac vdd vss idac vcasp in dump dac_en idac
-xint vdd vss vcm in vint int_rst ibota integrator
+* each cell's supply current on its own meter
+vbias_supply vdd vdd_bias 0
+vdac_supply vdd vdd_dac 0
+vint_supply vdd vdd_int 0
+xbias vdd_bias vss iref idac vcasp ibota in bias
+xdac vdd_dac vss idac vcasp in dump dac_en idac
+xint vdd_int vss vcm in vint int_rst ibota integrator
 xpd in anode photodiode iph=0 idark=0
 cchain vint 0 50f
 
@@ -45,6 +49,10 @@ let zero_current_pa = 10n * (v(hold) - v(vset)) * 1e12
 let ota_offset_mv = (v(in) - v(vcm)) * 1e3
 let vint_rest = v(vint)
 print zero_current_pa ota_offset_mv vint_rest
+let bias_supply_ua = i(vbias_supply) * 1e6
+let dac_supply_ua = i(vdac_supply) * 1e6
+let ota_supply_ua = i(vint_supply) * 1e6
+print bias_supply_ua dac_supply_ua ota_supply_ua
 set supply = "$&v(vdd)"
 
 * dc gain from two operating points either side of vref
@@ -62,7 +70,9 @@ alter vset dc = 0.9
 ac dec 40 1k 100meg
 let loop = v(in) / (v(vcm) - v(in))
 let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
 meas ac crossover_hz when loop_db=0 fall=1
+wrdata loop_gain.txt loop_db loop_phase
 let time_constant_ns = 1e9 / (2 * pi * crossover_hz)
 print time_constant_ns
 

@@ -42,6 +42,7 @@ meas tran charge_two integ i(vmeter) from=7.5u to=12.5u
 meas tran charge_four integ i(vmeter) from=12.5u to=19.5u
 meas tran vint_low min v(vint) from=3u to=20u
 meas tran vint_high max v(vint) from=3u to=20u
+wrdata packet.txt v(in) v(vint) i(vmeter)
 
 * a run's slots from the difference of runs, and what is left over shared by two edges
 let packet_pc = (charge_four - charge_two) / 2 * 1e12

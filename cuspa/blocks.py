@@ -12,8 +12,8 @@ RUNS = {
     "input_cap": ("c_f_pf", "c_in_pf", "c_test_pf"),
     "model_packet": ("packet_pc", "transition_fc", "vint_low", "vint_high"),
     "model_loop": ("zero_current_pa", "ota_offset_mv", "ota_gain", "time_constant_ns", "read_noise_uv",
-                   "current_noise_fa", "dac_noise_fa"),
-    "comparator": ("offset_mv", "t_decide_ns", "decided_ok"),
+                   "current_noise_fa", "dac_noise_fa", "bias_supply_ua", "dac_supply_ua", "ota_supply_ua"),
+    "comparator": ("offset_mv", "t_decide_ns", "decided_ok", "i_avg_ua"),
 }
 
 PHOTODIODE = 20e-12

@@ -208,17 +208,26 @@ def ideal_count(current, frame_len):
     return current * frame_len * SLOT / PACKET
 
 
-def dynamic_range(parameters, frame_len=10_000, chains=8, measured=13, seed=1):
-    """Full scale over the rms zero-input floor, in dB, from chains of free-running frames.
+def zero_input_counts(parameters, frame_len=10_000, chains=8, measured=13, seed=1):
+    """Counts of free-running zero-input frames, chain after chain.
 
     Each chain starts at its own point of the ramp below the threshold, so the chains do not repeat one another.
-    The first frame of each is left out. A loop that stops counting has no floor, and its range reads 0 dB.
+    The first frame of each is left out.
     """
     loop = Loop(parameters, width=chains, seed=seed)
     spread = (np.arange(chains) + 0.5) / chains
     loop.preset(parameters.threshold - spread * parameters.step)
     counts, _ = frames(loop, 0.0, measured + 1, frame_len)
-    counts = counts[1:].ravel()
+    return counts[1:].T.ravel()
+
+
+def dynamic_range(parameters, frame_len=10_000, chains=8, measured=13, seed=1, counts=None):
+    """Full scale over the rms zero-input floor after the mean is taken off, in dB.
+
+    A loop that stops counting has no floor, and its range reads 0 dB.
+    """
+    if counts is None:
+        counts = zero_input_counts(parameters, frame_len, chains, measured, seed)
     result = {"zero_packets": int(counts.sum()), "zero_frames": counts.size, "zero_mean_counts": float(counts.mean())}
     if counts.sum() < STOPPED:
         return {"dr_db": 0.0, "floor_counts": math.nan, "stopped": 1, **result}
