@@ -10,7 +10,7 @@ IPH ?= 500n
 SAMPLES ?=
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout pictures test bench convert signoff headroom clean
+.PHONY: all netlists rtl layout pictures test bench convert flow signoff headroom clean
 
 all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl) layout
 
@@ -60,6 +60,10 @@ convert: all
 # device margins at ss_cold and 1.6 V, written into the documentation
 headroom: netlists
 	$(PYTHON) tools/headroom.py build/headroom
+
+# the controller through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	$(PYTHON) benches/flow.py build/flow
 
 # every configuration, as CI runs them
 signoff: all
