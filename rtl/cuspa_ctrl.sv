@@ -16,6 +16,10 @@ module cuspa_ctrl #(
     localparam int RUN_LIMIT = 32;
 
     logic [SETTLE_BITS-1:0] settle;
+    logic [13:0]            length_meta;
+    logic [13:0]            length_sync;
+    logic [13:0]            length_last;
+    logic [13:0]            length_set;
     logic [13:0]            length;
     logic [13:0]            slot;
     logic [13:0]            tally;
@@ -65,6 +69,26 @@ module cuspa_ctrl #(
         end
     end
 
+    // frame_len synchronizer
+    // the pins are asynchronous to clk, and the bits of one change can land on either side of an edge, so one
+    // sample can hold a mix of the old and the new length. after two flops per bit a value is taken only when
+    // two consecutive samples agree, and a mix, which lasts one sample, never is. a length sampled at two
+    // consecutive edges is used by frame starts from the fourth edge after the first.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            length_meta <= '0;
+            length_sync <= '0;
+            length_last <= '0;
+            length_set  <= '0;
+        end else begin
+            length_meta <= frame_len;
+            length_sync <= length_meta;
+            length_last <= length_sync;
+            if (length_sync == length_last)
+                length_set <= length_sync;
+        end
+    end
+
     // integrator reset
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -77,15 +101,15 @@ module cuspa_ctrl #(
         end
     end
 
-    // frame_len is taken at every frame start, and on every slot while the length in use is 0, so an idle
-    // counter picks up a new length at the next rising edge
+    // the synchronized length is taken at every frame start, and on every slot while the length in use is 0,
+    // so an idle counter picks up a new length as soon as it has passed the synchronizer
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             length <= '0;
             slot   <= '0;
             tally  <= '0;
         end else if (frame_start) begin
-            length <= frame_len;
+            length <= length_set;
             slot   <= '0;
             tally  <= '0;
         end else if (!int_rst) begin

@@ -39,14 +39,22 @@ module tb_ctrl;
         if (!condition) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL at %0t ns: %s", $time, message);
+                $display("FAIL at %0d ns: %s", $time, message);
         end
     endtask
 
     // unknowns on any output, once rst_n has been low for one clock
     // the xor reduction stands in for $isunknown, which icarus 13 gets wrong on a concatenation of nets
+    function automatic bit outputs_unknown();
+        return (^{dac_en, int_rst, count, count_valid, over_range}) === 1'bx;
+    endfunction
+
     always #10
-        if (watch_unknowns && (^{dac_en, int_rst, count, count_valid, over_range}) === 1'bx)
+        if (watch_unknowns && outputs_unknown())
+            reset_unknowns++;
+
+    always @(clk or rst_n)
+        #1 if (watch_unknowns && outputs_unknown())
             reset_unknowns++;
 
     always @(posedge clk)
@@ -99,10 +107,15 @@ module tb_ctrl;
 
     task automatic predict(input int slots, input int first_length);
         int length, position, tally, value, packets_in_row;
+        int pin, first_sample, second_sample, third_sample;
         bit previous_over, over, long_run;
         int count_now, over_now;
 
-        value = first_length;
+        pin = first_length;
+        first_sample = 0;
+        second_sample = 0;
+        third_sample = 0;
+        value = 0;
         length = 0;
         count_now = 0;
         over_now = 0;
@@ -142,8 +155,15 @@ module tb_ctrl;
             end
             want_count[n] = count_now;
             want_over[n] = over_now;
+
+            // synchronizer: a length is taken once two consecutive samples agree
+            if (second_sample == third_sample)
+                value = second_sample;
+            third_sample = second_sample;
+            second_sample = first_sample;
+            first_sample = pin;
             if (length_plan[n] >= 0)
-                value = length_plan[n];
+                pin = length_plan[n];
         end
     endtask
 
@@ -260,6 +280,7 @@ module tb_ctrl;
     endtask
 
     // frame_len of 0 keeps the counter idle, and a new length waits for the next frame start
+    // a length set in slot n is first sampled at edge n + 1 and reaches frame starts from edge n + 5
     task automatic length_changes();
         int slots = RESET_SLOTS + 90;
         int base = RESET_SLOTS;
@@ -273,17 +294,90 @@ module tb_ctrl;
         start(0);
         run(slots);
 
-        check(valid_slots(1, base + 35) == 0, "count_valid while frame_len is 0");
+        check(valid_slots(1, base + 39) == 0, "count_valid while frame_len is 0");
         check(seen_dac_en[base + 5], "dac_en stops while the counter is idle");
-        check(seen_valid[base + 36] && seen_valid[base + 41], "frames of 5 from slot 31 do not end at 36 and 41");
-        check(valid_slots(base + 42, base + 47) == 0 && seen_valid[base + 48],
+        check(seen_valid[base + 40] && seen_valid[base + 45], "frames of 5 from slot 35 do not end at 40 and 45");
+        check(valid_slots(base + 41, base + 44) == 0 && valid_slots(base + 46, base + 51) == 0 && seen_valid[base + 52],
               "a length set mid-frame took effect before the next frame start");
-        check(seen_valid[base + 55] && valid_slots(base + 49, base + 54) == 0, "frame of 7 does not end at 55");
-        check(valid_slots(base + 56, base + 71) == 0, "count_valid after frame_len went to 0");
-        check(seen_valid[base + 74] && seen_valid[base + 77], "frames of 3 after idle do not start at slot 71");
+        check(seen_valid[base + 59] && valid_slots(base + 53, base + 58) == 0, "frame of 7 does not end at 59");
+        check(valid_slots(base + 60, base + 77) == 0, "count_valid after frame_len went to 0");
+        check(seen_valid[base + 78] && seen_valid[base + 81], "frames of 3 after idle do not start at slot 75");
 
         predict(slots, 0);
         compare(slots);
+    endtask
+
+    // frame_len changing on a frame-start edge, with the changing bits split across the edge
+    // the early bits flip 1 ns before the edge and the others 1 ns after it, so at the edge the pins show a mix
+    // that is none of the lengths set (15, 15, 4, 3, 8, 8, 4, 14)
+    task automatic length_on_frame_start();
+        int lengths[9] = '{5, 10, 5, 6, 9, 12, 0, 12, 7};
+        int early[8] = '{'b1010, 'b0101, 'b0001, 'b0101, 'b0001, 'b0100, 'b0100, 'b0010};
+        int frames_each = 3;
+        int idle_edges = 10;
+        int slots = RESET_SLOTS + 280;
+        int step = 0;
+        int frames = 0;
+        int idle = 0;
+        int taken[64];
+        int taken_count = 0;
+        int ends[64];
+        int end_count = 0;
+        int spacing, odd_spacings;
+        bit is_start, change_now, set_before;
+
+        start(lengths[0]);
+        is_start = 0;
+        change_now = 0;
+        for (int n = 1; n <= slots; n++) begin
+            clk = 1;
+            #1 if (change_now) frame_len = 14'(lengths[step]);
+            #19;
+            if (count_valid && end_count < 64)
+                ends[end_count++] = n;
+            if (is_start && (taken_count == 0 || taken[taken_count - 1] != dut.length) && taken_count < 64)
+                taken[taken_count++] = dut.length;
+            #480 clk = 0;
+            #400;
+
+            // does the coming edge start a frame, and is a change due on it
+            is_start = dut.frame_start;
+            change_now = 0;
+            if (is_start && !dut.int_rst) begin
+                if (dut.length == 0)
+                    idle++;
+                else
+                    frames++;
+                if (step < 8 && (lengths[step] == 0 ? idle >= idle_edges : frames >= frames_each)) begin
+                    step++;
+                    frames = 0;
+                    idle = 0;
+                    change_now = 1;
+                end
+            end
+            #99 if (change_now) frame_len = 14'(lengths[step - 1] ^ early[step - 1]);
+            #1;
+        end
+
+        check(step == 8, $sformatf("only %0d of 8 changes were made", step));
+        check(taken_count == 9, $sformatf("the counter took %0d lengths in turn, not 9", taken_count));
+        for (int i = 0; i < taken_count && i < 9; i++)
+            check(taken[i] == lengths[i], $sformatf("length %0d taken is %0d, not %0d", i, taken[i], lengths[i]));
+
+        // frame ends are spaced by a length that was set, except across the idle time
+        odd_spacings = 0;
+        for (int i = 1; i < end_count; i++) begin
+            spacing = ends[i] - ends[i - 1];
+            set_before = 0;
+            foreach (lengths[k])
+                set_before = set_before || (lengths[k] != 0 && spacing == lengths[k]);
+            if (!set_before) begin
+                odd_spacings++;
+                check(spacing > 2 * idle_edges, $sformatf("frame of %0d slots ends at slot %0d", spacing, ends[i]));
+            end
+        end
+        check(odd_spacings == 1, $sformatf("%0d spacings of frame ends are not a length set", odd_spacings));
+        check(end_count > 30, $sformatf("only %0d frames ended", end_count));
     endtask
 
     // longest frame, full
@@ -382,6 +476,64 @@ module tb_ctrl;
               "frame 0 after the second reset");
     endtask
 
+    // rst_n asserted and released at phases across the slot, with pd and frame_len unknown while it is low
+    task automatic reset_phases();
+        int phases[9] = '{0, 1, 20, 250, 499, 500, 501, 750, 999};
+        int frame = 12;
+        int seed = 4099;
+        int high_slots, frame_ends, first_end;
+
+        clk = 0;
+        rst_n = 1;
+        pd = 0;
+        frame_len = 14'(frame);
+        #(PERIOD / 2);
+        fork
+            forever begin
+                #(PERIOD / 2) clk = 1;
+                #(PERIOD / 2) clk = 0;
+            end
+        join_none
+
+        foreach (phases[i]) begin
+            // assert rst_n away from the release phase, for two to three slots
+            @(posedge clk);
+            #((phases[i] + 337) % PERIOD);
+            rst_n = 0;
+            #1 check(int_rst && !dac_en && count == 0 && !count_valid && !over_range,
+                     $sformatf("outputs do not reset at once when rst_n falls (phase %0d)", phases[i]));
+            pd = 'x;
+            frame_len = 'x;
+            @(posedge clk);
+            @(posedge clk);
+            #(PERIOD - 100) pd = 0;
+            frame_len = 14'(frame);
+            #((phases[i] + 100) % PERIOD) rst_n = 1;
+
+            // count reset slots and frame ends from the first edge after release
+            high_slots = 0;
+            frame_ends = 0;
+            first_end = 0;
+            for (int n = 1; n <= RESET_SLOTS + 4 * frame + 2; n++) begin
+                @(posedge clk);
+                #20;
+                high_slots += int_rst;
+                if (count_valid) begin
+                    frame_ends++;
+                    if (first_end == 0)
+                        first_end = n;
+                end
+                #(PERIOD / 2 + 80) pd = $unsigned($random(seed)) % 2;
+                #(PERIOD / 2 - 110) pd = 0;
+            end
+            // a release on the rising edge itself may or may not count that edge
+            check(high_slots == RESET_SLOTS || phases[i] == 0 && high_slots == RESET_SLOTS - 1, $sformatf("int_rst high for %0d slots after release at phase %0d", high_slots, phases[i]));
+            check(frame_ends == 4 && first_end == high_slots + 1 + frame,
+                  $sformatf("frames after release at phase %0d: %0d ends, first at slot %0d", phases[i], frame_ends,
+                            first_end));
+        end
+    endtask
+
     initial begin
         clear_plan();
         if (!$value$plusargs("test=%s", test))
@@ -393,6 +545,8 @@ module tb_ctrl;
             over_range_frames();
         else if (test == "length_changes")
             length_changes();
+        else if (test == "length_on_frame_start")
+            length_on_frame_start();
         else if (test == "long_runs")
             long_runs();
         else if (test == "longest_frame")
@@ -401,6 +555,8 @@ module tb_ctrl;
             random_run();
         else if (test == "reset")
             reset_run();
+        else if (test == "reset_phases")
+            reset_phases();
         else begin
             $display("unknown test '%s'", test);
             failures++;
