@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -9,6 +10,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "cuspa_ctrl.sv"
 BENCH = ROOT / "tests" / "rtl" / "tb_ctrl.sv"
 COSIM = ROOT / "benches" / "lib" / "cuspa_ctrl_cosim.sv"
+
+
+def rtl_bench():
+    spec = importlib.util.spec_from_file_location("rtl_bench", ROOT / "benches" / "rtl.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def tool(name):
@@ -41,13 +49,15 @@ def run(vvp_file, test):
     return result.returncode, figures, log
 
 
-@pytest.mark.parametrize("test", ["two_frames", "over_range", "long_runs", "length_changes", "longest_frame", "random"])
+@pytest.mark.parametrize("test", ["two_frames", "over_range", "long_runs", "length_changes", "length_on_frame_start",
+                                  "longest_frame", "random", "reset", "reset_phases"])
 def test_frames(benches, test):
     code, figures, log = run(benches[8], test)
     assert code == 0 and figures == {"failures": 0, "reset_unknowns": 0}, log
 
 
-@pytest.mark.parametrize("test", ["reset", "two_frames", "over_range", "long_runs"])
+@pytest.mark.parametrize("test", ["reset", "reset_phases", "two_frames", "over_range", "long_runs",
+                                  "length_on_frame_start"])
 def test_full_reset_length(benches, test):
     code, figures, log = run(benches[256], test)
     assert code == 0 and figures == {"failures": 0, "reset_unknowns": 0}, log
@@ -56,6 +66,26 @@ def test_full_reset_length(benches, test):
 def test_unknown_test_name_fails(benches):
     code, figures, _ = run(benches[8], "no_such_test")
     assert code != 0 and figures["failures"] > 0
+
+
+def test_model_bench(tmp_path):
+    assert rtl_bench().model_bench(tmp_path) == 0
+
+
+def test_model_bench_without_a_test_fails(tmp_path, monkeypatch):
+    bench = rtl_bench()
+    monkeypatch.setattr(bench, "MODEL_TESTS", bench.MODEL_TESTS + ("no_such_test",))
+    with pytest.raises(bench.BenchError, match="did not finish"):
+        bench.model_bench(tmp_path)
+
+
+def test_testbench_that_does_not_compile_fails(tmp_path, monkeypatch):
+    bench = rtl_bench()
+    broken = tmp_path / "broken.sv"
+    broken.write_text(CONTROLLER.read_text().replace("endmodule", ""))
+    monkeypatch.setattr(bench, "CONTROLLER", broken)
+    with pytest.raises(bench.BenchError, match="does not compile"):
+        bench.compile_testbench(tmp_path, 8)
 
 
 def cosim_deck(folder):
