@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Every figure in these notes comes from ngspice. Each note names the bench and the commit that its run used, and
-says whether the integrator, idac and bias cells were simulated from their schematics or extracted from their
-layouts. The notes are in the order in which the failures were met, so a later note can replace an earlier one.
+Every figure in these notes comes from ngspice, except those of the controller's logic, which come from Icarus.
+Each note names the bench and the commit that its run used, and says whether the integrator, idac and bias cells
+were simulated from their schematics or extracted from their layouts. The notes are in the order in which the
+failures were met, so a later note can replace an earlier one.
 
 Integrator reset margin
 -----------------------
@@ -777,3 +778,14 @@ reset. The CPU time is that of the loop deck, with three runs at once and the su
 The gain bench at tt (``signoff sim`` with ``--samples 0``, same cells and commit, 50 ns step) reads a gain error
 of +0.32% at 20 nA, +0.13% at 60 nA, +0.06% at 200 nA, +0.04% at 500 nA and +0.03% at 900 nA. Its six ngspice
 runs took 797 s of CPU with the supply figure at 30 s.
+
+Frame length taken from the pins
+--------------------------------
+The counter loaded frame_len straight from its pins at each frame start, although the pins are asynchronous to
+CLK. When the bits of a change straddle a frame-start edge, that frame took a mix of the old and the new length.
+The controller test length_on_frame_start (Icarus, run against the controller of commit 76254c7) changes frame_len
+on eight frame-start edges with the changing bits split 1 ns either side of the edge, and that controller ran
+frames of 15, 4, 3, 8 and 14 slots, none of which had been set. frame_len now passes two flops per bit, and a
+value is taken only when two consecutive samples agree. Every frame of the same test then has a length that was
+set. A length now reaches frame starts four rising edges after it is first sampled, well inside the eight reset
+slots of the settled-start controller, so frame 0 of the channel benches keeps the 200 slots set from time 0.
