@@ -84,9 +84,10 @@ def run_agree(folder, header, cells):
         result = readout.frame_error(wave, vdd, AGREE_FRAME, node)
         bounds = result["bounds"]
         inputs = slot_inputs(wave, bounds.times)
-        predicted = agree_count(parameters, bounds, inputs)
+        predicted, reading = agree_count(parameters, bounds, inputs)
         figures[f"count_{current_na}na"] = result["count"]
         figures[f"model_count_{current_na}na"] = predicted
+        figures[f"reading_diff_{current_na}na"] = reading - result["reading"]
         differences.append(predicted - result["count"])
     figures["count_diff"] = float(np.max(np.abs(differences)))
     figures["count_diff_signed"] = residue.worst(differences)
@@ -99,16 +100,17 @@ def slot_inputs(wave, times):
 
 
 def agree_count(parameters, bounds, inputs, seed=1):
-    """Model count of a frame that starts from the transistors' VINT, IN and first DAC_EN."""
+    """Model count, and count plus residue, of a frame that starts from the transistors' VINT, IN and first DAC_EN."""
     loop = model.Loop(parameters, seed=seed)
     loop.start(bounds.vint[0], bounds.summing[0], False)
+    start = loop.held.copy()
     pending = np.array([bounds.packets[0] >= 0.5])
     count = 0
     for current in inputs:
         enable = pending
         pending = loop.slot(enable, current)
         count += int(enable[0])
-    return count
+    return count, float(count + (loop.held - start)[0] / parameters.packet)
 
 
 BENCHES = {"model": run_model, "agree": run_agree}
