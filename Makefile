@@ -10,7 +10,7 @@ IPH ?= 500n
 SAMPLES ?=
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout pictures test bench convert flow signoff headroom clean
+.PHONY: all netlists rtl layout pictures curves test bench convert flow signoff headroom clean
 
 all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl) layout
 
@@ -36,6 +36,10 @@ build/layout/%.gds: layout/%.tcl
 # layout pictures for the documents, from the built cells
 pictures: layout
 	$(PYTHON_EXE) tools/layout_png.py $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+# the datasheet's curves, from the model bench's runs of the last signoff run of signoff/cuspa.toml
+curves:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/cuspa/spec/model
 
 rtl: build/rtl/cuspa_ctrl.vvp build/rtl/cuspa_ctrl_fast.vvp
 
