@@ -1,3 +1,4 @@
+import importlib.util
 from dataclasses import replace
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 
 from cuspa import blocks, model
 from cuspa.model import PACKET, Loop, ParameterError, Parameters
-from cuspa.residue import SummingNode, held_charge
+from cuspa.residue import Boundaries, SummingNode, held_charge
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_blocks"
 IDEAL = Parameters(zero_current=0.0, transition=0.0, ota_offset=0.0, ota_gain=1e9, comparator_offset=0.0)
@@ -217,3 +218,30 @@ def test_parameters_reject_a_missing_or_unknown_field():
         Parameters.from_figures(figures)
     with pytest.raises(ParameterError):
         Parameters.from_figures({**Parameters().__dict__, "gain_typo": 1.0})
+
+
+def agreement_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parents[1] / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_agreement_restarts_the_model_from_its_own_frame_start():
+    # a frame of the model read at its boundaries, as the bench reads a transistor frame, must count the same
+    parameters = Parameters()
+    loop = Loop(parameters)
+    loop.preset(0.8)
+    pending = np.zeros(1, dtype=bool)
+    for _ in range(37):
+        pending = loop.slot(pending, 400e-9)
+    vint, summing, first = loop.vint()[0], loop.summing_voltage()[0], bool(pending[0])
+    count = 0
+    for _ in range(200):
+        enable = pending
+        pending = loop.slot(enable, 400e-9)
+        count += int(enable[0])
+    bounds = Boundaries(np.zeros(201), np.array([vint]), np.array([summing]), np.array([float(first)]))
+    predicted, reading = agreement_bench().agree_count(parameters, bounds, np.full(200, 400e-9))
+    assert predicted == count
+    assert reading == pytest.approx(model.ideal_count(400e-9 + parameters.zero_current, 200), abs=1.5)
