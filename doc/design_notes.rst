@@ -789,3 +789,24 @@ frames of 15, 4, 3, 8 and 14 slots, none of which had been set. frame_len now pa
 value is taken only when two consecutive samples agree. Every frame of the same test then has a length that was
 set. A length now reaches frame starts four rising edges after it is first sampled, well inside the eight reset
 slots of the settled-start controller, so frame 0 of the channel benches keeps the 200 slots set from time 0.
+
+Loop-at-rest deck
+-----------------
+The first loop-at-rest deck of the model bench (tt, commit 76254c7, extracted core) read a loop gain of 0 dB at
+every frequency and saved no noise. The current source that the noise analyses take as their input had an AC
+magnitude of 1 A in its definition, so the AC analysis drove the summing node with 1 A and measured the source
+instead of the loop. The deck's ``save`` line also kept only node voltages, and ngspice then saves no noise
+vectors. The source now gets its AC magnitude only before the noise analyses, and the deck saves every vector.
+The crossover then reads 491 kHz, a time constant of 324 ns, as the stability bench has it.
+
+Slips that the INL row tolerates
+--------------------------------
+The planted circuit fault was sought among the idac's slips first, with the packet deck of the model bench
+(commit 3130d52). Break-before-make steering drivers (a NAND pair in place of the NOR pair) leave a gap of about
+30 ps, in which the steering node rises by 25 mV, and the charge per DAC_EN edge moved from -0.009 fC to +0.028 fC
+on the schematic at tt. A regular-Vt dump switch in place of the lvt one, drawn into the layout too, holds the
+steering node at 1.12 V in the dump state instead of 0.68 V and gives 3.3 fC per edge at tt and 3.8 fC at
+ss_cold (extracted), and the model's INL then reads 0.097% and 0.099% of full scale, within the specification's
+0.2%. At mid-scale the loop sends its packets in pairs, about 2,000 runs in a 10 ms frame against about 1,100 at
+250 nA and at 1 uA, so the INL row needs about 7 fC per edge to fail. The planted fault therefore removes the
+pedestal instead (a slip in the pedestal's pmos mirror), which stops the loop at zero input.
