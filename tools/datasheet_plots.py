@@ -92,13 +92,14 @@ def loop_gain(run, output):
 def packet(run, output):
     time, summing, _, vint, _, meter = table(run / "tt" / "packet.txt", (0, 1, 2, 3, 4, 5))
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
-    top.plot(time * 1e6, vint, label="VINT")
-    top.set(ylabel="V", title="packets of 1, 2 and 4 slots at 600 nA, tt")
-    top.legend()
-    bottom.plot(time * 1e6, (summing - 0.6) * 1e3, label="IN - VCM")
-    bottom.plot(time * 1e6, meter * 1e6 * 10, label="DAC current x 10 (uA)")
-    bottom.set(xlabel="time (us)", ylabel="mV", ylim=(-20, 20))
-    bottom.legend(fontsize=7)
+    top.plot(time * 1e6, vint)
+    top.set(ylabel="VINT (V)", title="packets of 1, 2 and 4 slots at 600 nA, tt")
+    bottom.plot(time * 1e6, (summing - 0.6) * 1e3, color="C0")
+    bottom.set(xlabel="time (us)", ylabel="IN - VCM (mV)", ylim=(-15, 15))
+    current = bottom.twinx()
+    current.plot(time * 1e6, meter * 1e6, color="C1", lw=0.8)
+    current.set(ylabel="DAC current into IN (uA)", ylim=(-0.5, 2.0))
+    current.grid(False)
     return save(figure, output, "packet", "the model bench's packet.txt at tt")
 
 
