@@ -32,10 +32,11 @@ frame after it.
 
 ## Results
 
-The figures below come from the whole sign-off run of 2026-12-23 (`signoff run` on every configuration in
-signoff/, at commit 5dc74dc). The integrator, idac and bias are extracted from their layouts. The delay chains
-and the phase detector are simulated from their schematics, with estimated wire loads. The loop model is not
-built, so no figure comes from it yet.
+The figures below come from `.ci/run` on a clean clone of commit 0b881ad on 2026-12-23, which runs `signoff run`
+on every configuration in signoff/. The integrator, idac and bias are extracted from their layouts. The delay
+chains and the phase detector are simulated from their schematics, with estimated wire loads. The model rows come
+from the loop model, whose parameters the same run took from block runs on the extracted cells at each corner.
+The datasheet (`doc/datasheet.rst`) gives the same run's figures with their conditions and its curves.
 
 | figure | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
@@ -46,6 +47,14 @@ built, so no figure comes from it yet.
 | offset at 70 C, zero input | 19.0 pA | 16.7 pA | 21.7 pA | +-100 pA (stretch +-30 pA) | extracted core |
 | change of charge per packet from 1.6 V to 2.0 V | 0.006% | 0.004% | 0.003% | 0.3% | extracted |
 | integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 73.7 deg | 75.4 deg | 71.8 deg | 55 deg | extracted |
+| dynamic range at 70 C | 86.9 dB | 87.4 dB | 86.5 dB | 78 dB (stretch 84 dB) | model |
+| INL from 200 pA to 1 uA, end-point line | 0.017% FS | 0.020% FS | 0.019% FS | 0.2% FS | model |
+| model count against transistor count, worst of five inputs | 0 | 0 | 1 | 1 count | model and extracted core |
+| controller bench around the loop model, failures | 0 | | | 0 | Icarus |
+| outputs unknown after reset | 0 | | | 0 | Icarus |
+| controller routing violations | 0 | | | 0 | OpenROAD |
+| controller slack with a 5% derate, slow and fast Liberty | 0.844 ns and 0.192 ns | | | 0 ns or more | OpenROAD |
+| controller power, typical Liberty (reported) | 11.9 uW | | | | OpenROAD |
 | net zero-input current at 70 C over 5 mismatch samples at tt, least (own row) | 15.3 pA | | | above 0 | extracted core |
 | comparator decision after the falling edge, VINT = VREF +- 10 mV (own row) | 251 ns | 370 ns | 170 ns | 450 ns | schematic |
 | comparator offset over 10 mismatch samples at tt (own row) | -4.5 to +3.2 mV | | | +-20 mV | schematic |
@@ -54,8 +63,10 @@ built, so no figure comes from it yet.
 | IDAC settling to 0.1% after a 10 us supply ramp (own row) | | 139.9 us | | 256 us at ss_cold | extracted |
 
 "Extracted core" means the whole channel with the integrator, idac and bias extracted and the comparator from its
-schematic. The rows that are not built (dynamic range, INL, model agreement and the controller's logic rows) stand
-in `signoff/pending`, which CI prints with the reason for each.
+schematic. Every row of the specification is met. The pending list (`signoff/pending`, which CI prints) holds the
+run-cost targets that are unmet, the logic-power goal that the sign-off command cannot read (a `tool:` row, the
+figure is above), and an outdated part of the plan's text. `signoff run signoff/cuspa.toml` therefore ends SIGNOFF
+OPEN, and the integrator, idac and bias configurations end SIGNOFF PASS.
 
 The drawn cells each pass zero DRC errors (Magic's full rules and the KLayout deck), LVS, and their own row at
 every corner on the extracted netlist:
@@ -70,11 +81,9 @@ The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_la
 
 | measured | value | run |
 |---|---|---|
-| CPU of the whole sign-off | 13,318 s, with the machine's supply figure at 25.9 s | every configuration at commit 5dc74dc, 8 cores |
-| wall time of the whole sign-off | 29 min 52 s | the same run |
-| `.ci/run` on a clean clone, empty HOME | exit 0 in 25 min 32 s of wall time and 11,268 s of user CPU, supply figure 18.8 s | commit 5419d4e, 8 cores, same figures as the sign-off run |
-| the same, again | exit 0 in 32 min 2 s of wall time and 14,033 s of user CPU, supply figure 20.3 s just after | commit 9932d92, 8 cores, same figures; over the 30 minutes, and listed in the pending list |
-| CPU of one 200-cycle whole-channel transient at tt | 215 s on the extracted core, against the plan's target of 60 s | gain at 500 nA in the same run |
+| `.ci/run` on a clean clone, empty HOME | 45 min 0 s of wall time and 17,477 s of user CPU, supply figure 17.9 s just after; exit 1, because the goals check cannot read the logic-power goal, which the pending list now holds as a `tool:` row | commit 0b881ad, 8 cores, the figures above |
+| the same before the model and agreement benches | exit 0 in 25 min 32 s and 11,268 s (supply figure 18.8 s), and in 32 min 2 s and 14,033 s (20.3 s) | commits 5419d4e and 9932d92, 8 cores |
+| CPU of one 200-cycle whole-channel transient at tt | 215 s on the extracted core, against the plan's target of 60 s | gain at 500 nA in the sign-off of commit 5dc74dc, supply figure 25.9 s |
 
 The supply figure is the user CPU of `signoff sim signoff/cuspa.toml supply --corner tt` on the idle machine, and
 it moved between 14.4 s and 37 s on the same machine during that day, so every timing is quoted with it. The
@@ -91,7 +100,8 @@ Design review keeps the run table.
 | IREF | input | 100 nA drawn from the pin |
 | CLK | input | 1 MHz, 50% duty |
 | IN | analog | summing node, photodiode cathode |
-| frame_len[13:0] | input | slots per frame (10,000 for 100 S/s); 0 holds the counter idle; change it only while the counter is idle |
+| rst_n | input | active low; release it synchronously to CLK, by the falling edge of a slot |
+| frame_len[13:0] | input | slots per frame (10,000 for 100 S/s); 0 holds the counter idle; synchronized, so it may change at any time |
 | count[13:0], count_valid | output | count of the last frame, valid for one slot at each frame end |
 | over_range | output | set with count_valid for a frame that is full or holds a run of 32 packets, and for the frame after it |
 
@@ -100,7 +110,8 @@ Design review keeps the run table.
 The project needs the `signoff` command, installed on this machine, as its sign-off. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and this
 project is not yet signed off. The flow also uses xschem, ngspice (with d_cosim), Icarus Verilog, Magic, Netgen,
-KLayout with its Python module (`$PYTHON_EXE`), and Python 3 with numpy 2, pytest and matplotlib.
+KLayout with its Python module (`$PYTHON_EXE`), OpenROAD and Yosys through the stock OpenROAD flow scripts under
+`$FLOW_HOME` (here `/opt/orfs/flow`), and Python 3 with numpy 2, pytest, matplotlib and cocotb.
 
 ## Set-up
 
@@ -110,7 +121,7 @@ KLayout with its Python module (`$PYTHON_EXE`), and Python 3 with numpy 2, pytes
 ```
 python3 -m pip install -r requirements.txt
 make all     # netlists, the controller's images for d_cosim, and the drawn cells' layouts
-make test    # the readout, bench and controller tests, about half a minute
+make test    # the readout, model, bench, flow-report and controller tests, about a minute
 ```
 
 ## Use
@@ -129,12 +140,24 @@ make bench BENCH=gain CORNER=ss_cold  # one bench at one corner, with its mismat
 make bench BENCH=gain SAMPLES=0       # the same without the mismatch samples (the gain bench has five)
 make layout                           # the drawn cells into build/layout
 make pictures                         # the layout pictures in doc/
+make bench BENCH=model CORNER=tt      # the block runs and the loop model on 10 ms frames, at tt and at 70 C
+make bench BENCH=agree CORNER=tt      # the model against the channel at five inputs, about 15 minutes of one core
+make bench BENCH=rtl                  # the controller's cocotb bench around the model and its Icarus tests
+make flow                             # the controller through the stock OpenROAD flow into build/flow, about 7 minutes
 make headroom                         # regenerates the device table at ss_cold and 1.6 V
-make signoff                          # signoff run on every configuration, as CI does (about 30 minutes on 8 cores)
+make signoff                          # signoff run on every configuration, as CI does (about 45 minutes on 8 cores)
+make curves                           # the datasheet's curves in doc/, from the last signoff run of signoff/cuspa.toml
+```
+
+The loop model can also be used from Python with parameters of its own:
+
+```
+python3 -c "from cuspa import model; print(model.transfer(model.Parameters(), [100e-9, 500e-9])[0])"
 ```
 
 ## Documents
 
-The documentation under `doc` holds the Design review (findings, fixes, the runs that cover them and the run
-table), the Design notes (each design failure met, with its cause and fix, and the crossing runs) and the
-generated table Device headroom at ss_cold and 1.6 V.
+The documentation under `doc` holds the datasheet (Cuspa photocurrent-to-digital converter: pins, conditions,
+characteristics over the corners, timing, power, area, the loop model's equations and the main curves), the Design
+review (findings, fixes, the runs that cover them and the run table), the Design notes (each design failure met,
+with its cause and fix, and the crossing runs) and the generated table Device headroom at ss_cold and 1.6 V.
