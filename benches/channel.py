@@ -127,18 +127,27 @@ def offset(folder, header, cells, node):
 BENCHES = {"loop": loop, "gain": gain, "offset": offset}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 benches/channel.py {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
+def environment(bench):
+    """The sign-off's header, cell netlist and run folder, or None after saying which is missing."""
     try:
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"channel: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR or SIGNOFF_VDD missing or wrong ({error})",
+        print(f"{bench}: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR or SIGNOFF_VDD missing or wrong ({error})",
               file=sys.stderr)
+        return None
+    return header, cells, folder
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 benches/channel.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
+    found = environment("channel")
+    if found is None:
+        return 2
+    header, cells, folder = found
     try:
         prepare(folder)
         c_in = input_capacitance(folder, header, cells)

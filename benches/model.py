@@ -120,14 +120,10 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 benches/model.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    try:
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR or SIGNOFF_VDD missing or wrong ({error})",
-              file=sys.stderr)
+    found = channel.environment("model")
+    if found is None:
         return 2
+    header, cells, folder = found
     try:
         channel.prepare(folder)
         figures = BENCHES[argv[1]](folder, header, cells)
