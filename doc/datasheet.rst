@@ -99,11 +99,11 @@ Operating conditions
    * - photocurrent
      - 0 to 1 uA for the stated accuracy, counting up to 1.25 uA
    * - VCM and VDUMP
-     - 0.6 V from sources of at most 1 kOhm (VCM) and 100 Ohm (VDUMP)
+     - 0.6 V, characterised from sources of 1 kOhm (VCM) and 100 Ohm (VDUMP)
    * - VREF
-     - 0.9 V from a source of at most 10 kOhm
+     - 0.9 V, characterised from a source of 10 kOhm
    * - IREF
-     - 100 nA sink with at least 0.1 V of compliance; the pin sits near VDD - 1.3 V at ss and 0 C
+     - 100 nA from a sink with at least 0.1 V of compliance (the pin sits near VDD - 1.3 V at ss and 0 C)
 
 Electrical characteristics
 --------------------------
@@ -358,14 +358,14 @@ Photodiode and reference pins
 The photodiode is connected between IN (cathode) and VCM (anode) at zero bias, so its current leaves the summing
 node. The channel is characterised with a photodiode of 20 pF junction capacitance, 1 GOhm shunt resistance and
 30 pA of dark current. The dark current is converted with the photocurrent. A larger junction capacitance lowers
-the integrator's feedback factor and its phase margin, and moves more of each packet's charge onto the summing node
-for the first slots after it. A lower shunt resistance turns the OTA's offset into an input current (1 mV across
+the integrator's feedback factor, which slows its loop, so that more of each packet's charge stays on the summing
+node for the first slots after it. A lower shunt resistance turns the OTA's offset into an input current (1 mV across
 1 GOhm is 1 pA). The wiring of IN must be kept short and shielded, because leakage into IN is converted as input
 current (125 pA is one count in a 10 ms frame) and the specification's offset is 100 pA.
 
 VCM sets the summing node and must be quiet within the loop's bandwidth, because the OTA's reference input takes it
-directly. VDUMP must equal VCM within a few millivolts and be able to sink the DAC's 1.25 uA, so that the DAC's
-inner node does not move when the current is steered. VREF sets the level that VINT is balanced about. It sits 0.3 V
+directly. VDUMP must be held at VCM and be able to sink the DAC's 1.25 uA, so that the DAC's inner node does not
+move when the current is steered. VREF sets the level that VINT is balanced about. It sits 0.3 V
 above VCM, which keeps VINT inside the OTA's swing of 0.55 V to 1.25 V. IREF sets the packet, so its accuracy is
 the converter's gain accuracy. The pin is the gate and drain of the reference diode, must be fed by a current sink
 with at least 0.1 V of compliance, and sits near VDD - 1.3 V at ss and 0 C.
@@ -439,8 +439,8 @@ integrator, idac and bias cells:
 non-numeric figure of any block run stops the model bench.
 
 The dynamic range is full scale (8,000 counts) over the rms count of 104 free-running zero-input frames of 10 ms
-(8 chains of 13 frames after one frame each, each chain starting at its own point below the threshold) with the
-mean taken off. A loop that counts fewer than 5 packets in those frames has stopped, and its range reads 0 dB. The
+with the mean taken off. They come from 8 chains of 14 frames, each chain starting at its own point below the
+threshold and its first frame left out. A loop that counts fewer than 5 packets in those frames has stopped, and its range reads 0 dB. The
 INL is the largest deviation of the second 10 ms frame's count from the line through the counts at 200 pA and
 1 uA, at 200 pA, 1 nA, 5 nA and every 25 nA from 25 nA to 1 uA.
 
