@@ -76,11 +76,16 @@ def simulate(folder, name, text):
     return log
 
 
-def input_capacitance(folder, header, cells):
-    """C_IN at this corner and sample, checked against a known 1 pF."""
+def input_cap_log(folder, header, cells):
+    """Log of the C_IN deck, with C_F taken from the capacitors between IN and VINT in the netlist."""
     feedback = netlist.capacitors_between(Path(cells).read_text(), "integrator", "in", "vint", "xchannel.xintegrator")
     text = deck("input_cap", header, cells, replace={"feedback_capacitance": " + ".join(feedback)})
-    return checked_capacitance(dict(FIGURE.findall(simulate(folder, "input_cap", text))))
+    return simulate(folder, "input_cap", text)
+
+
+def input_capacitance(folder, header, cells):
+    """C_IN at this corner and sample, checked against a known 1 pF."""
+    return checked_capacitance(dict(FIGURE.findall(input_cap_log(folder, header, cells))))
 
 
 def checked_capacitance(figures):

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import channel  # noqa: E402
-from cuspa import blocks, model, netlist, residue  # noqa: E402
+from cuspa import blocks, model, residue  # noqa: E402
 from cuspa import channel as readout  # noqa: E402
 from cuspa.model import ParameterError  # noqa: E402
 from cuspa.residue import ReadoutError, SummingNode  # noqa: E402
@@ -31,18 +31,15 @@ AGREE_FRAME = 200
 
 def block_logs(folder, header, cells):
     """Logs of every block run, keyed by run name."""
-    feedback = netlist.capacitors_between(Path(cells).read_text(), "integrator", "in", "vint", "xchannel.xintegrator")
-    logs = {"input_cap": channel.simulate(folder, "input_cap", channel.deck(
-        "input_cap", header, cells, replace={"feedback_capacitance": " + ".join(feedback)}))}
+    logs = {"input_cap": channel.input_cap_log(folder, header, cells)}
     for name in ("model_packet", "model_loop", "comparator"):
         logs[name] = channel.simulate(folder, name, channel.deck(name, header, cells))
     return logs
 
 
 def block_parameters(folder, header, cells):
-    logs = block_logs(folder, header, cells)
-    parameters = blocks.parameters(logs)
-    supplies = {**blocks.figures("model_loop", logs["model_loop"]), **blocks.figures("comparator", logs["comparator"])}
+    runs = blocks.read(block_logs(folder, header, cells))
+    parameters = blocks.from_runs(runs)
     (folder / "parameters.json").write_text(json.dumps(parameters.__dict__, indent=1) + "\n")
     figures = {"packet_pc": parameters.packet * 1e12, "transition_fc": parameters.transition * 1e15,
                "zero_current_pa": parameters.zero_current * 1e12, "ota_gain": parameters.ota_gain,
@@ -51,8 +48,8 @@ def block_parameters(folder, header, cells):
                "read_noise_uv": parameters.read_noise * 1e6,
                "current_noise_fa": parameters.current_noise ** 0.5 * 1e15,
                "dac_noise_fa": parameters.dac_noise ** 0.5 * 1e15}
-    figures.update({name: supplies[name] for name in ("bias_supply_ua", "dac_supply_ua", "ota_supply_ua")})
-    figures["comparator_supply_ua"] = supplies["i_avg_ua"]
+    figures.update({name: runs["model_loop"][name] for name in ("bias_supply_ua", "dac_supply_ua", "ota_supply_ua")})
+    figures["comparator_supply_ua"] = runs["comparator"]["i_avg_ua"]
     return parameters, figures
 
 

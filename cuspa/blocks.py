@@ -43,12 +43,21 @@ def figures(run, log):
     return values
 
 
-def parameters(logs):
-    """Parameters from the logs of every block run, keyed by run name."""
+def read(logs):
+    """The figures of every block run, from their logs keyed by run name."""
     missing = [run for run in RUNS if run not in logs]
     if missing:
         raise ParameterError(f"no log of {', '.join(missing)}")
-    runs = {run: figures(run, logs[run]) for run in RUNS}
+    return {run: figures(run, logs[run]) for run in RUNS}
+
+
+def parameters(logs):
+    """Parameters from the logs of every block run, keyed by run name."""
+    return from_runs(read(logs))
+
+
+def from_runs(runs):
+    """Parameters from the figures that read() took from the block runs."""
     capacitance, packet, loop, comparator = (runs[name] for name in RUNS)
 
     if not 0.99 < capacitance["c_test_pf"] < 1.01:

@@ -12,7 +12,6 @@ import numpy as np
 SLOT = 1e-6
 PACKET = 1.25e-12
 FULL_SCALE = 1e-6
-RESET_SLOTS = 256
 
 # fewer packets than this in the zero-input frames is a loop that has stopped counting
 STOPPED = 5
@@ -141,8 +140,8 @@ class Loop:
         vint = np.asarray(vint, dtype=float)
         summing_voltage = np.asarray(summing_voltage, dtype=float)
         self.feedback[:] = (vint - summing_voltage) * p.feedback
-        rest = p.vcm + p.ota_offset - (vint - p.vref) / p.ota_gain
-        self.summing[:] = (rest - summing_voltage) * (p.photodiode + p.input)
+        rest = self.rest - (vint - p.vref) / p.ota_gain
+        self.summing[:] = (rest - summing_voltage) * self.summing_capacitance
         self.enable[:] = np.asarray(enable, dtype=bool)
 
     def advance(self, current, duration, moved):
@@ -182,13 +181,13 @@ class Loop:
         return seen > p.threshold
 
 
-def frames(loop, current, count, frame_len, reset_slots=0, decision=None):
+def frames(loop, current, count, frame_len, reset_slots=0):
     """Frames as the controller runs them, after reset_slots of INT_RST; returns counts and held charges.
 
-    decision is the PD level ahead of the first slot. held has one entry for each frame boundary.
+    held has one entry for each frame boundary.
     """
     width = loop.width
-    pending = np.zeros(width, dtype=bool) if decision is None else np.broadcast_to(decision, (width,)).copy()
+    pending = np.zeros(width, dtype=bool)
     for _ in range(reset_slots):
         loop.slot(False, current, reset=True)
         pending[:] = False
@@ -246,13 +245,18 @@ def transfer(parameters, currents, frame_len=10_000, seed=1):
     return counts[1], reading
 
 
-def endpoint_deviation(currents, values, full):
-    """Largest deviation from the line through the first and last points, in percent of full, and its current."""
+def endpoint_curve(currents, values, full):
+    """Deviation of every point from the line through the first and last points, in percent of full."""
     currents, values = np.asarray(currents, dtype=float), np.asarray(values, dtype=float)
     if currents.size < 3 or currents.shape != values.shape:
         raise ParameterError("an end-point line needs at least three points of current and value")
     line = values[0] + (values[-1] - values[0]) * (currents - currents[0]) / (currents[-1] - currents[0])
-    deviation = 100 * (values - line) / full
+    return 100 * (values - line) / full
+
+
+def endpoint_deviation(currents, values, full):
+    """Largest deviation from the line through the first and last points, in percent of full, and its current."""
+    deviation = endpoint_curve(currents, values, full)
     worst = int(np.argmax(np.abs(deviation)))
     return float(abs(deviation[worst])), float(currents[worst])
 
