@@ -92,7 +92,8 @@ def compile_testbench(folder, reset_slots):
 
 
 def icarus_test(vvp_file, test):
-    """Failures and reset unknowns of one directed test; raises BenchError when it prints no result."""
+    """Exit status, failures, reset unknowns and log of one directed test; raises BenchError when it prints no
+    result."""
     try:
         result = subprocess.run([tool("vvp"), "-n", str(vvp_file), f"+test={test}"], capture_output=True,
                                 text=True, timeout=TEST_TIMEOUT)
@@ -105,7 +106,7 @@ def icarus_test(vvp_file, test):
     failures, unknowns = int(figures["failures"]), int(figures["reset_unknowns"])
     if result.returncode != 0 and failures == 0 and unknowns == 0:
         raise BenchError(f"tb_ctrl test {test} exited with status {result.returncode}\n{log}")
-    return failures, unknowns, log
+    return result.returncode, failures, unknowns, log
 
 
 def icarus_tests(folder):
@@ -113,7 +114,7 @@ def icarus_tests(folder):
     images = {slots: compile_testbench(folder, slots) for slots in sorted({slots for slots, _ in ICARUS_TESTS})}
     failures = unknowns = 0
     for slots, test in ICARUS_TESTS:
-        test_failures, test_unknowns, log = icarus_test(images[slots], test)
+        _, test_failures, test_unknowns, log = icarus_test(images[slots], test)
         (folder / f"tb_ctrl_{slots}_{test}.log").write_text(log)
         print(f"tb_ctrl {test} with {slots} reset slots: {test_failures} failed checks, "
               f"{test_unknowns} unknown samples")

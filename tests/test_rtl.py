@@ -8,7 +8,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "cuspa_ctrl.sv"
-BENCH = ROOT / "tests" / "rtl" / "tb_ctrl.sv"
 COSIM = ROOT / "benches" / "lib" / "cuspa_ctrl_cosim.sv"
 
 
@@ -25,28 +24,17 @@ def tool(name):
     return path
 
 
-def compile_bench(folder, reset_slots):
-    out = folder / f"tb_ctrl_{reset_slots}.vvp"
-    command = [tool("iverilog"), "-g2012", f"-Ptb_ctrl.RESET_SLOTS={reset_slots}", "-o", str(out),
-               str(CONTROLLER), str(BENCH)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    assert result.returncode == 0 and not re.search(r"(?i)error", result.stderr), result.stderr
-    return out
-
-
 @pytest.fixture(scope="module")
 def benches(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rtl")
-    return {slots: compile_bench(folder, slots) for slots in (8, 256)}
+    bench = rtl_bench()
+    return {slots: bench.compile_testbench(folder, slots) for slots in (8, 256)}
 
 
 def run(vvp_file, test):
-    result = subprocess.run([tool("vvp"), "-n", str(vvp_file), f"+test={test}"],
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    figures = {name: int(value) for name, value in re.findall(r"(?m)^(failures|reset_unknowns) = (\d+)$", log)}
-    assert set(figures) == {"failures", "reset_unknowns"}, f"the bench printed no result\n{log}"
-    return result.returncode, figures, log
+    # a run that prints no result raises in the bench
+    code, failures, unknowns, log = rtl_bench().icarus_test(vvp_file, test)
+    return code, {"failures": failures, "reset_unknowns": unknowns}, log
 
 
 @pytest.mark.parametrize("test", ["two_frames", "over_range", "long_runs", "length_changes", "length_on_frame_start",

@@ -13,6 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from cuspa.model import endpoint_curve  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FULL_SCALE_COUNTS = 8000
 STYLE = {"figure.figsize": (6.0, 3.6), "figure.dpi": 100, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
@@ -42,10 +45,9 @@ def save(figure, output, name, source):
 def transfer(run, output):
     figure, (curve, inl) = plt.subplots(1, 2)
     for corner in CORNERS:
-        current, count, reading = table(run / corner / "transfer.txt", (0, 1, 2))
-        line = count[0] + (count[-1] - count[0]) * (current - current[0]) / (current[-1] - current[0])
+        current, count = table(run / corner / "transfer.txt", (0, 1))
         curve.plot(current * 1e9, count, label=corner)
-        inl.plot(current * 1e9, 100 * (count - line) / FULL_SCALE_COUNTS, label=corner)
+        inl.plot(current * 1e9, endpoint_curve(current, count, FULL_SCALE_COUNTS), label=corner)
     curve.set(xlabel="photocurrent (nA)", ylabel="count in 10 ms", title="transfer curve")
     inl.set(xlabel="photocurrent (nA)", ylabel="deviation (% FS)", title="INL, end-point line")
     inl.axhline(0.2, color="k", lw=0.8, ls="--")
@@ -58,7 +60,7 @@ def floor(run, output):
     figure, axes = plt.subplots()
     for corner in CORNERS:
         folder = run / (corner if corner == "ff_hot" else f"{corner}_temp_70")
-        (counts,) = table_column(folder / "zero_counts.txt")
+        counts = table_column(folder / "zero_counts.txt")
         rms = np.std(counts - counts.mean(), ddof=1)
         dr_db = 20 * np.log10(FULL_SCALE_COUNTS / rms)
         axes.plot(np.arange(counts.size), counts - counts.mean(), ".", ms=3,
@@ -74,7 +76,7 @@ def table_column(path):
     data = np.loadtxt(path, ndmin=1)
     if data.size < 100:
         raise PlotError(f"{path} holds {data.size} frames, fewer than 100")
-    return (data,)
+    return data
 
 
 def loop_gain(run, output):
@@ -113,7 +115,7 @@ def main(argv):
     try:
         for draw in (transfer, floor, loop_gain, packet):
             print(draw(run, output))
-    except (PlotError, ValueError) as error:
+    except (PlotError, ValueError) as error:  # ParameterError is a ValueError
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0
