@@ -26,11 +26,6 @@ class Scoreboard:
         self.settle = 0
         self.in_reset = True
         self.samples = []
-        self.length = 0
-        self.position = 0
-        self.tally = 0
-        self.flagged = False
-        self.longest = 0
         self.run = 0
         self.previous_over = False
         self.count = 0
@@ -38,8 +33,16 @@ class Scoreboard:
         self.last_dac_en = False
         self.last_int_rst = True
         self.last_pd = False
+        self.open_frame(0, 0.0)
+
+    def open_frame(self, length, held):
+        self.length = length
+        self.position = 0
+        self.tally = 0
+        self.flagged = False
+        self.longest = 0
         self.charge = 0.0
-        self.start_held = 0.0
+        self.start_held = held
 
     def check(self, condition, message):
         self.checks += 1
@@ -91,13 +94,7 @@ class Scoreboard:
                         start = True
 
             if start:
-                self.length = self.taken_length()
-                self.position = 0
-                self.tally = 0
-                self.flagged = False
-                self.longest = 0
-                self.charge = 0.0
-                self.start_held = held
+                self.open_frame(self.taken_length(), held)
 
         if not self.in_reset and self.length:
             self.charge += (current + Parameters().zero_current) * SLOT
