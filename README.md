@@ -81,7 +81,8 @@ The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_la
 
 | measured | value | run |
 |---|---|---|
-| `.ci/run` on a clean clone, empty HOME | exit 0 in 36 min 44 s of wall time and 14,854 s of user CPU, supply figure 20.4 s just after | commit ebcb2c7, 8 cores, the same row figures as the run above |
+| `.ci/run` on a clean clone, empty HOME | exit 0 in 42 min 59 s of wall time and 17,046 s of user CPU, supply figure 18.9 s just after | commit 4dd14bf, 8 cores, the same row figures as the run above |
+| the same | exit 0 in 36 min 44 s of wall time and 14,854 s of user CPU, supply figure 20.4 s just after | commit ebcb2c7, 8 cores, the same row figures |
 | the same | 45 min 0 s of wall time and 17,477 s of user CPU, supply figure 17.9 s just after; exit 1, because the goals check cannot read the logic-power goal, which the pending list now holds as a `tool:` row | commit 0b881ad, 8 cores, the figures above |
 | the same before the model and agreement benches | exit 0 in 25 min 32 s and 11,268 s (supply figure 18.8 s), and in 32 min 2 s and 14,033 s (20.3 s) | commits 5419d4e and 9932d92, 8 cores |
 | CPU of one 200-cycle whole-channel transient at tt | 215 s on the extracted core, against the plan's target of 60 s | gain at 500 nA in the sign-off of commit 5dc74dc, supply figure 25.9 s |
