@@ -1,6 +1,7 @@
 """Usage: python3 benches/channel.py loop|gain|offset, as a sign-off command bench.
 
-SIGNOFF_IPH, set by signoff sim --at iph=..., sets the loop bench's photocurrent (make convert).
+SIGNOFF_IPH, set by signoff sim --at iph=..., sets the loop bench's photocurrent (make convert). SIGNOFF_RANGE_HI
+selects the full-scale range (0 for 1 uA, 1 for 8 uA).
 """
 
 import os
@@ -20,6 +21,7 @@ GAIN_INPUTS_NA = [20, 60, 200, 500, 900]
 IMAGES = ("cuspa_ctrl.vvp", "cuspa_ctrl_fast.vvp")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+BUILT_RANGES = (0,)
 
 
 class BenchError(Exception):
@@ -145,6 +147,18 @@ def environment(bench):
     return header, cells, folder
 
 
+def full_scale_range():
+    """The range that SIGNOFF_RANGE_HI selects; a range that the benches do not build yet is an error."""
+    text = os.environ.get("SIGNOFF_RANGE_HI", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RANGE_HI={text} is not a number") from None
+    if value not in BUILT_RANGES:
+        raise BenchError(f"range_hi = {text} is not built in the channel benches yet")
+    return int(value)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 benches/channel.py {'|'.join(BENCHES)}", file=sys.stderr)
@@ -154,6 +168,7 @@ def main(argv):
         return 2
     header, cells, folder = found
     try:
+        full_scale_range()
         prepare(folder)
         c_in = input_capacitance(folder, header, cells)
         print(f"c_in_pf = {c_in:.6g}", flush=True)

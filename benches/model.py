@@ -122,6 +122,7 @@ def main(argv):
         return 2
     header, cells, folder = found
     try:
+        channel.full_scale_range()
         channel.prepare(folder)
         figures = BENCHES[argv[1]](folder, header, cells)
     except (channel.BenchError, ReadoutError, ParameterError) as error:

@@ -48,3 +48,17 @@ def test_a_wrong_capacitance_reading_fails(figures, message):
 
 def test_a_checked_capacitance_reading_passes():
     assert bench.checked_capacitance({"c_in_pf": "0.196482", "c_test_pf": "0.999999"}) == pytest.approx(0.196482)
+
+
+def test_range_defaults_to_the_1ua_range(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RANGE_HI", raising=False)
+    assert bench.full_scale_range() == 0
+    monkeypatch.setenv("SIGNOFF_RANGE_HI", "0.0")
+    assert bench.full_scale_range() == 0
+
+
+@pytest.mark.parametrize("value", ["2", "0.5", "high"])
+def test_range_outside_the_built_ones_fails(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_RANGE_HI", value)
+    with pytest.raises(bench.BenchError):
+        bench.full_scale_range()
