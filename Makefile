@@ -10,7 +10,7 @@ IPH ?= 500n
 SAMPLES ?=
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout pictures curves test bench convert flow signoff headroom clean
+.PHONY: all netlists rtl layout pictures curves test bench convert flow signoff headroom machine-figure clean
 
 all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl) layout
 
@@ -73,6 +73,10 @@ flow:
 signoff: all
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; done; exit $$status
+
+# user CPU of a fixed deck of kit devices, recorded beside every timing
+machine-figure:
+	$(PYTHON) tools/machine_figure.py build/machine
 
 clean:
 	rm -rf build
