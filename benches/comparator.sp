@@ -11,6 +11,8 @@ cwire_clk clk vss 40f
 * The integrator output is about 10 kOhm above its loop bandwidth, and C_F in series with the
 * summing node puts about 5 pF on it. Each step starts 20 ns after a rising edge, where DAC_EN
 * switches, and settles to well under 1 mV before the race from the next falling edge.
+* The last slots hold vint far above vref, up to vdd, where chain a wins within tens of
+* nanoseconds and pd must still hold through the rising edge.
 vvint vint_source 0 pwl(0 1.25
 + 2.02u 1.25 2.03u 0.89
 + 3.02u 0.89 3.03u 0.91
@@ -20,7 +22,10 @@ vvint vint_source 0 pwl(0 1.25
 + 7.02u 0.55 7.03u 0.91
 + 8.02u 0.91 8.03u 0.89
 + 9.02u 0.89 10.02u 0.89 10.03u 0.91
-+ 11.02u 0.91 12.02u 0.91 12.03u 0.55)
++ 11.02u 0.91 12.02u 0.91 12.03u 0.55
++ 13.02u 0.55 13.03u 1.5
++ 14.02u 1.5 14.03u {vdd}
++ 15.02u {vdd} 16.02u {vdd} 16.03u 0.55)
 rvint vint_source vint 10k
 cvint vint vss 5p
 cwire_vint vint vss 30f
@@ -43,20 +48,20 @@ apd_bridge [pd] [pd_digital] pd_bridge
 .control
 set num_threads=1
 save v(clk) v(pd) v(arrival_a) v(arrival_b) v(xa.tim) v(xb.tim) v(xpd.nb) v(vint) i(vdd)
-tran 1n 13.6u
+tran 1n 17.6u
 
 let vd = @vdd[dc]
 let hi = 0.9 * vd
 let lo = 0.1 * vd
 let half = 0.5 * vd
-compose expect values 1 0 1 0 1 0 1 0 0 1 1 0
+compose expect values 1 0 1 0 1 0 1 0 0 1 1 0 1 1 1 0
 
 let worst_decide = 0
 let worst_reset = 0
 let all_correct = 1
 let all_held = 1
 let k = 1
-while k le 12
+while k le 16
   let tfrom = k * 1u + 0.4u
   let tto = k * 1u + 0.6u
   meas tran tfall when v(clk)=$&half fall=1 from=$&tfrom to=$&tto

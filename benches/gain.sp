@@ -17,7 +17,9 @@ vref_source vref_source 0 0.9
 rref vref_source vref 10k
 xreference iref vss reference value=100n
 
-vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* The clock has a breakpoint 5 ns before each edge. A largest step that ran straight into the rising edge
+* flipped the phase detector's hold latch in the solver and lost decisions at high VINT.
+vclk clk_source 0 pwl(0 0 0.495u 0 0.5u 0 0.502u {vdd} 0.995u {vdd} 1u {vdd} 1.002u 0 1.495u 0 1.5u 0) r=0.5u
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rst_source rst_n 1k

@@ -54,7 +54,7 @@ def mean_over(time, wave, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
+def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0, packet=residue.PACKET):
     """Count plus residue of one frame against the ideal count of the bench's input currents."""
     edges, ends = frame_ends(wave, vdd)
     if len(ends) <= frame:
@@ -69,15 +69,16 @@ def frame_error(wave, vdd, frame_len, node=SummingNode(), frame=0):
     if abs(start_offset) > START_LIMIT:
         raise ReadoutError(f"the frame starts with IN {start_offset * 1e3:.1f} mV from VCM")
     inputs = [mean_over(wave["time"], wave["sources"], start, stop) for start, stop in zip(bounds.times[:-1], bounds.times[1:])]
-    step, node = residue.calibrated_step(bounds, node, inputs)
+    step, node = residue.calibrated_step(bounds, node, inputs, packet=packet)
     reading = residue.frame_reading(count, bounds, 0, frame_len, step, node)
     start, stop = bounds.times[0], bounds.times[-1]
     current = mean_over(wave["time"], wave["sources"], start, stop)
-    ideal = residue.ideal_count(current, frame_len)
+    ideal = residue.ideal_count(current, frame_len, packet)
     supply = -mean_over(wave["time"], wave["supply"], start, stop)
     return {"count": count, "reading": reading, "ideal": ideal, "err_counts": reading - ideal, "step_mv": step * 1e3,
             "feedback_pf": node.feedback * 1e12, "current_na": current * 1e9, "power_uw": supply * vdd * 1e6,
-            "frame_start_us": span[0] * 1e6, "start_offset_mv": start_offset * 1e3, "bounds": bounds, "node": node}
+            "frame_start_us": span[0] * 1e6, "start_offset_mv": start_offset * 1e3, "bounds": bounds, "node": node,
+            "packet": packet}
 
 
 def regularity(result, frame_len):
@@ -89,7 +90,7 @@ def regularity(result, frame_len):
     bounds, node = result["bounds"], result["node"]
     figures = {"longest_run": residue.longest_run(bounds, 0, frame_len)}
     try:
-        left = residue.summing_charge(bounds, node, 0, frame_len)
+        left = residue.summing_charge(bounds, node, 0, frame_len, result.get("packet", residue.PACKET))
     except ReadoutError as error:
         return figures, str(error)
     return {"charge_left_packets": float(np.max(np.abs(left))), **figures}, None

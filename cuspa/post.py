@@ -22,8 +22,8 @@ ZERO = (70.4e-6, 391e-6)
 KNOWN = 10e-9
 
 
-def loop(run, vdd, node=SummingNode()):
-    result = channel.frame_error(channel.load(run / "loop.txt"), vdd, FRAME_LEN, node)
+def loop(run, vdd, node=SummingNode(), packet=residue.PACKET):
+    result = channel.frame_error(channel.load(run / "loop.txt"), vdd, FRAME_LEN, node, packet=packet)
     figures = {name: result[name] for name in ("err_counts", "power_uw", "count", "reading", "ideal", "step_mv",
                                                "feedback_pf", "frame_start_us", "start_offset_mv")}
     regular, missing = channel.regularity(result, FRAME_LEN)
@@ -32,9 +32,9 @@ def loop(run, vdd, node=SummingNode()):
     return {**figures, **regular}
 
 
-def gain(table, vdd, current_na, node=SummingNode()):
-    result = channel.frame_error(channel.load(table, ("iph", "idark", "ipreset")), vdd, FRAME_LEN, node)
-    error_pct = 100 * result["err_counts"] / residue.ideal_count(current_na * 1e-9, FRAME_LEN)
+def gain(table, vdd, current_na, node=SummingNode(), packet=residue.PACKET):
+    result = channel.frame_error(channel.load(table, ("iph", "idark", "ipreset")), vdd, FRAME_LEN, node, packet=packet)
+    error_pct = 100 * result["err_counts"] / residue.ideal_count(current_na * 1e-9, FRAME_LEN, packet)
     return error_pct, result
 
 

@@ -9,6 +9,9 @@ from .waveforms import WaveformError, rising_edges, sample, time_above
 SLOT = 1e-6
 PACKET = 1.25e-12
 
+# packet charge and C_F of each full-scale range, by the value of range_hi
+RANGES = {0: (PACKET, 8e-12), 1: (8 * PACKET, 64e-12)}
+
 
 class ReadoutError(ValueError):
     pass
@@ -92,16 +95,16 @@ def packet_step(bounds, node, inputs=None):
     return step
 
 
-def calibrated_step(bounds, node, inputs=None, rounds=4):
+def calibrated_step(bounds, node, inputs=None, rounds=4, packet=PACKET):
     """Packet step and summing node with C_F taken from the step itself.
 
     The summing-node term scales with 1 / C_F, and C_F moves by several percent over the corners, so a nominal C_F
-    leaves a tenth of a count wherever IN is away from its start at a boundary. A packet of PACKET gives
-    C_F = PACKET / step; the packet's own error moves this C_F by its few tenths of a percent only.
+    leaves a tenth of a count wherever IN is away from its start at a boundary. A packet of charge Q gives
+    C_F = Q / step; the packet's own error moves this C_F by its few tenths of a percent only.
     """
     for _ in range(rounds):
         step = packet_step(bounds, node, inputs)
-        node = SummingNode(feedback=PACKET / step, photodiode=node.photodiode, input=node.input)
+        node = SummingNode(feedback=packet / step, photodiode=node.photodiode, input=node.input)
     return packet_step(bounds, node, inputs), node
 
 
@@ -121,11 +124,11 @@ def frame_reading(count, bounds, first, last, step, node):
     return delivered + (held[last] - held[first]) / step
 
 
-def ideal_count(current, slots):
-    return current * slots * SLOT / PACKET
+def ideal_count(current, slots, packet=PACKET):
+    return current * slots * SLOT / packet
 
 
-def summing_charge(bounds, node, first, last):
+def summing_charge(bounds, node, first, last, packet=PACKET):
     """Charge left on the summing node one slot after each run of packets in slots first to last, in packets.
 
     A run is one or more packets in consecutive slots with an empty slot on either side. Its charge left is
@@ -142,7 +145,7 @@ def summing_charge(bounds, node, first, last):
             start = slot
         if start is not None and full[slot] and not full[slot + 1]:
             change = bounds.summing[slot + 2] - bounds.summing[start]
-            left.append(node.feedback * node.ratio * change / PACKET)
+            left.append(node.feedback * node.ratio * change / packet)
             start = None
     if not left:
         raise ReadoutError("the frame holds no complete run of packets")
