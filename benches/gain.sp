@@ -32,7 +32,8 @@ xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
 xphotodiode in vcm photodiode iph={iph} idark={idark}
 ipreset in preset pwl(0 0 10.6u 0 10.61u 1u 13.0u 1u 13.01u 0)
 vpreset preset vcm 0
-xcontroller vdd vss clk rst_n pd dac_en int_rst count_valid over_range
+vrange range 0 0
+xcontroller vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + controller_fast frame_len=200
 

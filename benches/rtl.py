@@ -16,9 +16,10 @@ RESET_SLOTS = 256
 
 # directed tests of tests/rtl/tb_ctrl.sv, as (reset slots, test); reset and reset_phases are the reset test
 ICARUS_TESTS = [(8, test) for test in ("two_frames", "over_range", "long_runs", "length_changes",
-                                       "length_on_frame_start", "longest_frame", "random", "reset",
-                                       "reset_phases")]
-ICARUS_TESTS += [(256, test) for test in ("reset", "reset_phases", "two_frames", "length_on_frame_start")]
+                                       "length_on_frame_start", "longest_frame", "random", "range_phases",
+                                       "range_synchronizer", "reset", "reset_phases")]
+ICARUS_TESTS += [(256, test) for test in ("reset", "reset_phases", "two_frames", "length_on_frame_start",
+                                          "range_phases", "range_synchronizer")]
 
 MODEL_TIMEOUT = 600
 TEST_TIMEOUT = 300

@@ -5,8 +5,10 @@ module cuspa_ctrl #(
     input  logic        rst_n,
     input  logic        pd,
     input  logic [13:0] frame_len,
+    input  logic        range,
     output logic        dac_en,
     output logic        int_rst,
+    output logic        range_hi,
     output logic [13:0] count,
     output logic        count_valid,
     output logic        over_range
@@ -20,6 +22,10 @@ module cuspa_ctrl #(
     logic [13:0]            length_sync;
     logic [13:0]            length_last;
     logic [13:0]            length_set;
+    logic                   range_meta;
+    logic                   range_sync;
+    logic                   range_last;
+    logic                   range_set;
     logic [13:0]            length;
     logic [13:0]            slot;
     logic [13:0]            tally;
@@ -27,6 +33,8 @@ module cuspa_ctrl #(
     logic                   run_seen;
     logic                   last_over;
 
+    logic        range_change;
+    logic        drop;
     logic        reset_end;
     logic [13:0] total;
     logic        frame_end;
@@ -36,8 +44,12 @@ module cuspa_ctrl #(
     logic        run_over;
     logic        over;
 
+    // a new range ends the frame in progress at once and starts the reset sequence
+    assign range_change = range_set != range_hi;
+    assign drop         = range_change && !int_rst;
+
     // length stays 0 through reset and while idle, so no frame can end then
-    assign reset_end   = int_rst && settle == SETTLE_BITS'(RESET_SLOTS);
+    assign reset_end   = int_rst && settle == SETTLE_BITS'(RESET_SLOTS) && !range_change;
     assign total       = tally + 14'(dac_en);
     assign frame_end   = length != 0 && slot == length - 14'd1;
     assign frame_start = int_rst ? reset_end : length == 0 || frame_end;
@@ -56,7 +68,7 @@ module cuspa_ctrl #(
         if (!rst_n)
             dac_en <= 1'b0;
         else
-            dac_en <= pd && !int_rst;
+            dac_en <= pd && !int_rst && !range_change;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -89,15 +101,45 @@ module cuspa_ctrl #(
         end
     end
 
-    // integrator reset
+    // range synchronizer, built as the one for frame_len
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            range_meta <= 1'b0;
+            range_sync <= 1'b0;
+            range_last <= 1'b0;
+            range_set  <= 1'b0;
+        end else begin
+            range_meta <= range;
+            range_sync <= range_meta;
+            range_last <= range_sync;
+            if (range_sync == range_last)
+                range_set <= range_sync;
+        end
+    end
+
+    // integrator reset
+    // range_hi is loaded at the end of the first reset slot, one edge after INT_RST rises, so the analog blocks
+    // switch with the integrator already in reset. A change that reaches the synchronizer later in the reset
+    // starts the count again, so INT_RST always stays high for RESET_SLOTS slots after range_hi last moved.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            int_rst  <= 1'b1;
+            settle   <= '0;
+            range_hi <= 1'b0;
+        end else if (drop) begin
             int_rst <= 1'b1;
             settle  <= '0;
-        end else if (reset_end) begin
-            int_rst <= 1'b0;
         end else if (int_rst) begin
-            settle <= settle + 1'b1;
+            if (settle == '0) begin
+                range_hi <= range_set;
+                settle   <= SETTLE_BITS'(1);
+            end else if (range_change) begin
+                settle <= '0;
+            end else if (reset_end) begin
+                int_rst <= 1'b0;
+            end else begin
+                settle <= settle + 1'b1;
+            end
         end
     end
 
@@ -105,6 +147,10 @@ module cuspa_ctrl #(
     // so an idle counter picks up a new length as soon as it has passed the synchronizer
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            length <= '0;
+            slot   <= '0;
+            tally  <= '0;
+        end else if (drop) begin
             length <= '0;
             slot   <= '0;
             tally  <= '0;
@@ -119,6 +165,8 @@ module cuspa_ctrl #(
     end
 
     // frame result
+    // a frame that ends on the edge of a drop is whole and is reported. The reset clears the flag carried into
+    // the next frame, as rst_n does, because it also clears the charge left on the photodiode by an over-range.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count       <= '0;
@@ -131,6 +179,8 @@ module cuspa_ctrl #(
                 count      <= total;
                 over_range <= over || last_over;
                 last_over  <= over;
+            end else if (int_rst) begin
+                last_over <= 1'b0;
             end
         end
     end

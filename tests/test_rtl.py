@@ -38,14 +38,15 @@ def run(vvp_file, test):
 
 
 @pytest.mark.parametrize("test", ["two_frames", "over_range", "long_runs", "length_changes", "length_on_frame_start",
-                                  "longest_frame", "random", "reset", "reset_phases"])
+                                  "longest_frame", "random", "range_phases", "range_synchronizer", "reset",
+                                  "reset_phases"])
 def test_frames(benches, test):
     code, figures, log = run(benches[8], test)
     assert code == 0 and figures == {"failures": 0, "reset_unknowns": 0}, log
 
 
 @pytest.mark.parametrize("test", ["reset", "reset_phases", "two_frames", "over_range", "long_runs",
-                                  "length_on_frame_start"])
+                                  "length_on_frame_start", "range_phases", "range_synchronizer"])
 def test_full_reset_length(benches, test):
     code, figures, log = run(benches[256], test)
     assert code == 0 and figures == {"failures": 0, "reset_unknowns": 0}, log
@@ -100,7 +101,7 @@ def test_controller_in_ngspice(tmp_path):
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_slots) = (\S+)$", log)}
     counts = {name: float(value) for name, value in re.findall(r"(?m)^(frame\d_count)\s+=\s+(\S+)", log)}
     expected = {"reset_slots": 8, "reset_dac_en_slots": 0, "frame0_dac_en_slots": 3, "frame1_dac_en_slots": 3,
-                "frame2_dac_en_slots": 4, "valid_slots": 3, "over_range_slots": 0}
+                "frame2_dac_en_slots": 4, "valid_slots": 3, "over_range_slots": 0, "range_hi_slots": 0}
     assert set(figures) == set(expected), log
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.02), name

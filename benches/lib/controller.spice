@@ -1,16 +1,16 @@
 * conversion controller: the logic runs in icarus through d_cosim, between xspice bridges
 
 * pins of the logic, as digital nodes
-.subckt controller_pins vdd vss clk rst_n pd dac_en int_rst count_valid over_range count13 count12
-+ count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 clk_d
-+ rst_n_d pd_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d
-+ frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d
-+ frame_len0_d dac_en_d int_rst_d count_valid_d over_range_d count13_d count12_d count11_d
-+ count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d
-+ count0_d frame_len=200
+.subckt controller_pins vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range
++ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1
++ count0 clk_d rst_n_d pd_d range_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d
++ frame_len9_d frame_len8_d frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d
++ frame_len2_d frame_len1_d frame_len0_d dac_en_d int_rst_d range_hi_d count_valid_d over_range_d
++ count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d
++ count3_d count2_d count1_d count0_d frame_len=200
 
 * one threshold at vdd/2, so a slow edge never reads as unknown
-ain [clk rst_n pd] [clk_d rst_n_d pd_d] pin_in
+ain [clk rst_n pd range] [clk_d rst_n_d pd_d range_d] pin_in
 .model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * frame length bits
@@ -36,12 +36,13 @@ alength
 
 * outputs, each through 1 kohm to its pin
 aout
-+ [dac_en_d int_rst_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
-+ [dac_en_a int_rst_a count_valid_a over_range_a count13_a count12_a count11_a count10_a count9_a count8_a count7_a count6_a count5_a count4_a count3_a count2_a count1_a count0_a]
++ [dac_en_d int_rst_d range_hi_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
++ [dac_en_a int_rst_a range_hi_a count_valid_a over_range_a count13_a count12_a count11_a count10_a count9_a count8_a count7_a count6_a count5_a count4_a count3_a count2_a count1_a count0_a]
 + pin_out
 .model pin_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 rdac_en dac_en_a dac_en 1k
 rint_rst int_rst_a int_rst 1k
+rrange_hi range_hi_a range_hi 1k
 rcount_valid count_valid_a count_valid 1k
 rover_range over_range_a over_range 1k
 rcount13 count13_a count13 1k
@@ -61,37 +62,39 @@ rcount0 count0_a count0 1k
 .ends
 
 * 256 reset slots, for benches that start from a supply ramp
-.subckt controller vdd vss clk rst_n pd dac_en int_rst count_valid over_range count13 count12
-+ count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
+.subckt controller vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range count13
++ count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + frame_len=200
-xpins vdd vss clk rst_n pd dac_en int_rst count_valid over_range count13 count12 count11 count10
-+ count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 clk_d rst_n_d pd_d
-+ frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d frame_len7_d
-+ frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d frame_len0_d
-+ dac_en_d int_rst_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d
-+ count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d controller_pins
+xpins vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range count13 count12
++ count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 clk_d rst_n_d
++ pd_d range_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d
++ frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d
++ frame_len0_d dac_en_d int_rst_d range_hi_d count_valid_d over_range_d count13_d count12_d count11_d
++ count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ controller_pins
 + frame_len={frame_len}
 alogic
-+ [clk_d rst_n_d pd_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d frame_len0_d]
-+ [dac_en_d int_rst_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
++ [clk_d rst_n_d pd_d range_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d frame_len0_d]
++ [dac_en_d int_rst_d range_hi_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cuspa_ctrl.vvp"]
 .ends
 
 * 8 reset slots, for benches that start from a settled bias
-.subckt controller_fast vdd vss clk rst_n pd dac_en int_rst count_valid over_range count13 count12
-+ count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
+.subckt controller_fast vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range
++ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + frame_len=200
-xpins vdd vss clk rst_n pd dac_en int_rst count_valid over_range count13 count12 count11 count10
-+ count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 clk_d rst_n_d pd_d
-+ frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d frame_len7_d
-+ frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d frame_len0_d
-+ dac_en_d int_rst_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d
-+ count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d controller_pins
+xpins vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range count13 count12
++ count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 clk_d rst_n_d
++ pd_d range_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d
++ frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d
++ frame_len0_d dac_en_d int_rst_d range_hi_d count_valid_d over_range_d count13_d count12_d count11_d
++ count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ controller_pins
 + frame_len={frame_len}
 alogic
-+ [clk_d rst_n_d pd_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d frame_len0_d]
-+ [dac_en_d int_rst_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
++ [clk_d rst_n_d pd_d range_d frame_len13_d frame_len12_d frame_len11_d frame_len10_d frame_len9_d frame_len8_d frame_len7_d frame_len6_d frame_len5_d frame_len4_d frame_len3_d frame_len2_d frame_len1_d frame_len0_d]
++ [dac_en_d int_rst_d range_hi_d count_valid_d over_range_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cuspa_ctrl_fast.vvp"]
 .ends

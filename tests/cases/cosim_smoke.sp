@@ -16,19 +16,21 @@ rrst rsts rst_n 1k
 vpd pds 0 pulse(0 {vdd} 1.5u 100n 20n 880n 3u)
 rpd pds pd 1k
 
-xctrl vdd vss clk rst_n pd dac_en int_rst count_valid over_range
+vrange range 0 0
+xctrl vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + controller_fast frame_len=10
 
 * next stage
 cdac_en dac_en 0 5f
 cint_rst int_rst 0 5f
+crange_hi range_hi 0 5f
 cvalid count_valid 0 5f
 cover over_range 0 5f
 
 .control
 set num_threads=1
-save vdd dac_en int_rst count_valid over_range
+save vdd dac_en int_rst range_hi count_valid over_range
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 tran 10n 41u
 
@@ -53,6 +55,7 @@ meas tran frame1_count find code at=29.5u
 meas tran frame2_count find code at=39.5u
 meas tran valid_time integ valid from=1.01u to=40.01u
 meas tran over_time integ v(over_range) from=0 to=41u
+meas tran range_hi_time integ v(range_hi) from=0 to=41u
 
 let reset_slots = reset_time / 1u
 let reset_dac_en_slots = reset_dac_time / 1u
@@ -61,6 +64,7 @@ let frame1_dac_en_slots = frame1_dac_time / 1u
 let frame2_dac_en_slots = frame2_dac_time / 1u
 let valid_slots = valid_time / 1u
 let over_range_slots = over_time / 1u
+let range_hi_slots = range_hi_time / 1u
 echo "reset_slots = $&reset_slots"
 echo "reset_dac_en_slots = $&reset_dac_en_slots"
 echo "frame0_dac_en_slots = $&frame0_dac_en_slots"
@@ -68,5 +72,6 @@ echo "frame1_dac_en_slots = $&frame1_dac_en_slots"
 echo "frame2_dac_en_slots = $&frame2_dac_en_slots"
 echo "valid_slots = $&valid_slots"
 echo "over_range_slots = $&over_range_slots"
+echo "range_hi_slots = $&range_hi_slots"
 .endc
 .end

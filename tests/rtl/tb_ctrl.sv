@@ -14,9 +14,13 @@ module tb_ctrl;
     localparam int PD_LATE = 3;   // high from 20 ns after the next rising edge to the next falling edge
     localparam int RUN_LIMIT = 32;
 
+    // range plan: set the pin, or pulse it to the other level for 100 ns within the slot
+    localparam int RANGE_PULSE = 2;
+
     logic        clk, rst_n, pd;
     logic [13:0] frame_len;
-    wire         dac_en, int_rst, count_valid, over_range;
+    logic        range;
+    wire         dac_en, int_rst, range_hi, count_valid, over_range;
     wire  [13:0] count;
 
     cuspa_ctrl #(.RESET_SLOTS(RESET_SLOTS)) dut (.*);
@@ -24,8 +28,11 @@ module tb_ctrl;
     // stimulus and observations per slot, indexed by the rising edge that starts the slot
     int pd_shape[MAX_SLOTS];
     int length_plan[MAX_SLOTS];
+    int range_plan[MAX_SLOTS];
+    int range_time[MAX_SLOTS];
     bit seen_dac_en[MAX_SLOTS];
     bit seen_int_rst[MAX_SLOTS];
+    bit seen_range_hi[MAX_SLOTS];
     bit seen_valid[MAX_SLOTS];
     bit seen_over[MAX_SLOTS];
     int seen_count[MAX_SLOTS];
@@ -33,6 +40,8 @@ module tb_ctrl;
     int failures = 0;
     int reset_unknowns = 0;
     bit watch_unknowns = 0;
+    bit start_range = 0;
+    int slot_now = 0;
     string test;
 
     task automatic check(input bit condition, input string message);
@@ -46,7 +55,7 @@ module tb_ctrl;
     // unknowns on any output, once rst_n has been low for one clock
     // the xor reduction stands in for $isunknown, which icarus 13 gets wrong on a concatenation of nets
     function automatic bit outputs_unknown();
-        return (^{dac_en, int_rst, count, count_valid, over_range}) === 1'bx;
+        return (^{dac_en, int_rst, range_hi, count, count_valid, over_range}) === 1'bx;
     endfunction
 
     always #10
@@ -62,18 +71,34 @@ module tb_ctrl;
             watch_unknowns <= 1;
 
     // outputs move only on a rising edge of clk or on reset
-    always @(dac_en or int_rst or count or count_valid or over_range)
+    always @(dac_en or int_rst or range_hi or count or count_valid or over_range)
         if (watch_unknowns && rst_n)
             check($time % PERIOD == 0, "an output moved away from a rising edge");
+
+    // range changes at its planned time into the slot, which must leave the change before the next edge
+    always @(posedge clk)
+        if (slot_now > 0 && range_plan[slot_now] >= 0) begin : drive_range
+            int plan;
+            plan = range_plan[slot_now];
+            #(range_time[slot_now]);
+            if (plan == RANGE_PULSE) begin
+                range = !range;
+                #100 range = !range;
+            end else begin
+                range = plan[0];
+            end
+        end
 
     // slot loop
     // rst_n is released 200 ns before edge 1, and frame_len changes 300 ns into the slot of its plan
     task automatic run(input int slots);
         for (int n = 1; n <= slots; n++) begin
+            slot_now = n;
             clk = 1;
             #20;
             seen_dac_en[n] = dac_en;
             seen_int_rst[n] = int_rst;
+            seen_range_hi[n] = range_hi;
             seen_valid[n] = count_valid;
             seen_over[n] = over_range;
             seen_count[n] = count;
@@ -86,6 +111,7 @@ module tb_ctrl;
             #300 if (pd_shape[n] == PD_EARLY) pd = 0;
             #100;
         end
+        slot_now = 0;
     endtask
 
     task automatic start(input int first_length);
@@ -93,6 +119,7 @@ module tb_ctrl;
         rst_n = 0;
         pd = 0;
         frame_len = 14'(first_length);
+        range = start_range;
         #PERIOD clk = 1;
         #(PERIOD / 2) clk = 0;
         #(PERIOD / 2 - 200) rst_n = 1;
@@ -101,14 +128,17 @@ module tb_ctrl;
 
     // slot-level reference for a run released before edge 1
     bit want_dac_en[MAX_SLOTS];
+    bit want_int_rst[MAX_SLOTS];
+    bit want_range_hi[MAX_SLOTS];
     bit want_valid[MAX_SLOTS];
     bit want_over[MAX_SLOTS];
     int want_count[MAX_SLOTS];
 
     task automatic predict(input int slots, input int first_length);
-        int length, position, tally, value, packets_in_row;
+        int length, position, tally, value, packets_in_row, settle;
         int pin, first_sample, second_sample, third_sample;
-        bit previous_over, over, long_run;
+        bit range_pin, range_first, range_second, range_third, range_value, range_now, change;
+        bit in_reset, previous_over, over, long_run, pd_now;
         int count_now, over_now;
 
         pin = first_length;
@@ -116,47 +146,78 @@ module tb_ctrl;
         second_sample = 0;
         third_sample = 0;
         value = 0;
+        range_pin = start_range;
+        range_first = 0;
+        range_second = 0;
+        range_third = 0;
+        range_value = 0;
+        range_now = 0;
+        in_reset = 1;
+        settle = 0;
         length = 0;
+        position = 0;
+        tally = 0;
         count_now = 0;
         over_now = 0;
         previous_over = 0;
         packets_in_row = 0;
         long_run = 0;
         for (int n = 1; n <= slots; n++) begin
-            want_dac_en[n] = n > 1 && pd_shape[n - 1] == PD_HELD && n - 1 > RESET_SLOTS;
+            // a new synchronized range holds off the packet of the edge that acts on it
+            change = range_value != range_now;
+            pd_now = n > 1 && pd_shape[n - 1] == PD_HELD;
+            want_dac_en[n] = pd_now && !in_reset && !change;
             want_valid[n] = 0;
             if (n > 1)
                 packets_in_row = want_dac_en[n - 1] ? packets_in_row + 1 : 0;
             long_run = long_run || packets_in_row >= RUN_LIMIT;
-            if (n == RESET_SLOTS + 1) begin
-                length = value;
-                position = 0;
-                tally = 0;
-                long_run = 0;
-            end else if (n > RESET_SLOTS + 1) begin
-                tally += want_dac_en[n - 1];
-                position++;
-                if (length == 0) begin
+
+            // reset: the range is taken on its first slot, and a later change starts it again
+            if (in_reset) begin
+                previous_over = 0;
+                if (settle == 0) begin
+                    range_now = range_value;
+                    settle = 1;
+                end else if (change) begin
+                    settle = 0;
+                end else if (settle == RESET_SLOTS) begin
+                    in_reset = 0;
                     length = value;
                     position = 0;
                     tally = 0;
                     long_run = 0;
-                end else if (position == length) begin
+                end else begin
+                    settle++;
+                end
+            end else begin
+                tally += want_dac_en[n - 1];
+                position++;
+                if (length != 0 && position == length) begin
                     want_valid[n] = 1;
                     count_now = tally;
                     over = tally == length || long_run;
                     over_now = over || previous_over;
                     previous_over = over;
+                end
+                if (change) begin
+                    in_reset = 1;
+                    settle = 0;
+                    length = 0;
+                    position = 0;
+                    tally = 0;
+                end else if (length == 0 || position == length) begin
                     length = value;
                     position = 0;
                     tally = 0;
                     long_run = 0;
                 end
             end
+            want_int_rst[n] = in_reset;
+            want_range_hi[n] = range_now;
             want_count[n] = count_now;
             want_over[n] = over_now;
 
-            // synchronizer: a length is taken once two consecutive samples agree
+            // synchronizers: a value is taken once two consecutive samples agree
             if (second_sample == third_sample)
                 value = second_sample;
             third_sample = second_sample;
@@ -164,17 +225,29 @@ module tb_ctrl;
             first_sample = pin;
             if (length_plan[n] >= 0)
                 pin = length_plan[n];
+            if (range_second == range_third)
+                range_value = range_second;
+            range_third = range_second;
+            range_second = range_first;
+            range_first = range_pin;
+            if (range_plan[n] == 0 || range_plan[n] == 1)
+                range_pin = range_plan[n][0];
         end
     endtask
 
+    // range_hi moves only while INT_RST is high before and after the edge, and DAC_EN never with INT_RST
     task automatic compare(input int slots);
         for (int n = 1; n <= slots; n++) begin
-            check(seen_int_rst[n] == (n <= RESET_SLOTS), $sformatf("int_rst in slot %0d", n));
+            check(seen_int_rst[n] == want_int_rst[n], $sformatf("int_rst in slot %0d", n));
+            check(seen_range_hi[n] == want_range_hi[n], $sformatf("range_hi in slot %0d", n));
             check(seen_dac_en[n] == want_dac_en[n], $sformatf("dac_en in slot %0d", n));
             check(seen_valid[n] == want_valid[n], $sformatf("count_valid in slot %0d", n));
             check(seen_count[n] == want_count[n],
                   $sformatf("count in slot %0d is %0d, not %0d", n, seen_count[n], want_count[n]));
             check(seen_over[n] == want_over[n], $sformatf("over_range in slot %0d", n));
+            check(!(seen_int_rst[n] && seen_dac_en[n]), $sformatf("dac_en with int_rst in slot %0d", n));
+            if (n > 1 && seen_range_hi[n] != seen_range_hi[n - 1])
+                check(seen_int_rst[n - 1] && seen_int_rst[n], $sformatf("range_hi moves outside reset in slot %0d", n));
         end
     endtask
 
@@ -194,6 +267,8 @@ module tb_ctrl;
         for (int n = 0; n < MAX_SLOTS; n++) begin
             pd_shape[n] = PD_LOW;
             length_plan[n] = -1;
+            range_plan[n] = -1;
+            range_time[n] = 300;
         end
     endtask
 
@@ -402,11 +477,16 @@ module tb_ctrl;
         int slots = 6000;
         int seed = 1729;
         int lengths[7] = '{0, 1, 2, 3, 7, 10, 33};
+        int times[4] = '{1, 300, 500, 800};
 
         for (int n = 1; n <= slots; n++) begin
             pd_shape[n] = $unsigned($random(seed)) % 4;
             if ($unsigned($random(seed)) % 97 == 0)
                 length_plan[n] = lengths[$unsigned($random(seed)) % 7];
+            if ($unsigned($random(seed)) % 211 == 0) begin
+                range_plan[n] = $unsigned($random(seed)) % 3;
+                range_time[n] = times[$unsigned($random(seed)) % 4];
+            end
             if (n > slots / 2 && n < slots / 2 + 200)
                 pd_shape[n] = PD_HELD;
         end
@@ -427,11 +507,13 @@ module tb_ctrl;
         rst_n = 0;
         pd = 'x;
         frame_len = 'x;
+        range = 'x;
         #250 clk = 0;
         #250 clk = 1;
         #500 clk = 0;
         #700 pd = 0;
         frame_len = 20;
+        range = 0;
         #100 rst_n = 1;
         #200;
         hold_pd(1, slots);
@@ -440,6 +522,7 @@ module tb_ctrl;
             clk = 1;
             #20;
             seen_int_rst[n] = int_rst;
+            seen_range_hi[n] = range_hi;
             seen_dac_en[n] = dac_en;
             seen_valid[n] = count_valid;
             seen_count[n] = count;
@@ -449,7 +532,7 @@ module tb_ctrl;
                 fork
                     begin
                         #237 rst_n = 0;
-                        #1 check(int_rst && !dac_en && count == 0 && !count_valid && !over_range,
+                        #1 check(int_rst && !range_hi && !dac_en && count == 0 && !count_valid && !over_range,
                                  "outputs do not reset at once when rst_n falls");
                         #1002 rst_n = 1;
                     end
@@ -474,19 +557,25 @@ module tb_ctrl;
         check(!seen_int_rst[again + 2 + RESET_SLOTS], "end of the second reset");
         check(seen_valid[again + 22 + RESET_SLOTS] && seen_count[again + 22 + RESET_SLOTS] == 19,
               "frame 0 after the second reset");
+        for (int n = 1; n <= slots; n++)
+            check(!seen_range_hi[n], $sformatf("range_hi high in slot %0d with range low", n));
     endtask
 
-    // rst_n asserted and released at phases across the slot, with pd and frame_len unknown while it is low
+    // rst_n asserted and released at phases across the slot, with pd, frame_len and range unknown while it is low
+    // range is high at every other release, and its synchronizer then delivers it in slot 4 of the reset, which
+    // starts the count again from slot 5
     task automatic reset_phases();
         int phases[9] = '{0, 1, 20, 250, 499, 500, 501, 750, 999};
         int frame = 12;
         int seed = 4099;
-        int high_slots, frame_ends, first_end;
+        int high_slots, frame_ends, first_end, want_high;
+        bit level;
 
         clk = 0;
         rst_n = 1;
         pd = 0;
         frame_len = 14'(frame);
+        range = 0;
         #(PERIOD / 2);
         fork
             forever begin
@@ -500,24 +589,30 @@ module tb_ctrl;
             @(posedge clk);
             #((phases[i] + 337) % PERIOD);
             rst_n = 0;
-            #1 check(int_rst && !dac_en && count == 0 && !count_valid && !over_range,
+            #1 check(int_rst && !range_hi && !dac_en && count == 0 && !count_valid && !over_range,
                      $sformatf("outputs do not reset at once when rst_n falls (phase %0d)", phases[i]));
             pd = 'x;
             frame_len = 'x;
+            range = 'x;
+            level = i % 2;
             @(posedge clk);
             @(posedge clk);
             #(PERIOD - 100) pd = 0;
             frame_len = 14'(frame);
+            range = level;
             #((phases[i] + 100) % PERIOD) rst_n = 1;
 
             // count reset slots and frame ends from the first edge after release
             high_slots = 0;
             frame_ends = 0;
             first_end = 0;
-            for (int n = 1; n <= RESET_SLOTS + 4 * frame + 2; n++) begin
+            for (int n = 1; n <= RESET_SLOTS + 4 * frame + 7; n++) begin
                 @(posedge clk);
                 #20;
                 high_slots += int_rst;
+                if (!int_rst)
+                    check(range_hi == level, $sformatf("range_hi is not %0d after release at phase %0d", level,
+                                                       phases[i]));
                 if (count_valid) begin
                     frame_ends++;
                     if (first_end == 0)
@@ -527,11 +622,172 @@ module tb_ctrl;
                 #(PERIOD / 2 - 110) pd = 0;
             end
             // a release on the rising edge itself may or may not count that edge
-            check(high_slots == RESET_SLOTS || phases[i] == 0 && high_slots == RESET_SLOTS - 1, $sformatf("int_rst high for %0d slots after release at phase %0d", high_slots, phases[i]));
+            want_high = level ? RESET_SLOTS + 5 : RESET_SLOTS;
+            check(high_slots == want_high || phases[i] == 0 && high_slots == want_high - 1,
+                  $sformatf("int_rst high for %0d slots after release at phase %0d", high_slots, phases[i]));
             check(frame_ends == 4 && first_end == high_slots + 1 + frame,
                   $sformatf("frames after release at phase %0d: %0d ends, first at slot %0d", phases[i], frame_ends,
                             first_end));
         end
+    endtask
+
+    // drop, reset and frame 0 of a range change acted on at edge drop, as the testbench plans it
+    task automatic check_change(input int drop, input bit from, input int frame, input string name);
+        int first = drop + RESET_SLOTS + 1;
+        int packets = 0;
+
+        check(!seen_int_rst[drop - 1] && seen_int_rst[drop], {name, ": int_rst does not rise on the drop"});
+        check(seen_range_hi[drop] == from && seen_range_hi[drop + 1] == !from,
+              {name, ": range_hi does not move one edge after int_rst rises"});
+        check(seen_int_rst[first - 1] && !seen_int_rst[first], {name, ": int_rst does not fall after the reset slots"});
+        check(valid_slots(drop + 1, first + frame - 1) == 0 && seen_valid[first + frame],
+              {name, ": frame 0 of the new range does not end one frame after int_rst falls"});
+        for (int n = first; n < first + frame; n++)
+            packets += seen_dac_en[n];
+        check(seen_count[first + frame] == packets, {name, ": frame 0 does not count its own packets"});
+    endtask
+
+    // a range change acted on at every slot of a frame, the frame-end edge included, in each direction, with the
+    // pin moving at points across the slot
+    // a change in slot n is first sampled at edge n + 1, drops the frame at edge n + 5, moves range_hi at n + 6
+    // and starts frame 0 at n + 6 + RESET_SLOTS
+    task automatic range_phases();
+        int frame = 7;
+        int times[4] = '{1, 300, 500, 999};
+        int drops[14];
+        int seed = 2718;
+        int first = RESET_SLOTS + 1;
+        int phase, slots;
+
+        for (int i = 0; i < 2 * frame; i++) begin
+            phase = i % frame;
+            drops[i] = first + 2 * frame + phase;
+            range_plan[drops[i] - 5] = (i + 1) % 2;
+            range_time[drops[i] - 5] = times[i % 4];
+            first = drops[i] + RESET_SLOTS + 1;
+        end
+        slots = first + 3 * frame + 1;
+        for (int n = 1; n <= slots; n++)
+            pd_shape[n] = $unsigned($random(seed)) % 4;
+        start(frame);
+        run(slots);
+
+        for (int i = 0; i < 2 * frame; i++) begin
+            phase = i % frame;
+            check_change(drops[i], i % 2, frame, $sformatf("change %0d", i));
+            check(seen_valid[drops[i] - phase], $sformatf("change %0d: the frame before the drop is not reported", i));
+            if (phase > 0)
+                check(valid_slots(drops[i] - phase + 1, drops[i]) == 0,
+                      $sformatf("change %0d: the frame in progress is reported", i));
+        end
+        check(valid_slots(1, slots) == 4 * frame + 3, "count_valid in the wrong number of slots");
+
+        predict(slots, frame);
+        compare(slots);
+    endtask
+
+    // the synchronizer and the reset sequence: a change in the first reset, pulses that reach one sample or none,
+    // a pulse of two samples after full frames, a change back in the middle of the reset, a change on the edge
+    // that would end the reset with frames of one slot, a change while idle and a change together with frame_len
+    task automatic range_synchronizer();
+        int frame = 5;
+        int mark, slots, first;
+
+        // range set in slot 3 of the first reset is first sampled at edge 4 and moves range_hi at edge 9
+        range_plan[3] = 1;
+        mark = RESET_SLOTS + 30;
+
+        // one sample low across an edge, then a pulse between edges
+        range_plan[mark] = 0;
+        range_time[mark] = 999;
+        range_plan[mark + 1] = 1;
+        range_time[mark + 1] = 1;
+        range_plan[mark + 10] = RANGE_PULSE;
+        range_time[mark + 10] = 400;
+
+        // two samples low: the reset starts again when the pin comes back
+        mark += 30;
+        range_plan[mark] = 0;
+        range_plan[mark + 2] = 1;
+
+        // low, and high again in the middle of that reset
+        mark += RESET_SLOTS + 40;
+        range_plan[mark] = 0;
+        range_plan[mark + 5 + RESET_SLOTS / 2] = 1;
+
+        // low, and high again on the edge that would end that reset
+        mark += 2 * RESET_SLOTS + 40;
+        length_plan[mark - 20] = 1;
+        range_plan[mark] = 0;
+        range_plan[mark + RESET_SLOTS + 1] = 1;
+        length_plan[mark + 2 * RESET_SLOTS + 10] = frame;
+
+        // idle counter
+        mark += 3 * RESET_SLOTS + 40;
+        length_plan[mark] = 0;
+        range_plan[mark + 10] = 0;
+        length_plan[mark + RESET_SLOTS + 30] = frame;
+
+        // range and frame_len in the same slot
+        mark += 2 * RESET_SLOTS + 60;
+        range_plan[mark] = 1;
+        length_plan[mark] = 3;
+        slots = mark + RESET_SLOTS + 30;
+
+        for (int n = 1; n <= slots; n++)
+            pd_shape[n] = n % 3 == 0 ? PD_HELD : n % 5 == 0 ? PD_EARLY : n % 7 == 0 ? PD_LATE : PD_LOW;
+        hold_pd(RESET_SLOTS + 45, RESET_SLOTS + 64);
+        start(frame);
+        run(slots);
+
+        // first reset
+        check(!seen_range_hi[8] && seen_range_hi[9],
+              "range set in the first reset does not reach range_hi at edge 9");
+        check(seen_int_rst[RESET_SLOTS + 8] && !seen_int_rst[RESET_SLOTS + 9],
+              "the first reset does not end RESET_SLOTS slots after range_hi moved");
+
+        // pulses of one sample and of none
+        mark = RESET_SLOTS + 30;
+        for (int n = mark; n <= mark + 20; n++)
+            check(!seen_int_rst[n] && seen_range_hi[n], $sformatf("a pulse shorter than two samples acts in slot %0d", n));
+
+        // two samples
+        mark += 30;
+        check(!seen_int_rst[mark + 4] && seen_int_rst[mark + 5] && !seen_range_hi[mark + 6] && seen_range_hi[mark + 8],
+              "a pulse of two samples does not move range_hi and back");
+        check(seen_int_rst[mark + 7 + RESET_SLOTS] && !seen_int_rst[mark + 8 + RESET_SLOTS],
+              "the reset after a pulse of two samples has the wrong length");
+        check(seen_over[mark + 4] && seen_valid[mark + 8 + RESET_SLOTS + frame] &&
+              !seen_over[mark + 8 + RESET_SLOTS + frame], "over_range before a range change reaches frame 0");
+
+        // change back in the reset
+        mark += RESET_SLOTS + 40;
+        first = mark + 5 + RESET_SLOTS / 2;
+        check(!seen_range_hi[mark + 6] && seen_range_hi[first + 6] && !seen_range_hi[first + 5],
+              "a change back in the reset does not move range_hi back");
+        check(seen_int_rst[first + 5 + RESET_SLOTS] && !seen_int_rst[first + 6 + RESET_SLOTS] &&
+              valid_slots(mark + 6, first + 5 + RESET_SLOTS + frame) == 0,
+              "a change back in the reset does not start the reset again");
+
+        // change on the last edge of the reset
+        mark += 2 * RESET_SLOTS + 40;
+        check(seen_int_rst[mark + RESET_SLOTS + 6] && seen_int_rst[mark + RESET_SLOTS + 7] &&
+              seen_range_hi[mark + RESET_SLOTS + 7], "a change on the last edge of the reset lets frame 0 start");
+        check(!seen_int_rst[mark + 2 * RESET_SLOTS + 7], "the reset after a change on its last edge does not end");
+        check(valid_slots(mark + 6, mark + 2 * RESET_SLOTS + 7) == 0, "count_valid in the reset");
+
+        // idle
+        mark += 3 * RESET_SLOTS + 40;
+        first = mark + 15;
+        check(seen_int_rst[first] && !seen_int_rst[first - 1] && !seen_int_rst[first + RESET_SLOTS + 1] &&
+              valid_slots(mark + 10, mark + RESET_SLOTS + 34) == 0, "a change while idle does not run the reset");
+
+        // with frame_len: frame 0 takes the new length
+        mark += 2 * RESET_SLOTS + 60;
+        check_change(mark + 5, 0, 3, "range with frame_len");
+
+        predict(slots, frame);
+        compare(slots);
     endtask
 
     initial begin
@@ -557,6 +813,10 @@ module tb_ctrl;
             reset_run();
         else if (test == "reset_phases")
             reset_phases();
+        else if (test == "range_phases")
+            range_phases();
+        else if (test == "range_synchronizer")
+            range_synchronizer();
         else begin
             $display("unknown test '%s'", test);
             failures++;
