@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "cuspa_ctrl.sv"
 TESTBENCH = ROOT / "tests" / "rtl" / "tb_ctrl.sv"
 MODEL_BENCH = ROOT / "tests" / "rtl" / "ctrl_model.py"
-MODEL_TESTS = ("steady_inputs", "length_changes", "over_range", "reset_mid_frame", "run_limit")
+MODEL_TESTS = ("steady_inputs", "length_changes", "over_range", "reset_mid_frame", "run_limit", "range_switch",
+               "range_phases")
 RESET_SLOTS = 256
 
 # directed tests of tests/rtl/tb_ctrl.sv, as (reset slots, test); reset and reset_phases are the reset test

@@ -14,9 +14,9 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clk -max 950.0 [get_ports pd]
 set_input_delay -clock clk -min 500.0 [get_ports pd]
 
-# frame_len is static and rst_n is released at a rising edge, so both are given half a slot
-set_input_delay -clock clk -max 500.0 [get_ports {frame_len[*] rst_n}]
-set_input_delay -clock clk -min 0.0 [get_ports {frame_len[*] rst_n}]
+# frame_len and range are static and rst_n is released at a rising edge, so all are given half a slot
+set_input_delay -clock clk -max 500.0 [get_ports {frame_len[*] range rst_n}]
+set_input_delay -clock clk -min 0.0 [get_ports {frame_len[*] range rst_n}]
 
 set_output_delay -clock clk -max 500.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -10,6 +10,10 @@ RUN_LIMIT = 32
 CHARGE_TOLERANCE = 1.5
 SHOWN_FAILURES = 20
 
+# the 8 uA range has a packet and a C_F eight times larger, so the loop decides as the 1 uA range at an eighth of
+# the current
+RANGE_SCALE = 8
+
 
 class Scoreboard:
     """Expected outputs of the controller at each rising edge, from the frame rules and the pins as driven."""
@@ -20,23 +24,28 @@ class Scoreboard:
         self.failures = 0
         self.checks = 0
         self.frames = []
+        self.drops = []
         self.restart()
 
     def restart(self):
         self.settle = 0
         self.in_reset = True
         self.samples = []
+        self.range_samples = []
+        self.range_hi = 0
         self.run = 0
         self.previous_over = False
         self.count = 0
         self.over_range = False
         self.last_dac_en = False
         self.last_int_rst = True
+        self.last_range_hi = 0
         self.last_pd = False
         self.open_frame(0, 0.0)
 
     def open_frame(self, length, held):
         self.length = length
+        self.frame_range = self.range_hi
         self.position = 0
         self.tally = 0
         self.flagged = False
@@ -51,36 +60,53 @@ class Scoreboard:
             if self.failures <= SHOWN_FAILURES:
                 self.log.error("check failed: %s", message)
 
-    def taken_length(self):
-        # the latest length sampled alike at two consecutive edges, the later of them three or more edges back;
+    @staticmethod
+    def synchronized(samples):
+        # the latest value sampled alike at two consecutive edges, the later of them three or more edges back;
         # the synchronizer holds 0 from reset
-        usable = self.samples[:-3]
+        usable = samples[:-3]
         for first, second in zip(reversed(usable[:-1]), reversed(usable)):
             if first == second:
                 return first
         return 0
 
-    def edge(self, edge, seen, reset_since, reset_low, frame_len, held, current):
+    def taken_length(self):
+        return self.synchronized(self.samples)
+
+    def edge(self, edge, seen, reset_since, reset_low, frame_len, range_pin, held, current):
         """One rising edge: update the expectation, then compare what the controller drives after it.
 
         reset_since is true when rst_n has been low since the last edge, and reset_low when it is low at this
-        one. held is the model's charge at the edge and current the photocurrent of the slot that starts there.
+        one. held is the model's charge at the edge and current the photocurrent that the loop sees in the slot
+        that starts there, already scaled to the range.
         """
         want_valid = False
         want_dac_en = False
         if reset_since or reset_low:
             self.restart()
         if not reset_low:
-            want_dac_en = self.last_pd and not self.last_int_rst
             self.samples.append(frame_len)
+            self.range_samples.append(range_pin)
+            change = self.synchronized(self.range_samples) != self.range_hi
+            want_dac_en = self.last_pd and not self.last_int_rst and not change
             finished = self.last_dac_en
 
             # slot that just ended
             self.run = self.run + 1 if finished else 0
+            start = False
             if self.in_reset:
-                self.settle += 1
-                start = self.settle > self.reset_slots
-                self.in_reset = not start
+                # range_hi is taken on the first reset slot, and a change later in the reset starts it again
+                self.previous_over = False
+                if self.settle == 0:
+                    self.range_hi = self.synchronized(self.range_samples)
+                    self.settle = 1
+                elif change:
+                    self.settle = 0
+                elif self.settle == self.reset_slots:
+                    self.in_reset = False
+                    start = True
+                else:
+                    self.settle += 1
             else:
                 start = self.length == 0
                 if self.length:
@@ -93,6 +119,15 @@ class Scoreboard:
                         want_valid = True
                         start = True
 
+                # a new range drops the frame in progress and runs the reset again
+                if change:
+                    if self.length and self.position < self.length:
+                        self.drops.append({"edge": edge, "length": self.length, "position": self.position})
+                    self.in_reset = True
+                    self.settle = 0
+                    self.open_frame(0, held)
+                    start = False
+
             if start:
                 self.open_frame(self.taken_length(), held)
 
@@ -100,6 +135,11 @@ class Scoreboard:
             self.charge += (current + Parameters().zero_current) * SLOT
 
         self.check(seen["int_rst"] == int(self.in_reset), f"int_rst after edge {edge}")
+        self.check(seen["range_hi"] == self.range_hi, f"range_hi after edge {edge}")
+        if seen["range_hi"] != self.last_range_hi:
+            self.check(self.last_int_rst and seen["int_rst"] == 1, f"range_hi moves outside reset at edge {edge}")
+        if not self.in_reset and self.length:
+            self.check(seen["range_hi"] == self.frame_range, f"the frame in progress changes range at edge {edge}")
         self.check(seen["dac_en"] == int(want_dac_en), f"dac_en after edge {edge}")
         self.check(seen["count_valid"] == int(want_valid), f"count_valid after edge {edge}")
         self.check(seen["count"] == self.count, f"count after edge {edge} is {seen['count']}, not {self.count}")
@@ -107,6 +147,7 @@ class Scoreboard:
 
         self.last_dac_en = bool(seen["dac_en"])
         self.last_int_rst = bool(seen["int_rst"])
+        self.last_range_hi = seen["range_hi"]
 
     def close_frame(self, edge, held):
         over = self.tally == self.length or self.flagged
@@ -121,8 +162,9 @@ class Scoreboard:
         self.check(abs(reading - ideal) <= CHARGE_TOLERANCE,
                    f"frame ending at edge {edge}: count {self.tally} plus residue reads {reading:.3f}, "
                    f"the charge gives {ideal:.3f}")
-        self.frames.append({"edge": edge, "length": self.length, "count": self.tally, "over": self.over_range,
-                            "longest": self.longest, "reading": round(reading, 3), "ideal": round(ideal, 3)})
+        self.frames.append({"edge": edge, "length": self.length, "range": self.frame_range, "count": self.tally,
+                            "over": self.over_range, "longest": self.longest, "reading": round(reading, 3),
+                            "ideal": round(ideal, 3)})
 
     def pd(self, decision):
         self.last_pd = decision
@@ -144,13 +186,18 @@ class Bench:
         self.edge = 0
         self.frame_len = 0
         self.next_frame_len = None
+        self.range = 0
+        self.range_changes = {}
         self.reset_low = False
         dut.clk.value = 0
         dut.pd.value = 0
+        dut.range.value = 0
 
-    async def start(self, frame_len):
+    async def start(self, frame_len, range_pin=0):
         self.frame_len = frame_len
         self.dut.frame_len.value = frame_len
+        self.range = range_pin
+        self.dut.range.value = range_pin
         self.dut.rst_n.value = 0
         self.reset_low = True
         await Timer(1500, "ns")
@@ -170,6 +217,18 @@ class Bench:
     def set_frame_len(self, value):
         self.next_frame_len = value
 
+    def set_range(self, value, slot=0, at_ns=300):
+        """range goes to value at_ns into the slot that starts slot edges after the next one."""
+        self.range_changes.setdefault(self.edge + 1 + slot, []).append((at_ns, value))
+
+    async def drive_range(self, changes):
+        now = 0
+        for at_ns, value in sorted(changes):
+            await Timer(at_ns - now, "ns")
+            now = at_ns
+            self.range = value
+            self.dut.range.value = value
+
     async def run(self, slots, current):
         dut = self.dut
         for _ in range(slots):
@@ -178,16 +237,20 @@ class Bench:
             reset_since = self.reset_low
             reset_low = read(dut.rst_n) != 1
             self.reset_low = False
+            range_pin = self.range
+            if self.edge in self.range_changes:
+                cocotb.start_soon(self.drive_range(self.range_changes.pop(self.edge)))
             await Timer(20, "ns")
 
-            seen = {name: read(getattr(dut, name)) for name in ("dac_en", "int_rst", "count", "count_valid",
-                                                               "over_range")}
+            seen = {name: read(getattr(dut, name)) for name in ("dac_en", "int_rst", "range_hi", "count",
+                                                               "count_valid", "over_range")}
             if None in seen.values():
                 self.scoreboard.check(False, f"unknown output after edge {self.edge}: {seen}")
                 seen = {name: -1 if value is None else value for name, value in seen.items()}
             held = float(self.loop.held[0])
-            self.scoreboard.edge(self.edge, seen, reset_since, reset_low, self.frame_len, held, current)
-            decision = bool(self.loop.slot(seen["dac_en"] == 1, current, reset=seen["int_rst"] != 0)[0])
+            scaled = current / RANGE_SCALE if seen["range_hi"] == 1 else current
+            self.scoreboard.edge(self.edge, seen, reset_since, reset_low, self.frame_len, range_pin, held, scaled)
+            decision = bool(self.loop.slot(seen["dac_en"] == 1, scaled, reset=seen["int_rst"] != 0)[0])
 
             await Timer(280, "ns")
             if self.next_frame_len is not None:
@@ -207,16 +270,19 @@ class Bench:
     def finish(self, name):
         board = self.scoreboard
         dut = self.dut
-        dut._log.info("%s: %d frames, %d checks, %d failed", name, len(board.frames), board.checks, board.failures)
+        dut._log.info("%s: %d frames, %d dropped, %d checks, %d failed", name, len(board.frames), len(board.drops),
+                      board.checks, board.failures)
         for frame in board.frames:
-            dut._log.info("frame ending at edge %(edge)d: length %(length)d, count %(count)d, over_range "
-                          "%(over)d, longest run %(longest)d, count plus residue %(reading).3f, ideal %(ideal).3f",
-                          frame)
+            dut._log.info("frame ending at edge %(edge)d: length %(length)d, range_hi %(range)d, count %(count)d, "
+                          "over_range %(over)d, longest run %(longest)d, count plus residue %(reading).3f, "
+                          "ideal %(ideal).3f", frame)
+        for drop in board.drops:
+            dut._log.info("frame of %(length)d dropped at edge %(edge)d after %(position)d slots", drop)
         path = os.environ.get("CUSPA_RTL_RESULTS")
         if path:
             with open(path, "a") as results:
                 results.write(json.dumps({"test": name, "failures": board.failures, "checks": board.checks,
-                                          "frames": board.frames}) + "\n")
+                                          "frames": board.frames, "drops": board.drops}) + "\n")
         assert board.failures == 0, f"{board.failures} checks failed"
 
 
@@ -317,3 +383,72 @@ async def run_limit(dut):
     require(bench, RUN_LIMIT - 1 in longest and RUN_LIMIT in longest,
             f"no frame holds a longest run of {RUN_LIMIT - 1} and one of {RUN_LIMIT}: {longest}")
     bench.finish("run_limit")
+
+
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def range_switch(dut):
+    bench = Bench(dut, seed=6)
+    await bench.start(100)
+
+    # 4 uA is over range in the 1 uA range and mid-scale in the 8 uA range, 12 uA over range in both
+    await bench.run(bench.reset_slots + 1 + 300, 4e-6)
+    bench.set_range(1, slot=40)
+    await bench.run(46 + bench.reset_slots + 300, 4e-6)
+    await bench.run(300, 12e-6)
+    bench.set_range(0, slot=70)
+    await bench.run(76 + bench.reset_slots + 300, 500e-9)
+    await bench.run(1, 500e-9)
+
+    frames = bench.scoreboard.frames
+    ranges = [frame["range"] for frame in frames]
+    require(bench, ranges == [0] * 3 + [1] * 6 + [0] * 3, f"frame ranges {ranges}")
+    require(bench, len(bench.scoreboard.drops) == 2, f"{len(bench.scoreboard.drops)} frames dropped, not 2")
+    if ranges == [0] * 3 + [1] * 6 + [0] * 3:
+        require(bench, all(frame["over"] for frame in frames[:3]), "4 uA is not over range in the 1 uA range")
+        require(bench, not any(frame["over"] for frame in frames[3:6]), "4 uA is over range in the 8 uA range")
+        require(bench, all(35 <= frame["count"] <= 45 for frame in frames[4:6]),
+                f"4 uA in the 8 uA range counts {[frame['count'] for frame in frames[4:6]]}, not about 40")
+        require(bench, frames[7]["count"] == 100 and frames[7]["over"] and frames[8]["over"],
+                "12 uA is not over range in the 8 uA range")
+        require(bench, not any(frame["over"] for frame in frames[9:]), "over_range after the change back")
+        require(bench, all(35 <= frame["count"] <= 45 for frame in frames[10:]),
+                f"500 nA in the 1 uA range counts {[frame['count'] for frame in frames[10:]]}, not about 40")
+    bench.finish("range_switch")
+
+
+@cocotb.test(timeout_time=80, timeout_unit="ms")
+async def range_phases(dut):
+    bench = Bench(dut, seed=7)
+    frame = 12
+    # near full scale in the 1 uA range, and a few counts a frame in the 8 uA range
+    current = 1.1e-6
+    reset_slots = bench.reset_slots
+
+    # range high from power-up
+    await bench.start(frame, range_pin=1)
+    await bench.run(3, current)
+    level = 1
+
+    # a change acted on at every slot of the frame, in both directions, with the pin moving across the slot:
+    # a change in slot n drops the frame at edge n + 5 and starts frame 0 at n + 6 + RESET_SLOTS
+    first = reset_slots + 6
+    for index in range(2 * frame):
+        phase = index % frame
+        drop = first + 2 * frame + phase
+        await bench.run(drop - 6 - bench.edge, current)
+        level = 1 - level
+        bench.set_range(level, at_ns=(20, 300, 500, 980)[index % 4])
+        first = drop + reset_slots + 1
+    await bench.run(first + 2 * frame - bench.edge, current)
+
+    # a pulse that reaches one sample, then a change and a change back in the reset
+    bench.set_range(1 - level, at_ns=980)
+    bench.set_range(level, slot=1, at_ns=20)
+    await bench.run(20, current)
+    bench.set_range(1 - level)
+    bench.set_range(level, slot=5 + reset_slots // 2)
+    await bench.run(2 * reset_slots + 3 * frame, current)
+
+    drops = len(bench.scoreboard.drops)
+    require(bench, drops == 2 * (frame - 1) + 1, f"{drops} frames dropped, not {2 * (frame - 1) + 1}")
+    bench.finish("range_phases")
