@@ -44,7 +44,7 @@ module cuspa_ctrl #(
     logic        run_over;
     logic        over;
 
-    // a new range ends the frame in progress at once and starts the reset sequence
+    // a change of the synchronized range drops the frame in progress at once and runs the reset sequence again
     assign range_change = range_set != range_hi;
     assign drop         = range_change && !int_rst;
 
@@ -62,8 +62,8 @@ module cuspa_ctrl #(
     assign over     = full || run_seen || run_over;
 
     // pd is sampled on the rising edge, while the phase detector still holds the decision that the race in
-    // the second half of the last slot made. A decision taken during reset is dropped, so the first packet
-    // can come no earlier than slot 1 of frame 0.
+    // the second half of the last slot made. A decision taken during reset, or on the edge that drops a frame
+    // for a new range, is dropped, so the first packet can come no earlier than slot 1 of frame 0.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             dac_en <= 1'b0;
@@ -121,6 +121,8 @@ module cuspa_ctrl #(
     // range_hi is loaded at the end of the first reset slot, one edge after INT_RST rises, so the analog blocks
     // switch with the integrator already in reset. A change that reaches the synchronizer later in the reset
     // starts the count again, so INT_RST always stays high for RESET_SLOTS slots after range_hi last moved.
+    // After rst_n the synchronizer delivers a high range on the fourth edge, which makes that first reset five
+    // slots longer.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             int_rst  <= 1'b1;
