@@ -1,5 +1,7 @@
 integrator ota dc gain, input offset, supply current and output swing
 
+.param range_hi=0
+
 * supplies and bench-set levels through a real source impedance
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -7,6 +9,8 @@ vcm vcm_source 0 0.6
 rcm vcm_source vcm 1k
 vrst rst_source 0 0
 rrst rst_source rst 1k
+vrange range_source 0 {range_hi*vdd}
+rrange range_source range_hi 1k
 
 * C_F is open at dc, so the cell is an open-loop ota from in to vint here
 vin in_source 0 0.6
@@ -15,7 +19,7 @@ rin in_source in 1k
 * bench sink standing in for the bias cell's 250 nA ibota output
 ibota ibota 0 250n
 
-xdut vdd vss vcm in vint rst ibota integrator
+xdut vdd vss vcm in vint rst ibota range_hi integrator
 cchain vint 0 50f
 
 .options reltol=1e-6

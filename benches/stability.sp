@@ -2,11 +2,15 @@ integrator loop stability with the photodiode and the chain-a load
 
 .include benches/lib/photodiode.spice
 
+.param range_hi=0
+
 * supplies and bench-set levels through a real source impedance
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrst rst_source 0 0
 rrst rst_source rst 1k
+vrange range_source 0 {range_hi*vdd}
+rrange range_source range_hi 1k
 
 * The test signal enters at the ota reference input alone, so the photodiode anode has
 * its own quiet 0.6 V source. The ota sees vcm - in, and the loop gain is in/(vcm - in).
@@ -18,16 +22,17 @@ ranode anode_source anode 1k
 * bench sink standing in for the bias cell's 250 nA ibota output
 ibota ibota 0 250n
 
-xdut vdd vss vcm in vint rst ibota integrator
+xdut vdd vss vcm in vint rst ibota range_hi integrator
 xpd in anode photodiode
 cchain vint 0 50f
 
 * C_F gives no dc feedback, so a photocurrent servo sets vint at vset in the operating
 * point. It acts through a 1e9 s low-pass, so it is gone from the ac response above 0.1 mHz.
+* Its gain follows the full scale of the range.
 vset vset 0 0.9
 rhold vint hold 1g
 chold hold 0 1
-gservo 0 in hold vset 1n
+gservo 0 in hold vset {1n*(1 + 7*range_hi)}
 
 .control
 save v(in) v(vcm) v(vdd)

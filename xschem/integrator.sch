@@ -11,6 +11,7 @@ C {devices/iopin.sym} -400 -780 0 0 {name=p4 lab=IN}
 C {devices/opin.sym} -400 -740 0 0 {name=p5 lab=VINT}
 C {devices/ipin.sym} -400 -700 0 0 {name=p6 lab=INT_RST}
 C {devices/iopin.sym} -400 -660 0 0 {name=p7 lab=IBOTA}
+C {devices/ipin.sym} -400 -620 0 0 {name=p8 lab=RANGE_HI}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MBD
 W=2
 L=2
@@ -168,7 +169,7 @@ C {devices/lab_pin.sym} 820 -270 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l31 lab=outa}
 N 820 -300 860 -300 {lab=VSS}
 C {devices/lab_pin.sym} 860 -300 0 1 {name=l32 lab=VSS}
-T {output sink at the load's current density, so outa sits at the load vgs; short to keep outa fast} 760 -420 0 0 0.3 0.3 {}
+T {output sink at the load's current density, so outa sits at the load vgs; short to keep outa fast; outa rises to carry 13.5 ua in the 8 ua range} 760 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCN model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l33 lab=comp}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l34 lab=VINT}
@@ -398,3 +399,224 @@ C {devices/lab_pin.sym} 880 900 0 0 {name=l111 lab=rst_off}
 N 920 900 960 900 {lab=VSS}
 C {devices/lab_pin.sym} 960 900 0 1 {name=l112 lab=VSS}
 T {switch drivers, minimum size} 660 960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MDP3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l202 lab=hi_off}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l203 lab=RANGE_HI}
+N 1120 800 1160 800 {lab=VDD}
+C {devices/lab_pin.sym} 1160 800 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=MDN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 870 0 1 {name=l205 lab=hi_off}
+C {devices/lab_pin.sym} 1120 930 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l207 lab=RANGE_HI}
+N 1120 900 1160 900 {lab=VSS}
+C {devices/lab_pin.sym} 1160 900 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MDP4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l210 lab=hi_on}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l211 lab=hi_off}
+N 1320 800 1360 800 {lab=VDD}
+C {devices/lab_pin.sym} 1360 800 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=MDN4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 870 0 1 {name=l213 lab=hi_on}
+C {devices/lab_pin.sym} 1320 930 0 1 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1280 900 0 0 {name=l215 lab=hi_off}
+N 1320 900 1360 900 {lab=VSS}
+C {devices/lab_pin.sym} 1360 900 0 1 {name=l216 lab=VSS}
+T {range_hi drivers, minimum size, as for int_rst} 1060 960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CK model=cap_mim_m3_1 W=28 L=28 MF=35 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 1 {name=l217 lab=VINT}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=l218 lab=bank}
+T {bank, 35 x 28/28 (55.6 pf), so c_f is 63.8 pf in the 8 ua range; top plate on vint, bottom plate switched} -40 1260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MKO
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l219 lab=bank}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l220 lab=kmid}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l221 lab=hi_on}
+N 20 1500 60 1500 {lab=VSS}
+C {devices/lab_pin.sym} 60 1500 0 1 {name=l222 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MKI
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1470 0 1 {name=l223 lab=kmid}
+C {devices/lab_pin.sym} 220 1530 0 1 {name=l224 lab=IN}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l225 lab=hi_on}
+N 220 1500 260 1500 {lab=VSS}
+C {devices/lab_pin.sym} 260 1500 0 1 {name=l226 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MKM
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l227 lab=kmid}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=l228 lab=VCM}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l229 lab=hi_off}
+N 420 1500 460 1500 {lab=VSS}
+C {devices/lab_pin.sym} 460 1500 0 1 {name=l230 lab=VSS}
+T {bank t-switch 2/0.5, as the reset one; kmid is held at vcm while open, so mki sees no voltage and adds 0.2 pa at 70 c} -40 1560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=MBO2
+W=84
+L=2
+nf=42
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -930 0 1 {name=l231 lab=VDD}
+C {devices/lab_pin.sym} 1220 -870 0 1 {name=l232 lab=VINT}
+C {devices/lab_pin.sym} 1180 -900 0 0 {name=l233 lab=gho}
+N 1220 -900 1260 -900 {lab=VDD}
+C {devices/lab_pin.sym} 1260 -900 0 1 {name=l234 lab=VDD}
+T {added output source, 42 units of the diode (10.5 ua); with mbo it carries 8 ua of photocurrent at vint 1.25 v} 1160 -1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -900 0 0 {name=MHS
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -930 0 1 {name=l235 lab=gho}
+C {devices/lab_pin.sym} 1620 -870 0 1 {name=l236 lab=IBOTA}
+C {devices/lab_pin.sym} 1580 -900 0 0 {name=l237 lab=hi_on}
+N 1620 -900 1660 -900 {lab=VSS}
+C {devices/lab_pin.sym} 1660 -900 0 1 {name=l238 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -900 0 0 {name=MHU
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -930 0 1 {name=l239 lab=VDD}
+C {devices/lab_pin.sym} 1820 -870 0 1 {name=l240 lab=gho}
+C {devices/lab_pin.sym} 1780 -900 0 0 {name=l241 lab=hi_on}
+N 1820 -900 1860 -900 {lab=VDD}
+C {devices/lab_pin.sym} 1860 -900 0 1 {name=l242 lab=VDD}
+T {gate switch of mbo2; nmos pass, since ibota sits near 0.5 v at ss 1.6 v} 1560 -1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CCH model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 270 0 1 {name=l243 lab=comph}
+C {devices/lab_pin.sym} 1500 330 0 1 {name=l244 lab=VINT}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MCH
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 270 0 1 {name=l245 lab=comp}
+C {devices/lab_pin.sym} 1720 330 0 1 {name=l246 lab=comph}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l247 lab=hi_on}
+N 1720 300 1760 300 {lab=VSS}
+C {devices/lab_pin.sym} 1760 300 0 1 {name=l248 lab=VSS}
+T {8 ua range c_c, 24/24 (1.17 pf), keeps the crossover near 500 khz at the higher feedback factor} 1460 360 0 0 0.3 0.3 {}
