@@ -597,7 +597,7 @@ C {devices/lab_pin.sym} 1780 -900 0 0 {name=l241 lab=hi_on}
 N 1820 -900 1860 -900 {lab=VDD}
 C {devices/lab_pin.sym} 1860 -900 0 1 {name=l242 lab=VDD}
 T {gate switch of mbo2; nmos pass, since ibota sits near 0.5 v at ss 1.6 v} 1560 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CCH model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CCH model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 270 0 1 {name=l243 lab=comph}
 C {devices/lab_pin.sym} 1500 330 0 1 {name=l244 lab=VINT}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MCH
@@ -619,4 +619,4 @@ C {devices/lab_pin.sym} 1720 330 0 1 {name=l246 lab=comph}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l247 lab=hi_on}
 N 1720 300 1760 300 {lab=VSS}
 C {devices/lab_pin.sym} 1760 300 0 1 {name=l248 lab=VSS}
-T {8 ua range c_c, 24/24 (1.17 pf), keeps the crossover near 500 khz at the higher feedback factor} 1460 360 0 0 0.3 0.3 {}
+T {8 ua range c_c, one 20/20 unit (0.82 pf), keeps the crossover near 550 khz at the higher feedback factor} 1460 360 0 0 0.3 0.3 {}
