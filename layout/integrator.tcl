@@ -40,7 +40,7 @@ proc place {name device left y params {turn 0}} {
 }
 
 # channel of metal2 tracks above the device row, supply rails below it
-set nets {tail outa mirror VCM IN IBOTA mid rst_on rst_off INT_RST comp compr VINT}
+set nets {tail outa mirror VCM IN IBOTA mid rst_on rst_off INT_RST comp compr VINT RANGE_HI hi_off hi_on kmid bank gho comph}
 set index 0
 foreach net $nets {
     set track($net) [expr {6.0 + $index}]
@@ -121,6 +121,7 @@ proc mos {name device w l nf source gate drain body} {
 mos MBD pfet_01v8 2 2 1 VDD IBOTA IBOTA VDD
 mos MBT pfet_01v8 2 2 4 VDD IBOTA tail VDD
 mos MBO pfet_01v8 2 2 12 VDD IBOTA VINT VDD
+mos MBO2 pfet_01v8 10 2 15 VDD gho VINT VDD
 
 # input pair, ABBA, each half in its own tail-tied ring
 mos MPP_A pfet_01v8_lvt 5 4 2 tail VCM outa tail
@@ -145,6 +146,18 @@ mos MDN2 nfet_01v8 0.42 0.15 1 VSS rst_off rst_on VSS
 mos MDP1 pfet_01v8 1 0.15 1 VDD INT_RST rst_off VDD
 mos MDP2 pfet_01v8 1 0.15 1 VDD rst_off rst_on VDD
 
+# range switches: source gate, 8 uA range c_c, bank t-switch and their drivers
+mos MHS nfet_01v8 1 0.5 1 IBOTA hi_on gho VSS
+mos MHU pfet_01v8 1 0.5 1 VDD hi_on gho VDD
+mos MCH nfet_01v8 2 0.5 1 comph hi_on comp VSS
+mos MKO nfet_01v8 2 0.5 1 kmid hi_on bank VSS
+mos MKI nfet_01v8 2 0.5 1 IN hi_on kmid VSS
+mos MKM nfet_01v8 2 0.5 1 VCM hi_off kmid VSS
+mos MDN3 nfet_01v8 0.42 0.15 1 VSS RANGE_HI hi_off VSS
+mos MDN4 nfet_01v8 0.42 0.15 1 VSS hi_off hi_on VSS
+mos MDP3 pfet_01v8 1 0.15 1 VDD RANGE_HI hi_off VDD
+mos MDP4 pfet_01v8 1 0.15 1 VDD hi_off hi_on VDD
+
 # nulling resistor: four straight parts turned to lie along the row, joined in series at their ends
 set params [list l 20 nx 4 snake 0 guard 1 viagr 100]
 lassign [place RZ res_high_po_0p35 [expr {$cursor + 1.0}] 0 $params 1] left bottom right top
@@ -163,17 +176,21 @@ foreach {end net exit} [list 1.245 comp [expr {$left - 0.6}] -1.245 outa [expr {
 drop VSS $x [expr {$bottom + 0.265}]
 set row_end [expr {$right + 2.0}]
 
-# feedback and compensation capacitors: c_f in columns 0 to 4, reset c_c in 5 to 8, normal c_c at column 8, row 1
+# feedback and compensation capacitors: c_f in columns 0 to 4, reset c_c in 5 to 8, normal c_c at column 8 of
+# row 1, 8 uA range c_c at column 9 of row 0
 set pitch 23.5
-set cap_x0 [expr {($row_end - 9 * $pitch) / 2.0 + $pitch / 2.0}]
-set cap_y0 34.5
+set cap_x0 [expr {2.0 + 10.93}]
+set cap_y0 [expr {$track(comph) + 16.5}]
 set units {}
-for {set column 0} {$column < 9} {incr column} {
+for {set column 0} {$column < 10} {incr column} {
     for {set row 0} {$row < 2} {incr row} {
         if {$column < 5} {
             set net IN
         } elseif {$column == 8 && $row == 1} {
             set net comp
+        } elseif {$column == 9} {
+            if {$row == 1} continue
+            set net comph
         } else {
             set net compr
         }
@@ -194,17 +211,17 @@ foreach unit $units {
 
 # bottom plates: one metal3 sheet
 set sheet_x1 [expr {$cap_x0 - 10.93}]
-set sheet_x2 [expr {$cap_x0 + 8 * $pitch + 10.93}]
+set sheet_x2 [expr {$cap_x0 + 9 * $pitch + 10.93}]
 set sheet_y1 [expr {$cap_y0 - 10.2}]
 set sheet_y2 [expr {$cap_y0 + $pitch + 10.2}]
 rect metal3 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
 
 # top plates: bridges between rows and a bar under row 0
 set bar_y [expr {$sheet_y1 - 1.5}]
-for {set column 0} {$column < 9} {incr column} {
+for {set column 0} {$column < 10} {incr column} {
     lassign $plate($column,0) px low0 high0
-    lassign $plate($column,1) px1 low1 high1
     if {$column < 8} {
+        lassign $plate($column,1) px1 low1 high1
         vwire metal4 $px $high0 $low1 1.0
     }
     vwire metal4 $px $bar_y $low0 1.0
@@ -232,19 +249,63 @@ proc descend {net x y} {
 }
 descend IN [lindex $plate(2,0) 0] $bar_y
 descend compr [lindex $plate(6,0) 0] $bar_y
+descend comph [lindex $plate(9,0) 0] $bar_y
 descend comp $side_x $bar_y
 set vint_x [expr {$sheet_x1 + 2.0}]
 vwire metal3 $vint_x $sheet_y1 $track(VINT) 0.5
 via via2 $vint_x $track(VINT) $via2
 
+# bank: 35 units of 28 um in three rows above the array
+set bank_size 28
+set bank_pitch 31.5
+set bank_half_x [expr {$bank_size / 2.0 + 0.93}]
+set bank_half_y [expr {$bank_size / 2.0 + 0.2}]
+set bank_columns 12
+set bank_rows 3
+set bank_x0 [expr {2.0 + $bank_half_x}]
+set bank_bar_y [expr {$over_y + 2.5}]
+set bank_y0 [expr {$bank_bar_y + 1.5 + $bank_half_y}]
+for {set index 0} {$index < 35} {incr index} {
+    set column [expr {$index % $bank_columns}]
+    set row [expr {$index / $bank_columns}]
+    set cx [expr {$bank_x0 + $column * $bank_pitch}]
+    set cy [expr {$bank_y0 + $row * $bank_pitch}]
+    place K$index cap_mim_m3_1 [expr {$cx - $bank_half_x}] $cy [list w $bank_size l $bank_size nx 1 ny 1]
+    set bank_top($column,$row) [list [expr {$cx - 0.73}] [expr {$cy - $bank_size / 2.0 + 0.2}] [expr {$cy + $bank_size / 2.0 - 0.2}]]
+}
+
+# bank bottom plates: a metal3 sheet on bank; top plates on vint through bridges and a bar under row 0
+set bank_x1 [expr {$bank_x0 - $bank_half_x}]
+set bank_x2 [expr {$bank_x0 + ($bank_columns - 1) * $bank_pitch + $bank_half_x}]
+set bank_y1 [expr {$bank_y0 - $bank_half_y}]
+set bank_y2 [expr {$bank_y0 + ($bank_rows - 1) * $bank_pitch + $bank_half_y}]
+rect metal3 $bank_x1 $bank_y1 $bank_x2 $bank_y2
+for {set column 0} {$column < $bank_columns} {incr column} {
+    for {set row 1} {[info exists bank_top($column,$row)]} {incr row} {
+        lassign $bank_top($column,[expr {$row - 1}]) px low0 high0
+        lassign $bank_top($column,$row) px low1 high1
+        vwire metal4 $px $high0 $low1 1.0
+    }
+    lassign $bank_top($column,0) px low0 high0
+    vwire metal4 $px $bank_bar_y $low0 1.0
+}
+hwire metal4 $bank_bar_y [lindex $bank_top(0,0) 0] [lindex $bank_top([expr {$bank_columns - 1}],0) 0] 1.0
+
+# bank and its vint down to the channel, right of the array
+set bank_vint_x [expr {$side_x + 4.0}]
+descend VINT $bank_vint_x $bank_bar_y
+set bank_x [expr {$side_x + 7.0}]
+vwire metal3 $bank_x $bank_y1 $track(bank) 0.5
+via via2 $bank_x $track(bank) $via2
+
 # tracks and rails, with the ports labelled at the left end
-set track_end [expr {max($row_end, $side_x + 1.0)}]
+set track_end [expr {max($row_end, $bank_x + 1.0)}]
 foreach net [concat $nets VSS VDD] {
     set width [expr {$net eq "VSS" || $net eq "VDD" ? 1.0 : $wire}]
     hwire metal2 $track($net) 0 $track_end $width
 }
 set order 1
-foreach net {VDD VSS VCM IN VINT INT_RST IBOTA} {
+foreach net {VDD VSS VCM IN VINT INT_RST IBOTA RANGE_HI} {
     box 0um [expr {$track($net) - 0.1}]um 0.2um [expr {$track($net) + 0.1}]um
     label $net center metal2
     port make $order

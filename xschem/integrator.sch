@@ -539,9 +539,9 @@ N 420 1500 460 1500 {lab=VSS}
 C {devices/lab_pin.sym} 460 1500 0 1 {name=l230 lab=VSS}
 T {bank t-switch 2/0.5, as the reset one; kmid is held at vcm while open, so mki sees no voltage and adds 0.2 pa at 70 c} -40 1560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=MBO2
-W=84
+W=150
 L=2
-nf=42
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -557,7 +557,7 @@ C {devices/lab_pin.sym} 1220 -870 0 1 {name=l232 lab=VINT}
 C {devices/lab_pin.sym} 1180 -900 0 0 {name=l233 lab=gho}
 N 1220 -900 1260 -900 {lab=VDD}
 C {devices/lab_pin.sym} 1260 -900 0 1 {name=l234 lab=VDD}
-T {added output source, 42 units of the diode (10.5 ua); with mbo it carries 8 ua of photocurrent at vint 1.25 v} 1160 -1020 0 0 0.3 0.3 {}
+T {added output source, 15 fingers of 10/2 for 10.2 ua; a wide finger carries less per um than the 2 um diode, and fewer fingers cost less simulation once extracted; with mbo it carries 8 ua of photocurrent at vint 1.25 v} 1160 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -900 0 0 {name=MHS
 W=1
 L=0.5
