@@ -810,3 +810,172 @@ ss_cold (extracted), and the model's INL then reads 0.097% and 0.099% of full sc
 0.2%. At mid-scale the loop sends its packets in pairs, about 2,000 runs in a 10 ms frame against about 1,100 at
 250 nA and at 1 uA, so the INL row needs about 7 fC per edge to fail. The planted fault therefore removes the
 pedestal instead (a slip in the pedestal's pmos mirror), which stops the loop at zero input.
+
+Integrator in the 8 uA range
+----------------------------
+RANGE_HI is buffered by two minimum inverters into ``hi_off`` and ``hi_on``, as INT_RST is. The bank is 35
+cap_mim_m3_1 units of 28/28 (55.6 pF) with their top plates on VINT. Their bottom plates (``bank``) reach IN
+through a T-switch of 2/0.5 devices like the reset one (MKO, MKI), whose middle node ``kmid`` is held at VCM by
+MKM while the bank is out. Every bank switch therefore works near 0.6 V. The bank is switched only in reset, where
+VINT, IN and ``bank`` all sit at VCM. In the 1 uA range the bottom plate floats and follows VINT, and MKI, with
+no voltage across it, adds only its drain junction to IN.
+
+The output stage stays class A. MBO2 adds 10.2 uA to the 3 uA of MBO, so the stage can source 8 uA of
+photocurrent at VINT = 1.25 V with margin. Its gate is switched and its source is not, so no switch drop is taken
+from the headroom. MHS (an nmos pass, since IBOTA sits near 0.5 V at ss and 1.6 V) connects the gate to IBOTA
+while RANGE_HI is high, and MHU holds it at VDD otherwise. MO is unchanged and carries the 13.5 uA with outa about
+0.15 V higher. A 10 um finger of the kit's pfet_01v8 at L = 2 carries only 2.72 times the current of a 2 um
+finger at tt (2.65 at ss_cold, 2.82 at ff_hot), so MBO2 is 15 fingers of 10 um, about 41 units of the 2/2 diode.
+The 42 fingers of 2 um that would match the diode exactly would extract as 42 devices and slow every channel run.
+
+The feedback factor rises from about 0.28 to about 0.76, so MCH switches one more 20/20 unit (CCH, 0.82 pF) onto
+``comp`` while RANGE_HI is high, which keeps the normal-mode crossover near 500 kHz. In reset both CCR and CCH
+are in. The cell gains 11 MOS devices (27 in all), and 25 in the extracted netlist (64 in all).
+
+Stability bench, extracted cell of commit e5e8d78 (``signoff sim signoff/cuspa.toml stability --at
+range_hi=0,1``). The phase margin is the worst of VINT at 0.55, 0.9 and 1.25 V and of reset, and the crossover is
+the slowest of the three normal-mode levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range
+     - phase margin
+     - reset phase margin
+     - normal-mode crossover
+   * - tt
+     - 1 uA
+     - 71.3 deg
+     - 87.7 deg
+     - 465 kHz
+   * - tt
+     - 8 uA
+     - 79.6 deg
+     - 109.3 deg
+     - 530 kHz
+   * - ss_cold
+     - 1 uA
+     - 73.1 deg
+     - 93.3 deg
+     - 484 kHz
+   * - ss_cold
+     - 8 uA
+     - 80.8 deg
+     - 122.6 deg
+     - 495 kHz
+   * - ff_hot
+     - 1 uA
+     - 69.4 deg
+     - 80.4 deg
+     - 437 kHz
+   * - ff_hot
+     - 8 uA
+     - 76.4 deg
+     - 102.5 deg
+     - 519 kHz
+
+In the 1 uA range the margin is about 2.4 degrees below that of the previous layout (73.7, 75.4 and 71.8 deg in the
+sign-off run of commit 0b881ad), and the crossover about 5% lower. VINT now also drives the bank's bottom plate
+parasitic in series with the bank, the drain of MBO2 and longer tracks. The same bench at the crossings (extracted,
+a scratch configuration with the crossings as corners) gave at least 69.3 deg in the 1 uA range and 70.7 deg in the
+8 uA range, with normal-mode crossovers from 413 kHz to 575 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - 1 uA range
+     - 8 uA range
+   * - ss, 1.6 V, 70 C
+     - 69.3 deg, 435 kHz
+     - 73.6 deg, 452 kHz
+   * - ff, 2.0 V, 0 C
+     - 72.8 deg, 487 kHz
+     - 83.4 deg, 575 kHz
+   * - ff, 1.6 V, 70 C
+     - 70.7 deg, 421 kHz
+     - 76.7 deg, 453 kHz
+   * - ss, res and cap low, 1.6 V, 0 C
+     - 69.9 deg, 511 kHz
+     - 70.7 deg, 544 kHz
+   * - ff, res and cap high, 2.0 V, 70 C
+     - 72.4 deg, 413 kHz
+     - 86.5 deg, 471 kHz
+
+The output stage is exercised by ``benches/integrator_swing.sp``. After reset, the photocurrent alone (1 uA, or
+8 uA in the 8 uA range) runs VINT up for five slots. Four packets against it, three packets alone and one more
+against it then bring VINT down near 0.55 V, where it rests. Packets are 1.25 uA or 10 uA for a whole slot from a
+bench source with 5 ns edges. The error of IN from VCM during a ramp is the ramp over the OTA's gain-bandwidth,
+about 10 mV in the 1 uA range and 25 mV in the 8 uA range, and it is taken into account by the residue readout.
+Extracted cell, commit e5e8d78:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range
+     - VINT reached
+     - IN - VCM, extremes
+     - IN - VCM at the top, in pairs, at rest
+   * - tt
+     - 1 uA
+     - 0.573 to 1.190 V
+     - -11.7 to +14.0 mV
+     - -11.0, +2.8, +0.04 mV
+   * - tt
+     - 8 uA
+     - 0.575 to 1.252 V
+     - -43.9 to +50.6 mV
+     - -24.5, +7.0, +0.55 mV
+   * - ss_cold
+     - 1 uA
+     - 0.582 to 1.126 V
+     - -10.8 to +13.0 mV
+     - -10.2, +2.6, +0.06 mV
+   * - ss_cold
+     - 8 uA
+     - 0.581 to 1.219 V
+     - -48.5 to +54.7 mV
+     - -22.9, +6.5, -0.11 mV
+   * - ff_hot
+     - 1 uA
+     - 0.568 to 1.266 V
+     - -13.0 to +15.5 mV
+     - -12.1, +3.1, +0.03 mV
+   * - ff_hot
+     - 8 uA
+     - 0.571 to 1.326 V
+     - -44.4 to +53.8 mV
+     - -26.6, +8.3, +1.27 mV
+
+An operating-point deck outside the project held VINT with a servo at ss_cold, 1.6 V, in the 8 uA range
+(schematic). At VINT = 1.25 V with 8.5 uA drawn from it, MBO2 and MBO keep 280 mV and 260 mV above vdsat and MO
+still carries 4.4 uA. At VINT = 0.55 V with 10.5 uA pushed into it, MO carries 23.6 uA with 368 mV above vdsat
+and outa at 0.80 V.
+
+The OTA draws 4.24 uA at tt in the 1 uA range and 14.44 uA in the 8 uA range (``integrator_dc`` bench,
+extracted), 7.6 uW and 26.0 uW at 1.8 V. Its systematic offset rises from 0.11 mV to 0.91 mV at tt (1.58 mV at
+ff_hot) because MO runs at a higher density than the load. Through the photodiode's 1 GOhm that is below 2 pA,
+against a count of 1 nA in the 8 uA range.
+
+With IN held at 0.6 V, RANGE_HI low, 70 C and gmin at 1e-15, the extracted integrator draws 0.48 pA from IN at
+tt, ss and ff. Widening MKI from 2 um to 16 um on the schematic raised it by 1.49 pA, so MKI's own share is about
+0.21 pA, within the 2 pA allowed for summing-node leakage.
+
+A deck outside the project switched RANGE_HI under INT_RST and released the reset 10 us later (extracted, tt and
+ss_cold). After the reset that joins the bank, VINT stays within 0.4 mV (tt) and 1.3 mV (ss_cold) of VCM from
+1 us to 5 us after the release. After the reset that leaves the bank, it sits 0.8 mV (tt) and 2.7 mV (ss_cold)
+further from VCM than after an ordinary reset, at most 22 fC or 1.7% of a 1 uA range packet, which the residue of
+frame 0 reads.
+
+The drawn cell puts the new devices at the end of the row and MBO2 beside MBO. Seven more metal2 tracks carry
+RANGE_HI, ``hi_off``, ``hi_on``, ``kmid``, ``bank``, ``gho`` and ``comph``. The capacitor array gains a tenth
+column with CCH in its lower row. The bank lies above it in three rows of twelve sites (the last one empty), its
+bottom plates on one metal3 sheet and its top plates joined on metal4 by bridges and a bar under the lowest row.
+``bank`` and the bank's VINT go down to the channel on metal3 right of the array. The cell measures
+378.9 by 181.6 um (68,801 um2) and carries 4,802 fF of wiring capacitance. Of that, 2,551 fF lies between VINT and
+``bank`` and adds to the bank, 474 fF between ``bank`` and VSS, and 385 fF between IN and VINT, as before. With the
+bank the extracted feedback capacitance of the 8 uA range is about 66.7 pF, so a packet moves VINT by about 150 mV.
+``signoff run signoff/integrator.toml`` at commit e5e8d78 ended SIGNOFF PASS, with zero DRC errors in both decks,
+an LVS match and the planted compensation fault caught.
