@@ -823,9 +823,9 @@ no voltage across it, adds only its drain junction to IN.
 The output stage stays class A. MBO2 adds 10.2 uA to the 3 uA of MBO, so the stage can source 8 uA of
 photocurrent at VINT = 1.25 V with margin. Its gate is switched and its source is not, so no switch drop is taken
 from the headroom. MHS (an nmos pass, since IBOTA sits near 0.5 V at ss and 1.6 V) connects the gate to IBOTA
-while RANGE_HI is high, and MHU holds it at VDD otherwise. MO is unchanged and carries the 13.5 uA with outa about
-0.15 V higher. A 10 um finger of the kit's pfet_01v8 at L = 2 carries only 2.72 times the current of a 2 um
-finger at tt (2.65 at ss_cold, 2.82 at ff_hot), so MBO2 is 15 fingers of 10 um, about 41 units of the 2/2 diode.
+while RANGE_HI is high, and MHU holds it at VDD otherwise. MO is unchanged and carries the 13.5 uA with outa
+higher. A 10 um finger of the kit's pfet_01v8 at L = 2 carries only 2.72 times the current of a 2 um finger at tt
+(2.65 at ss_cold, 2.82 at ff_hot), so MBO2 is 15 fingers of 10 um, about 41 units of the 2/2 diode.
 The 42 fingers of 2 um that would match the diode exactly would extract as 42 devices and slow every channel run.
 
 The feedback factor rises from about 0.28 to about 0.76, so MCH switches one more 20/20 unit (CCH, 0.82 pF) onto
@@ -875,8 +875,8 @@ the slowest of the three normal-mode levels.
      - 102.5 deg
      - 519 kHz
 
-In the 1 uA range the margin is about 2.4 degrees below that of the previous layout (73.7, 75.4 and 71.8 deg in the
-sign-off run of commit 0b881ad), and the crossover about 5% lower. VINT now also drives the bank's bottom plate
+In the 1 uA range the margin is about 2.4 degrees below that of the previous layout, and the crossover about 3%
+lower (73.7, 75.4 and 71.8 deg and 478, 497 and 450 kHz on the extracted cell of commit 6da7d35). VINT now also drives the bank's bottom plate
 parasitic in series with the bank, the drain of MBO2 and longer tracks. The same bench at the crossings (extracted,
 a scratch configuration with the crossings as corners) gave at least 69.3 deg in the 1 uA range and 70.7 deg in the
 8 uA range, with normal-mode crossovers from 413 kHz to 575 kHz:
