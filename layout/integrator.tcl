@@ -146,7 +146,7 @@ mos MDN2 nfet_01v8 0.42 0.15 1 VSS rst_off rst_on VSS
 mos MDP1 pfet_01v8 1 0.15 1 VDD INT_RST rst_off VDD
 mos MDP2 pfet_01v8 1 0.15 1 VDD rst_off rst_on VDD
 
-# range switches: source gate, 8 uA range c_c, bank t-switch and their drivers
+# range switches: source gate, 8 ua range c_c, bank t-switch and their drivers
 mos MHS nfet_01v8 1 0.5 1 IBOTA hi_on gho VSS
 mos MHU pfet_01v8 1 0.5 1 VDD hi_on gho VDD
 mos MCH nfet_01v8 2 0.5 1 comph hi_on comp VSS
@@ -177,7 +177,7 @@ drop VSS $x [expr {$bottom + 0.265}]
 set row_end [expr {$right + 2.0}]
 
 # feedback and compensation capacitors: c_f in columns 0 to 4, reset c_c in 5 to 8, normal c_c at column 8 of
-# row 1, 8 uA range c_c at column 9 of row 0
+# row 1, 8 ua range c_c at column 9 of row 0
 set pitch 23.5
 set cap_x0 [expr {2.0 + 10.93}]
 set cap_y0 [expr {$track(comph) + 16.5}]
@@ -255,13 +255,13 @@ set vint_x [expr {$sheet_x1 + 2.0}]
 vwire metal3 $vint_x $sheet_y1 $track(VINT) 0.5
 via via2 $vint_x $track(VINT) $via2
 
-# bank: 35 units of 28 um in three rows above the array
+# bank: 35 units of 28 um in four rows above the array
 set bank_size 28
 set bank_pitch 31.5
 set bank_half_x [expr {$bank_size / 2.0 + 0.93}]
 set bank_half_y [expr {$bank_size / 2.0 + 0.2}]
-set bank_columns 12
-set bank_rows 3
+set bank_columns 9
+set bank_rows 4
 set bank_x0 [expr {2.0 + $bank_half_x}]
 set bank_bar_y [expr {$over_y + 2.5}]
 set bank_y0 [expr {$bank_bar_y + 1.5 + $bank_half_y}]
@@ -274,7 +274,7 @@ for {set index 0} {$index < 35} {incr index} {
     set bank_top($column,$row) [list [expr {$cx - 0.73}] [expr {$cy - $bank_size / 2.0 + 0.2}] [expr {$cy + $bank_size / 2.0 - 0.2}]]
 }
 
-# bank bottom plates: a metal3 sheet on bank; top plates on vint through bridges and a bar under row 0
+# bank plates: bottom on one metal3 sheet, top joined on metal4
 set bank_x1 [expr {$bank_x0 - $bank_half_x}]
 set bank_x2 [expr {$bank_x0 + ($bank_columns - 1) * $bank_pitch + $bank_half_x}]
 set bank_y1 [expr {$bank_y0 - $bank_half_y}]
