@@ -832,7 +832,7 @@ The feedback factor rises from about 0.28 to about 0.76, so MCH switches one mor
 ``comp`` while RANGE_HI is high, which keeps the normal-mode crossover near 500 kHz. In reset both CCR and CCH
 are in. The cell gains 11 MOS devices (27 in all), and 25 in the extracted netlist (64 in all).
 
-Stability bench, extracted cell of commit e5e8d78 (``signoff sim signoff/cuspa.toml stability --at
+Stability bench, extracted cell of commit cfa1cdc (``signoff sim signoff/cuspa.toml stability --at
 range_hi=0,1``). The phase margin is the worst of VINT at 0.55, 0.9 and 1.25 V and of reset, and the crossover is
 the slowest of the three normal-mode levels.
 
@@ -908,7 +908,7 @@ The output stage is exercised by ``benches/integrator_swing.sp``. After reset, t
 against it then bring VINT down near 0.55 V, where it rests. Packets are 1.25 uA or 10 uA for a whole slot from a
 bench source with 5 ns edges. The error of IN from VCM during a ramp is the ramp over the OTA's gain-bandwidth,
 about 10 mV in the 1 uA range and 25 mV in the 8 uA range, and it is taken into account by the residue readout.
-Extracted cell, commit e5e8d78:
+Extracted cell, commit cfa1cdc:
 
 .. list-table::
    :header-rows: 1
@@ -971,11 +971,11 @@ frame 0 reads.
 
 The drawn cell puts the new devices at the end of the row and MBO2 beside MBO. Seven more metal2 tracks carry
 RANGE_HI, ``hi_off``, ``hi_on``, ``kmid``, ``bank``, ``gho`` and ``comph``. The capacitor array gains a tenth
-column with CCH in its lower row. The bank lies above it in three rows of twelve sites (the last one empty), its
+column with CCH in its lower row. The bank lies above it in four rows of nine sites (the last one empty), its
 bottom plates on one metal3 sheet and its top plates joined on metal4 by bridges and a bar under the lowest row.
 ``bank`` and the bank's VINT go down to the channel on metal3 right of the array. The cell measures
-378.9 by 181.6 um (68,801 um2) and carries 4,802 fF of wiring capacitance. Of that, 2,551 fF lies between VINT and
-``bank`` and adds to the bank, 474 fF between ``bank`` and VSS, and 385 fF between IN and VINT, as before. With the
+306.8 by 213.1 um (65,368 um2) and carries 4,798 fF of wiring capacitance. Of that, 2,556 fF lies between VINT and
+``bank`` and adds to the bank, 472 fF between ``bank`` and VSS, and 385 fF between IN and VINT, as before. With the
 bank the extracted feedback capacitance of the 8 uA range is about 66.7 pF, so a packet moves VINT by about 150 mV.
-``signoff run signoff/integrator.toml`` at commit e5e8d78 ended SIGNOFF PASS, with zero DRC errors in both decks,
-an LVS match and the planted compensation fault caught.
+``signoff run signoff/integrator.toml`` at commit cfa1cdc ended SIGNOFF PASS, with no DRC violation, an LVS match
+of 51 devices and 8 ports, and the planted compensation fault caught at 27.8 deg (ff_hot).
