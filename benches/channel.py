@@ -15,13 +15,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cuspa import netlist, post  # noqa: E402
-from cuspa.residue import ReadoutError, SummingNode  # noqa: E402
+from cuspa.residue import RANGES, ReadoutError, SummingNode  # noqa: E402
 
 GAIN_INPUTS_NA = [20, 60, 200, 500, 900]
 IMAGES = ("cuspa_ctrl.vvp", "cuspa_ctrl_fast.vvp")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-BUILT_RANGES = (0,)
+BUILT_RANGES = (0, 1)
+SCALE = {0: 1, 1: 8}
 
 
 class BenchError(Exception):
@@ -78,16 +79,25 @@ def simulate(folder, name, text):
     return log
 
 
-def input_cap_log(folder, header, cells):
-    """Log of the C_IN deck, with C_F taken from the capacitors between IN and VINT in the netlist."""
-    feedback = netlist.capacitors_between(Path(cells).read_text(), "integrator", "in", "vint", "xchannel.xintegrator")
-    text = deck("input_cap", header, cells, replace={"feedback_capacitance": " + ".join(feedback)})
+def input_cap_log(folder, header, cells, range_hi=0):
+    """Log of the C_IN deck, with C_F taken from the capacitors between IN and VINT in the netlist.
+
+    In the 8 uA range the bank joins them: its capacitors between VINT and the bank net, which the closed T-switch
+    ties to IN.
+    """
+    text = Path(cells).read_text()
+    path = "xchannel.xintegrator"
+    feedback = netlist.capacitors_between(text, "integrator", "in", "vint", path)
+    if range_hi:
+        feedback += netlist.capacitors_between(text, "integrator", "vint", "bank", path, internal=True)
+    text = deck("input_cap", header, cells, params={"range_hi": range_hi},
+                replace={"feedback_capacitance": " + ".join(feedback)})
     return simulate(folder, "input_cap", text)
 
 
-def input_capacitance(folder, header, cells):
+def input_capacitance(folder, header, cells, range_hi=0):
     """C_IN at this corner and sample, checked against a known 1 pF."""
-    return checked_capacitance(dict(FIGURE.findall(input_cap_log(folder, header, cells))))
+    return checked_capacitance(dict(FIGURE.findall(input_cap_log(folder, header, cells, range_hi))))
 
 
 def checked_capacitance(figures):
@@ -102,22 +112,22 @@ def checked_capacitance(figures):
     return c_in
 
 
-def loop(folder, header, cells, node):
-    iph = os.environ.get("SIGNOFF_IPH", "500n")
-    simulate(folder, "loop", deck("loop", header, cells, params={"iph": iph}))
-    return post.loop(folder, float(os.environ["SIGNOFF_VDD"]), node)
+def loop(folder, header, cells, node, range_hi=0):
+    iph = os.environ.get("SIGNOFF_IPH", f"{500 * SCALE[range_hi]}n")
+    simulate(folder, "loop", deck("loop", header, cells, params={"iph": iph, "range_hi": range_hi}))
+    return post.loop(folder, float(os.environ["SIGNOFF_VDD"]), node, RANGES[range_hi][0])
 
 
-def gain(folder, header, cells, node):
+def gain(folder, header, cells, node, range_hi=0):
     # one process at a time: d_cosim serves one simulation a process, and a bench holds one core
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures, errors = {}, []
-    for current_na in GAIN_INPUTS_NA:
+    for current_na in (current * SCALE[range_hi] for current in GAIN_INPUTS_NA):
         name = f"gain_{current_na}na"
-        text = deck("gain", header, cells, params={"iph": f"{current_na}n"},
+        text = deck("gain", header, cells, params={"iph": f"{current_na}n", "range_hi": range_hi},
                     replace={"wrdata gain.txt": f"wrdata {name}.txt"})
         simulate(folder, name, text)
-        error_pct, result = post.gain(folder / f"{name}.txt", vdd, current_na, node)
+        error_pct, result = post.gain(folder / f"{name}.txt", vdd, current_na, node, RANGES[range_hi][0])
         figures[f"error_pct_{current_na}na"] = error_pct
         figures[f"count_{current_na}na"] = result["count"]
         figures[f"start_offset_{current_na}na_mv"] = result["start_offset_mv"]
@@ -126,7 +136,10 @@ def gain(folder, header, cells, node):
     return figures
 
 
-def offset(folder, header, cells, node):
+def offset(folder, header, cells, node, range_hi=0):
+    # the 8 uA range's offset comes from the model bench
+    if range_hi:
+        raise BenchError("the offset bench runs in the 1 uA range only")
     simulate(folder, "offset", deck("offset", header, cells))
     return post.offset(folder, float(os.environ["SIGNOFF_VDD"]), node)
 
@@ -168,11 +181,12 @@ def main(argv):
         return 2
     header, cells, folder = found
     try:
-        full_scale_range()
+        range_hi = full_scale_range()
         prepare(folder)
-        c_in = input_capacitance(folder, header, cells)
+        c_in = input_capacitance(folder, header, cells, range_hi)
         print(f"c_in_pf = {c_in:.6g}", flush=True)
-        figures = BENCHES[argv[1]](folder, header, cells, SummingNode(input=c_in * 1e-12))
+        node = SummingNode(feedback=RANGES[range_hi][1], input=c_in * 1e-12)
+        figures = BENCHES[argv[1]](folder, header, cells, node, range_hi)
     except (BenchError, ReadoutError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1

@@ -25,17 +25,28 @@ vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rst_source rst_n 1k
 
 * A 2.4 pC preset right after INT_RST falls lifts VINT from VCM to VREF, so packets come
-* within the frame at 20 nA too. It is part of the frame's ideal count.
+* within the frame at 20 nA too. It is part of the frame's ideal count. In the 8 uA range the
+* preset is eight times larger, and the reset five slots longer while the controller's range
+* synchronizer fills.
+.param range_hi=0
+.param late={5u * range_hi}
+.param preset_current={1u + 7u * range_hi}
+.csparam stop_time={212u + late}
 .param iph=500n
 .param idark=30p
 .csparam iph_value={iph}
 .csparam idark_value={idark}
-xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
+xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi cuspa_channel
 xphotodiode in vcm photodiode iph={iph} idark={idark}
-ipreset in preset pwl(0 0 10.6u 0 10.61u 1u 13.0u 1u 13.01u 0)
+ipreset in preset pwl(0 0 {10.6u + late} 0 {10.61u + late} {preset_current} {13.0u + late} {preset_current} {13.01u + late} 0)
 vpreset preset vcm 0
-vrange range 0 0
-xcontroller vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range
+* The bench drives the channel's range_hi itself, so the bias starts settled in its range. The controller
+* takes the same range and raises its own range_hi within the short reset.
+vrange range_source 0 {range_hi * vdd}
+rrange range_source range 1k
+vrange_hi range_hi_source 0 {range_hi * vdd}
+rrange_hi range_hi_source range_hi 1k
+xcontroller vdd vss clk rst_n pd range dac_en int_rst range_hi_logic count_valid over_range
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + controller_fast frame_len=200
 
@@ -54,7 +65,7 @@ save time v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) i(vpre
 * ff_hot. xtrtol gives back the trtol that XSPICE lowers to 1. No bypass, because skipped device
 * evaluations leak tens of picoamperes from the summing node.
 option method=gear xtrtol=7 klu
-tran 10n 212u 0 50n
+tran 10n $&stop_time 0 50n
 let iph = 0 * time + iph_value
 let idark = 0 * time + idark_value
 let ipreset = i(vpreset)

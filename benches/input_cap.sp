@@ -20,8 +20,11 @@ vdac_en dac_en_source 0 0
 rdac_en dac_en_source dac_en 1k
 vint_rst int_rst_source 0 0
 rint_rst int_rst_source int_rst 1k
+.param range_hi=0
+vrange_hi range_hi_source 0 {range_hi * vdd}
+rrange_hi range_hi_source range_hi 1k
 
-xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
+xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi cuspa_channel
 xreference iref vss reference value=100n
 xphotodiode in vcm photodiode iph=0 idark=30p
 

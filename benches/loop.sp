@@ -5,6 +5,7 @@ Cuspa whole channel from a supply ramp, one 200-cycle frame
 .include benches/lib/controller.spice
 .include benches/lib/reference.spice
 
+.param range_hi=0
 .param iph=500n
 .param idark=30p
 .csparam iph_value={iph}
@@ -30,9 +31,10 @@ rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 30u 0 30.002u {vdd})
 rrst rst_source rst_n 1k
 
-xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
+xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi cuspa_channel
 xphotodiode in vcm photodiode iph={iph} idark={idark}
-vrange range 0 0
+vrange range_source 0 {range_hi * vdd}
+rrange range_source range 1k
 xcontroller vdd vss clk rst_n pd range dac_en int_rst range_hi count_valid over_range
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + controller frame_len=200

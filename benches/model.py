@@ -122,7 +122,8 @@ def main(argv):
         return 2
     header, cells, folder = found
     try:
-        channel.full_scale_range()
+        if channel.full_scale_range():
+            raise channel.BenchError("the model bench does not build the 8 uA range yet")
         channel.prepare(folder)
         figures = BENCHES[argv[1]](folder, header, cells)
     except (channel.BenchError, ReadoutError, ParameterError) as error:

@@ -48,16 +48,17 @@ def multiplier(words):
     return 1.0
 
 
-def capacitors_between(text, cell, first, second, path):
+def capacitors_between(text, cell, first, second, path, internal=False):
     """ngspice expressions for the capacitance of every capacitor of `cell` joining ports `first` and `second`.
 
     path is the instance path of the cell in the deck (xchannel.xintegrator), so that each expression reads the
-    capacitance of that very instance, its mismatch included.
+    capacitance of that very instance, its mismatch included. With internal, second is a net inside the cell.
     """
     ports, body = cell_lines(text, cell)
     wanted = {first.lower(), second.lower()}
-    if not wanted <= set(ports):
-        raise ReadoutError(f"{cell} has no port {' or '.join(sorted(wanted - set(ports)))}")
+    needed = {first.lower()} if internal else wanted
+    if not needed <= set(ports):
+        raise ReadoutError(f"{cell} has no port {' or '.join(sorted(needed - set(ports)))}")
     found = []
     for line in body:
         words = line.split()

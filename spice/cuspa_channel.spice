@@ -1,8 +1,8 @@
 * cuspa channel: integrator, current dac, bias, time-based comparator
-.subckt cuspa_channel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd
+.subckt cuspa_channel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi
 
 * integrator and dac
-xintegrator vdd vss vcm in vint int_rst ibota integrator
+xintegrator vdd vss vcm in vint int_rst ibota range_hi integrator
 xidac vdd vss idac vcasp in vdump dac_en idac
 xbias vdd vss iref idac vcasp ibota in bias
 
@@ -23,4 +23,5 @@ cwire_arrival_b arrival_b vss 5f
 cwire_pd pd vss 10f
 cwire_dac_en dac_en vss 10f
 cwire_int_rst int_rst vss 10f
+cwire_range_hi range_hi vss 10f
 .ends
