@@ -13,6 +13,9 @@ ren en_source dac_en 1k
 vdump dump_source 0 0.6
 rdump dump_source dump 1k
 xref iref vss reference
+.param range_hi=0
+vrange_hi range_hi_source 0 {range_hi * vdd}
+rrange_hi range_hi_source range_hi 1k
 
 * The loop's test signal enters at the ota reference input alone, so the photodiode anode has its
 * own quiet 0.6 V source. The ota sees vcm - in, and the loop gain is in/(vcm - in).
@@ -27,7 +30,7 @@ vdac_supply vdd vdd_dac 0
 vint_supply vdd vdd_int 0
 xbias vdd_bias vss iref idac vcasp ibota in bias
 xdac vdd_dac vss idac vcasp in dump dac_en idac
-xint vdd_int vss vcm in vint int_rst ibota integrator
+xint vdd_int vss vcm in vint int_rst ibota range_hi integrator
 xpd in anode photodiode iph=0 idark=0
 cchain vint 0 50f
 
@@ -36,7 +39,7 @@ cchain vint 0 50f
 vset vset 0 0.9
 rhold vint hold 1g noisy=0
 chold hold 0 1
-gservo 0 in hold vset 10n
+gservo 0 in hold vset {10n + 70n * range_hi}
 iinject 0 in dc 0 ac 0
 
 .options reltol=1e-7 abstol=1e-16 vntol=1e-9

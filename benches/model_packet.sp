@@ -14,10 +14,13 @@ rcm vcm_source vcm 1k
 vdump dump_source 0 0.6
 rdump dump_source dump 1k
 xref iref vss reference
+.param range_hi=0
+vrange_hi range_hi_source 0 {range_hi * vdd}
+rrange_hi range_hi_source range_hi 1k
 
 * Reset holds the integrator at vcm through the operating point and lets go at 2 us. DAC_EN
 * then gives packets of one, two and four slots with 1 ns edges. A steady 600 nA photocurrent
-* keeps vint inside the ota's swing throughout.
+* (4.8 uA in the 8 uA range) keeps vint inside the ota's swing throughout.
 vrst rst_source 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rrst rst_source int_rst 1k
 ven en_source 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0
@@ -29,8 +32,8 @@ xbias vdd vss iref idac vcasp ibota in bias
 xdac vdd vss idac vcasp out dump dac_en idac
 * ammeter between the dac and the summing node
 vmeter out in 0
-xint vdd vss vcm in vint int_rst ibota integrator
-xpd in vcm photodiode iph=600n idark=0
+xint vdd vss vcm in vint int_rst ibota range_hi integrator
+xpd in vcm photodiode iph={600n + 4.2u * range_hi} idark=0
 cchain vint 0 50f
 
 .control
