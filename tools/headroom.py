@@ -192,8 +192,10 @@ vrst rst_source 0 {reset}
 rrst rst_source int_rst 1k
 ven en_source 0 {dac_en}
 ren en_source dac_en 1k
+vrange_hi range_hi_source 0 0
+rrange_hi range_hi_source range_hi 1k
 
-xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd cuspa_channel
+xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi cuspa_channel
 xphotodiode in vcm photodiode
 {hold}
 * The PD latch holds its decision while CLK is high, and ngspice drops a .nodeset during gmin
