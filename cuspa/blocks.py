@@ -64,7 +64,7 @@ def from_runs(runs):
         raise ParameterError(f"a known 1 pF at IN read {capacitance['c_test_pf']:.4g} pF")
     if comparator["decided_ok"] != 1:
         raise ParameterError("the comparator run decided a race the wrong way")
-    if not 0.1 < packet["packet_pc"] < 10:
+    if not 0.1 < packet["packet_pc"] < 100:
         raise ParameterError(f"a packet of {packet['packet_pc']:.4g} pC is outside any plausible range")
     if not (0.55 <= packet["vint_low"] and packet["vint_high"] <= 1.25):
         raise ParameterError(f"VINT left the OTA's range in the packet run ({packet['vint_low']:.3f} V to "

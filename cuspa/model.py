@@ -203,8 +203,8 @@ def frames(loop, current, count, frame_len, reset_slots=0):
     return counts, held
 
 
-def ideal_count(current, frame_len):
-    return current * frame_len * SLOT / PACKET
+def ideal_count(current, frame_len, packet=PACKET):
+    return current * frame_len * SLOT / packet
 
 
 def zero_input_counts(parameters, frame_len=10_000, chains=8, measured=13, seed=1):
