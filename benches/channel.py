@@ -144,7 +144,17 @@ def offset(folder, header, cells, node, range_hi=0):
     return post.offset(folder, float(os.environ["SIGNOFF_VDD"]), node)
 
 
-BENCHES = {"loop": loop, "gain": gain, "offset": offset}
+def range_change(folder, header, cells, node, range_hi=0):
+    # the run starts in the 1 uA range whatever the parameter says, and each range has its own C_IN
+    if range_hi:
+        raise BenchError("the range-change bench starts in the 1 uA range, so it takes range_hi = 0 only")
+    c_in_high = input_capacitance(folder, header, cells, 1)
+    nodes = {0: node, 1: SummingNode(feedback=RANGES[1][1], input=c_in_high * 1e-12)}
+    simulate(folder, "range_change", deck("range_change", header, cells))
+    return {"c_in_high_pf": c_in_high, **post.range_change(folder, float(os.environ["SIGNOFF_VDD"]), nodes)}
+
+
+BENCHES = {"loop": loop, "gain": gain, "offset": offset, "range_change": range_change}
 
 
 def environment(bench):

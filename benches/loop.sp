@@ -5,7 +5,9 @@ Cuspa whole channel from a supply ramp, one 200-cycle frame
 .include benches/lib/controller.spice
 .include benches/lib/reference.spice
 
+* in the 8 uA range the controller's range synchronizer adds five slots to the first reset
 .param range_hi=0
+.csparam stop_time={492u + 5u * range_hi}
 .param iph=500n
 .param idark=30p
 .csparam iph_value={iph}
@@ -53,7 +55,7 @@ save time v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) v(int_rst) i(vsup
 * with 50 ns both chains can arrive within one step and the race is decided wrongly up to about 20 mV
 * from VREF, which breaks up the packet pattern that this deck judges.
 option method=gear xtrtol=7 klu
-tran 10n 492u 0 20n
+tran 10n $&stop_time 0 20n
 let iph = 0 * time + iph_value
 let idark = 0 * time + idark_value
 wrdata loop.txt v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) iph idark

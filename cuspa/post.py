@@ -60,6 +60,47 @@ def offset(run, vdd, node=SummingNode()):
             "start_offset_mv": start_offset * 1e3}
 
 
+def range_change(run, vdd, nodes, frame_len=100):
+    """Each frame of the range-change run against its ideal count, and the DAC current when each frame 0 starts.
+
+    nodes holds the summing node of each range. The DAC current is the dump current in the last slot of the reset,
+    where DAC_EN is low, against its mean over a later slot of the frame with no packet in it or the slot before.
+    """
+    wave = channel.load(run / "range_change.txt", ("iph", "idark"))
+    try:
+        extra = read_table(run / "range_change.txt", ["time", "v(range_hi)", "idump"])
+    except WaveformError as error:
+        raise ReadoutError(str(error)) from None
+    figures, errors, settling = {}, [], []
+    for frame in range(3):
+        start = channel.frame_error(wave, vdd, frame_len, nodes[0], frame=frame)["bounds"].times[0]
+        range_hi = int(sample(extra["time"], extra["v(range_hi)"], [start])[0] > vdd / 2)
+        if range_hi != frame % 2:
+            raise ReadoutError(f"frame {frame} ran in range {range_hi}, not in the expected one")
+        packet = residue.RANGES[range_hi][0]
+        result = channel.frame_error(wave, vdd, frame_len, nodes[range_hi], frame=frame, packet=packet)
+        bounds = result["bounds"]
+        quiet = [slot for slot in range(1, frame_len) if bounds.packets[slot] < 1e-3 and bounds.packets[slot - 1] < 1e-3]
+        if not quiet:
+            raise ReadoutError(f"frame {frame} has no slot without packets, so the DAC current has no reference")
+        slot = quiet[-1]
+        before = channel.mean_over(extra["time"], extra["idump"], bounds.times[0] - 0.7 * residue.SLOT,
+                                   bounds.times[0] - 0.1 * residue.SLOT)
+        later = channel.mean_over(extra["time"], extra["idump"], bounds.times[slot] + 0.3 * residue.SLOT,
+                                  bounds.times[slot] + 0.9 * residue.SLOT)
+        if not later > 0:
+            raise ReadoutError(f"the dump current of frame {frame} is {later:.3g} A, so the DAC was off")
+        figures[f"err_counts_{frame}"] = result["err_counts"]
+        figures[f"count_{frame}"] = result["count"]
+        figures[f"idac_ua_{frame}"] = later * 1e6
+        figures[f"idac_settle_pct_{frame}"] = 100 * (before - later) / later
+        errors.append(result["err_counts"])
+        settling.append(figures[f"idac_settle_pct_{frame}"])
+    figures["err_counts"] = residue.worst(errors)
+    figures["idac_settle_pct"] = abs(residue.worst(settling))
+    return figures
+
+
 BENCHES = {"loop": loop, "offset": offset}
 
 
