@@ -80,7 +80,7 @@ def range_change(run, vdd, nodes, frame_len=100):
         packet = residue.RANGES[range_hi][0]
         result = channel.frame_error(wave, vdd, frame_len, nodes[range_hi], frame=frame, packet=packet)
         bounds = result["bounds"]
-        quiet = [slot for slot in range(1, frame_len) if bounds.packets[slot] < 1e-3 and bounds.packets[slot - 1] < 1e-3]
+        quiet = [slot for slot in range(1, frame_len) if bounds.packets[slot] < 0.5 and bounds.packets[slot - 1] < 0.5]
         if not quiet:
             raise ReadoutError(f"frame {frame} has no slot without packets, so the DAC current has no reference")
         slot = quiet[-1]

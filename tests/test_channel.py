@@ -10,6 +10,19 @@ SUPPLY = 5e-6
 
 def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, truncate=None, cut=None, **options):
     """A wrdata table of the channel bench from the synthetic loop, with the controller's outputs added."""
+    columns = channel_columns(current, packet, frames, slots, **options)
+    rows = [" ".join(columns)]
+    rows += [" ".join(f"{values[row]:.12e}" for values in columns.values()) for row in range(columns["time"].size)]
+    if truncate:
+        rows = rows[:truncate]
+        rows[-1] = rows[-1][: len(rows[-1]) // 2]
+    if cut:
+        rows = rows[:1 + int(np.searchsorted(columns["time"], cut))]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def channel_columns(current, packet=PACKET, frames=((5, 205),), slots=220, **options):
     wave, decisions = loop(current, slots, packet=packet, **options)
     time = wave["time"]
     slot_of = np.minimum((time // residue.SLOT).astype(int), slots - 1)
@@ -26,15 +39,7 @@ def channel_table(path, current, packet=PACKET, frames=((5, 205),), slots=220, t
                "v(vcm)": np.full_like(time, 0.6), "v(dac_en)": wave["dac_en"], "v(count_valid)": count_valid, "i(vsupply)": np.full_like(time, -SUPPLY),
                "iph": np.full_like(time, current), "idark": np.zeros_like(time), "ipreset": wave["preset"]}
     columns.update({f"v(count{bit})": bits[bit] for bit in range(channel.COUNT_BITS)})
-    rows = [" ".join(columns)]
-    rows += [" ".join(f"{values[row]:.12e}" for values in columns.values()) for row in range(time.size)]
-    if truncate:
-        rows = rows[:truncate]
-        rows[-1] = rows[-1][: len(rows[-1]) // 2]
-    if cut:
-        rows = rows[:1 + int(np.searchsorted(time, cut))]
-    path.write_text("\n".join(rows) + "\n")
-    return path
+    return columns
 
 
 @pytest.mark.parametrize("gain", [1.0, 1.02])
@@ -217,3 +222,56 @@ def test_regularity_without_a_run_leaves_the_charge_left_out():
     figures, missing = channel.regularity({"bounds": regularity_bounds(packets, np.zeros(9)), "node": SummingNode()}, 8)
     assert figures == {"longest_run": 3}
     assert "no complete run" in missing
+
+
+def range_change_table(path, ranges=(0, 1, 0), step=(1, 0.005), slots=110):
+    """Three synthetic frames in a row, each run in its own range, with the DAC current at the dump pin.
+
+    step = (segment, fraction) raises the dump current by fraction before that segment's frame starts, as an unsettled
+    bias would.
+    """
+    segments = []
+    for index, range_hi in enumerate(ranges):
+        packet, feedback = residue.RANGES[range_hi]
+        current = (500e-9, 4e-6)[range_hi]
+        columns = channel_columns(current, packet, ((5, 105),), slots, node=SummingNode(feedback=feedback))
+        local = columns["time"]
+        idac = packet / residue.SLOT
+        settling = 1 + (step[1] if index == step[0] else 0) * (local < 5.9e-6)
+        columns["idump"] = idac * (1 - columns["v(dac_en)"] / VDD) * settling
+        columns["v(range_hi)"] = np.full_like(local, VDD * range_hi)
+        columns["time"] = local + index * slots * residue.SLOT
+        segments.append({name: values[1:] if index else values for name, values in columns.items()})
+    columns = {name: np.concatenate([segment[name] for segment in segments]) for name in segments[0]}
+    rows = [" ".join(columns)]
+    rows += [" ".join(f"{values[row]:.12e}" for values in columns.values()) for row in range(columns["time"].size)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def range_nodes():
+    return {range_hi: SummingNode(feedback=feedback) for range_hi, (_, feedback) in residue.RANGES.items()}
+
+
+def test_range_change_reads_each_frame_in_its_range(tmp_path):
+    range_change_table(tmp_path / "range_change.txt")
+    figures = post.range_change(tmp_path, VDD, range_nodes())
+    assert [figures[f"count_{frame}"] for frame in range(3)] == [40, 40, 40]
+    assert abs(figures["err_counts"]) < 0.02
+    assert figures["idac_ua_1"] == pytest.approx(8 * 1.25, rel=1e-3)
+    assert figures["idac_settle_pct_1"] == pytest.approx(0.5, rel=0.02)
+    assert abs(figures["idac_settle_pct_0"]) < 1e-6
+    assert figures["idac_settle_pct"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_range_change_with_a_frame_in_the_wrong_range_fails(tmp_path):
+    range_change_table(tmp_path / "range_change.txt", ranges=(0, 0, 0))
+    with pytest.raises(ReadoutError, match="range"):
+        post.range_change(tmp_path, VDD, range_nodes())
+
+
+def test_range_change_without_the_dump_current_fails(tmp_path):
+    range_change_table(tmp_path / "range_change.txt")
+    path = tmp_path / "range_change.txt"
+    path.write_text(path.read_text().replace("idump", "iother", 1))
+    with pytest.raises(ReadoutError, match="no column"):
+        post.range_change(tmp_path, VDD, range_nodes())
