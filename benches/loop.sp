@@ -26,9 +26,10 @@ rref vref_source vref 10k
 xreference iref vss reference value=100n
 
 * clock and reset
-* The clock has a breakpoint 5 ns before each edge. A largest step that ran straight into the rising edge
-* flipped the phase detector's hold latch in the solver and lost decisions at high VINT.
-vclk clk_source 0 pwl(0 0 0.495u 0 0.5u 0 0.502u {vdd} 0.995u {vdd} 1u {vdd} 1.002u 0 1.495u 0 1.5u 0) r=0.5u
+* The clock has a breakpoint 5 ns before its rising edge. A largest step that ran straight into the edge
+* flipped the phase detector's hold latch in the solver and lost decisions at high VINT. With the 20 ns
+* step a second breakpoint before the falling edge moved one decision near VREF away from that of a 5 ns run.
+vclk clk_source 0 pwl(0 0 0.495u 0 0.5u 0 0.502u {vdd} 1u {vdd} 1.002u 0 1.5u 0) r=0.5u
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 30u 0 30.002u {vdd})
 rrst rst_source rst_n 1k
