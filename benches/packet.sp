@@ -3,15 +3,18 @@ Cuspa idac packet charge against supply
 .include benches/lib/reference.spice
 
 .param supply={vdd}
+.param range_hi=0
 .option method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-17
 
 vdd vdd 0 {supply}
 vss vss 0 0
 
 * DAC units as the bias cell presents them at IDAC: 1.25 uA at 0.37 V below VDD, 0.5 GOhm and
-* 0.87 pF (extracted bias cell, all three corners), falling off within the last 0.1 V
-bunit vdd idac i = (1.25u + (v(vdd, idac) - 0.37) / 500meg) * (1 - exp(-max(v(vdd, idac), 0) / 25m))
-cunit idac vss 0.87p
+* 0.87 pF (extracted bias cell, all three corners), falling off within the last 0.1 V. The 8 uA
+* range adds 8.75 uA, which lowers the output resistance 19 times and adds 0.19 pF (schematic).
+bunit vdd idac i = ({1.25u * (1 + 7 * range_hi)} + (v(vdd, idac) - 0.37) / {500meg / (1 + 18 * range_hi)})
++ * (1 - exp(-max(v(vdd, idac), 0) / 25m))
+cunit idac vss {0.87p + 0.19p * range_hi}
 
 * vcasp from the bias cell's own diode: two 0.5/20 in series on a 100 nA sink
 xvc1 vc1 vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58

@@ -8,15 +8,21 @@ Cuspa bias cell start-up from a supply ramp
 
 .include benches/lib/reference.spice
 
+.param range_hi=0
+
 vbias vdd_bias 0 dc {vdd} pwl(0 0 10u {vdd})
 vload vdd_load 0 dc {vdd} pwl(0 0 10u {vdd})
 xref iref 0 reference
 
-xbias vdd_bias 0 iref idac vcasp ibota iped bias
+* RANGE_HI from the controller's output, which rises with its supply
+vrange range_source 0 dc {range_hi * vdd} pwl(0 0 10u {range_hi * vdd})
+rrange range_source range_hi 1k
+
+xbias vdd_bias 0 iref idac vcasp ibota iped range_hi bias
 
 * the idac's cascode and its dump switch, held on
-xcas steer vcasp idac vdd_load sky130_fd_pr__pfet_01v8 W=25 L=1 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54 nrd=0.0116 nrs=0.0116
-xswitch dump 0 steer vdd_load sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcas steer vcasp idac vdd_load sky130_fd_pr__pfet_01v8 W=100 L=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 nrd=0.0029 nrs=0.0029
+xswitch dump 0 steer vdd_load sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 vdump dump_source 0 0.6
 rdump dump_source dump 1k
 

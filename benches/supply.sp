@@ -8,6 +8,7 @@ Cuspa packet charge against supply
 .option method=gear
 
 .param supply={vdd}
+.param range_hi=0
 
 * supplies and bench-set levels through a real source impedance
 vdd vdd 0 {supply}
@@ -21,17 +22,21 @@ xref iref vss reference
 * Reset holds the integrator at vcm through the operating point and lets go at 2 us.
 * DAC_EN then gives a packet of one slot and one of two slots, with 1 ns edges. A steady
 * 600 nA photocurrent lifts vint off vcm first, so the ota stays inside its swing.
+* RANGE_HI from the controller's output, settled before the run
+vrange range_source 0 {range_hi * supply}
+rrange range_source range_hi 1k
+
 vrst rst_source 0 pwl(0 {supply} 2u {supply} 2.001u 0)
 rrst rst_source int_rst 1k
 ven en_source 0 pwl(0 0 5u 0 5.001u {supply} 6u {supply} 6.001u 0 9u 0 9.001u {supply} 11u {supply} 11.001u 0)
 ren en_source dac_en 1k
 
-xbias vdd vss iref idac vcasp ibota iped bias
+xbias vdd vss iref idac vcasp ibota iped range_hi bias
 xdac vdd vss idac vcasp out dump dac_en idac
 * ammeter between the dac and the summing node
 vmeter out in 0
 xint vdd vss vcm in vint int_rst ibota integrator
-xpd in vcm photodiode iph=600n
+xpd in vcm photodiode iph={600n * (1 + 7 * range_hi)}
 cchain vint 0 50f
 
 .control

@@ -12,23 +12,23 @@ C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=DUMP}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=DAC_EN}
 T {cascode and steering pair} 0 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCAS W=25 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCAS W=100 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=VCASP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=IDAC}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=STEER}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {five 5 um fingers at the reference cascode's current density, near weak inversion for headroom} 80 -40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 200 0 0 {name=MSWOUT W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {five 20 um fingers at the reference cascode's current density, so that 10 uA in the 8 uA range lifts IDAC by only 0.09 V} 80 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 200 0 0 {name=MSWOUT W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l5 lab=GOUT}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l6 lab=STEER}
 C {devices/lab_pin.sym} -180 230 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MSWDUMP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MSWDUMP W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l9 lab=GDUMP}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l10 lab=STEER}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l11 lab=DUMP}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l12 lab=VDD}
-T {lvt so the steered source sits near 0.75 V at ss and 1.6 V, small for low injection} 280 160 0 0 0.25 0.25 {}
+T {lvt so the steered source sits near 0.8 V at ss and 1.6 V with 10 uA, no wider than that for low injection} 280 160 0 0 0.25 0.25 {}
 T {input buffer} 800 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MINP1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l13 lab=DAC_EN}
