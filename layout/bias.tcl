@@ -26,15 +26,16 @@ proc gate_via {x y w kind} {
 
 load bias
 
-# unit array: rows a to c from the top, columns 1 to 11; each unit is three 2/18 devices in series
+# unit array: rows a to c from the top, columns 1 to 13; each unit is three 2/18 devices in series
 set plan {
-    a {DUM DAC DAC DAC DAC REF DAC DAC DAC DAC DUM}
-    b {LEGB DAC DAC DAC DAC DAC DAC DAC DAC DAC LEGP}
-    c {DUM DAC DAC DAC DAC REF DAC DAC DAC DAC DUM}
+    a {DUM DAC DAC CPY DAC DAC REF DAC DAC CPY DAC DAC DUM}
+    b {LEGB DAC DAC DAC CPY DAC DAC DAC CPY DAC DAC DAC LEGP}
+    c {DUM DAC DAC CPY DAC DAC REF DAC DAC CPY DAC DAC DUM}
 }
+set columns 13
 set column_pitch 20.0
 set device_pitch 3.3
-set row_pitch 13.2
+set row_pitch 14.0
 set half [expr {18 / 2.0}]
 set bar0 [expr {$half + 0.13}]
 set bar1 [expr {$half + 0.40}]
@@ -47,8 +48,9 @@ foreach {name kinds} $plan {
     set top [expr {$y + 2 * $device_pitch + 1.485}]
     set bus(idac,$name) [expr {$top + 0.7}]
     set bus(other,$name) [expr {$top + 1.5}]
+    set bus(cpy,$name) [expr {$top + 2.3}]
     set tap($name) [expr {$y - 1.485 - 0.9}]
-    for {set column 1} {$column <= 11} {incr column} {
+    for {set column 1} {$column <= $columns} {incr column} {
         set kind [lindex $kinds [expr {$column - 1}]]
         set x [expr {($column - 1) * $column_pitch}]
         for {set k 0} {$k < 3} {incr k} {
@@ -73,7 +75,7 @@ foreach {name kinds} $plan {
             via1 $x [expr {$y + $k * $device_pitch + $device_pitch / 2.0}]
         }
         # drain lead up to its bus
-        set net [expr {$kind eq "DAC" ? "idac" : "other"}]
+        set net [switch $kind {DAC {concat idac} CPY {concat cpy} default {concat other}}]
         rect m1 [expr {$x + $bar0}] [expr {$y + 2 * $device_pitch}] [expr {$x + $bar1}] [expr {$bus($net,$name) + 0.2}]
         via1 [expr {$x + $bar}] $bus($net,$name)
     }
@@ -82,8 +84,8 @@ foreach {name kinds} $plan {
 
 # array well, tap ring and strips
 set left [expr {-$half - 2.5}]
-set right [expr {10 * $column_pitch + $half + 2.5}]
-set array_top [expr {$bus(other,a) + 1.1}]
+set right [expr {($columns - 1) * $column_pitch + $half + 2.5}]
+set array_top [expr {$bus(cpy,a) + 1.1}]
 set array_bottom [expr {$tap(c) - 0.3}]
 rect nwell [expr {$left - 0.6}] [expr {$array_bottom - 0.6}] [expr {$right + 0.6}] [expr {$array_top + 0.6}]
 foreach name {a b c} { tap n $left [expr {$tap($name) - 0.3}] $right [expr {$tap($name) + 0.3}] }
@@ -96,6 +98,7 @@ set trunk(iref) [expr {$right + 1.5}]
 set trunk(idac) [expr {$right + 2.5}]
 set trunk(refd) [expr {$right + 3.5}]
 set trunk(npd) [expr {$right + 4.5}]
+set trunk(cpyd) [expr {$right + 5.5}]
 
 proc to_trunk {x y net} {
     global trunk
@@ -116,9 +119,12 @@ foreach {name kinds} $plan {
     }
     incr row
 }
-to_trunk [expr {5 * $column_pitch + $bar}] $bus(other,a) refd
-to_trunk [expr {5 * $column_pitch + $bar}] $bus(other,c) refd
-to_trunk [expr {10 * $column_pitch + $bar}] $bus(other,b) npd
+to_trunk [expr {6 * $column_pitch + $bar}] $bus(other,a) refd
+to_trunk [expr {6 * $column_pitch + $bar}] $bus(other,c) refd
+to_trunk [expr {12 * $column_pitch + $bar}] $bus(other,b) npd
+foreach {name column} {a 4 b 5 c 4} {
+    to_trunk [expr {($column - 1) * $column_pitch + $bar}] $bus(cpy,$name) cpyd
+}
 
 # nmos row under the array, drains down to metal3 buses, sources to the tap strip
 set yn -40.0
@@ -354,9 +360,328 @@ via3 $trunk(refd) -43.2
 set yg [gate_via $xc $yp 2 pfet]
 rect m2 [expr {$xc - 0.2}] $yg [expr {$xc + 0.2}] $yvr
 
+# 8 uA range, high line: four added stacks around the diode stack, one column of taps between
+# every two devices since a 88.8 um device is too tall for taps above and below alone
+set yh -122.0
+set pitch_h 20.5
+set high_plan {A A D A A}
+set yt_h -73.0
+set yb_h -168.0
+set y_hg -75.8
+set y_ib -170.0
+
+# tap column clear of the strips above and below, its metal1 running on to join them
+proc tap_column {x} {
+    global yb_h yt_h
+    tap n [expr {$x - 0.3}] [expr {$yb_h + 0.7}] [expr {$x + 0.3}] [expr {$yt_h - 0.7}]
+    rect m1 [expr {$x - 0.2}] $yb_h [expr {$x + 0.2}] $yt_h
+}
+set s 0
+foreach kind $high_plan {
+    set w [expr {$kind eq "D" ? 24 : 88.8}]
+    for {set k 0} {$k < 3} {incr k} {
+        set x [expr {20.0 + (3 * $s + $k) * $pitch_h}]
+        set name [expr {$kind eq "D" ? "MHREF_[expr {$k + 1}]" : "MHDAC_[expr {$s < 2 ? $s + 1 : $s}]_[expr {$k + 1}]"}]
+        device $name pfet_01v8 $x $yh w $w l 18 nf 1
+        set y1 [expr {$yh - $w / 2.0}]
+        set y2 [expr {$yh + $w / 2.0}]
+        lead $x 18 -1 $y1 $y2
+        lead $x 18 1 $y1 $y2
+        set yg [gate_via $x $yh $w pfet]
+        rect m2 [expr {$x - 0.2}] $yg [expr {$x + 0.2}] [expr {$y_hg + 0.2}]
+
+        # tap column on the left; inside the short diode stack it stops at the devices
+        set xt [expr {$x - $pitch_h / 2.0}]
+        if {$kind eq "D" && $k > 0} {
+            tap n [expr {$xt - 0.3}] [expr {$y1 - 0.5}] [expr {$xt + 0.3}] [expr {$y2 + 0.5}]
+        } else {
+            tap_column $xt
+        }
+        if {$k == 0} {
+            rect m1 [expr {$xt - 0.2}] $y1 [expr {$x - $bar0}] $y2
+        } else {
+            # series node over the tap column on metal2
+            set xl [lead_x [expr {$x - $pitch_h}] 18 1]
+            set xr [lead_x $x 18 -1]
+            foreach dy {-0.3 0.3} {
+                set yv [expr {$yh + $dy * $w}]
+                via1 $xl $yv
+                via1 $xr $yv
+                rect m2 [expr {$xl - 0.2}] [expr {$yv - 0.16}] [expr {$xr + 0.2}] [expr {$yv + 0.16}]
+            }
+        }
+    }
+    set xd [lead_x $x 18 1]
+    if {$kind eq "A"} {
+        set yv [expr {$yh - 0.4 * $w}]
+        via1 $xd $yv
+        rect m2 [expr {$xd - 0.2}] [expr {$y_ib - 0.2}] [expr {$xd + 0.2}] $yv
+    } else {
+        set x_hrefd $xd
+        set y_hrefd [expr {$yh + $w / 2.0}]
+    }
+    incr s
+}
+set x_last [expr {20.0 + 14 * $pitch_h}]
+set xt_right [expr {$x_last + $pitch_h / 2.0}]
+tap_column $xt_right
+set xt_left [expr {20.0 - $pitch_h / 2.0}]
+tap n [expr {$xt_left - 0.3}] [expr {$yb_h - 0.3}] [expr {$xt_right + 0.3}] [expr {$yb_h + 0.3}]
+tap n [expr {$xt_left - 0.3}] [expr {$yt_h - 0.3}] [expr {$xt_right + 0.3}] [expr {$yt_h + 0.3}]
+rect nwell [expr {$xt_left - 1.0}] [expr {$yb_h - 1.0}] [expr {$xt_right + 1.0}] [expr {$yt_h + 1.0}]
+rect m2 [expr {$xt_left}] [expr {$y_hg - 0.2}] [expr {$xt_right}] [expr {$y_hg + 0.2}]
+rect m2 [expr {$xt_left}] [expr {$y_ib - 0.2}] [expr {$xt_right}] [expr {$y_ib + 0.2}]
+
+# small pmos above the diode stack, with a tap strip under them
+set x_d0 [expr {20.0 + 6 * $pitch_h}]
+set xt_d0 [expr {$x_d0 - $pitch_h / 2.0}]
+tap n [expr {$xt_d0 + 0.8}] -106.3 [expr {$x_hrefd - 1.5}] -105.7
+rect m1 $xt_d0 -106.2 [expr {$xt_d0 + 1.0}] -105.8
+
+proc small {name kind x y w l} {
+    device $name $kind $x $y w $w l $l nf 1
+    set strip [expr {$l / 2.0 + 0.145}]
+    set reach [expr {$l / 2.0 + 0.76}]
+    rect m1 [expr {$x - $reach}] [expr {$y - 0.115}] [expr {$x - $strip}] [expr {$y + 0.115}]
+    rect m1 [expr {$x + $strip}] [expr {$y - 0.115}] [expr {$x + $reach}] [expr {$y + 0.115}]
+    set top [expr {[string match nfet* $kind] ? 0.39 : 0.435}]
+    set yg [expr {$y + $w / 2.0 + $top + 0.03}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - $w / 2.0 - $top - 0.13}] [expr {$x + 0.16}] [expr {$y - $w / 2.0 - $top + 0.23}]
+    via1 $x $yg
+    return $yg
+}
+proc side {x l s} { return [expr {$x + $s * ($l / 2.0 + 0.6)}] }
+
+# range switch to vdd: drain up to the high line, source down to the strip
+set x_off [expr {$xt_d0 + 4.5}]
+set y_off -95.0
+set yg_off [small MHOFF pfet_01v8 $x_off $y_off 1 0.5]
+set xa [side $x_off 0.5 -1]
+via1 $xa $y_off
+rect m2 [expr {$xa - 0.2}] $y_off [expr {$xa + 0.2}] $y_hg
+set xb [side $x_off 0.5 1]
+rect m1 [expr {$xb - 0.16}] -106.0 [expr {$xb + 0.16}] [expr {$y_off + 0.115}]
+
+# copy cascode: cpyd in on the right, ncd out on the left, gate on vcasp
+set x_cc [expr {$x_d0 + 5.0}]
+set y_cc -100.0
+set yg_cc [small MCASCPY pfet_01v8 $x_cc $y_cc 3 1]
+set x_ncd [side $x_cc 1 -1]
+set x_cpyd [side $x_cc 1 1]
+via1 $x_ncd $y_cc
+via2 $x_ncd $y_cc
+via1 $x_cpyd $y_cc
+via2 $x_cpyd $y_cc
+
+# vcasp brought down on metal4 from its bus to the two cascode gates
+set x_vc [expr {$x_d0 + 12.0}]
+set y_vc -96.5
+via3 $x_vc $ybus(vcasp)
+rect m4 [expr {$x_vc - 0.25}] $y_vc [expr {$x_vc + 0.25}] $ybus(vcasp)
+via3 $x_vc $y_vc
+via2 $x_vc $y_vc
+rect m2 [expr {$x_cc - 0.2}] $yg_cc [expr {$x_cc + 0.2}] [expr {$y_vc + 0.16}]
+rect m2 [expr {$x_cc - 0.2}] [expr {$y_vc - 0.16}] $x_vc [expr {$y_vc + 0.16}]
+
+# diode cascode: hrefd in on the right, hg out on the left
+set x_ch [expr {$x_d0 + 28.0}]
+set yg_ch [small MCASH pfet_01v8 $x_ch $y_cc 6 1]
+set xa [side $x_ch 1 -1]
+via1 $xa $y_cc
+rect m2 [expr {$xa - 0.2}] $y_cc [expr {$xa + 0.2}] $y_hg
+rect m1 [side $x_ch 1 1] [expr {$y_cc - 0.115}] [expr {$x_hrefd + 0.135}] [expr {$y_cc + 0.115}]
+rect m1 [expr {$x_hrefd - 0.135}] $y_hrefd [expr {$x_hrefd + 0.135}] $y_cc
+via2 $x_ch $yg_ch
+rect m3 $x_vc [expr {$y_vc - 0.2}] $x_ch [expr {$y_vc + 0.2}]
+rect m2 [expr {$x_ch - 0.2}] $yg_ch [expr {$x_ch + 0.2}] $y_vc
+via2 $x_ch $y_vc
+
+# high leg for the boost sense, its gate on the diode's middle gate line
+set x_leg [expr {$x_d0 + $pitch_h}]
+set y_leg -86.0
+device MHLEG pfet_01v8 $x_leg $y_leg w 2 l 18 nf 1
+gate_via $x_leg $y_leg 2 pfet
+lead $x_leg 18 -1 -106.0 $y_leg
+lead $x_leg 18 1 $y_leg [expr {$y_leg + 1.0}]
+set x_hx [lead_x $x_leg 18 1]
+via1 $x_hx $y_leg
+via2 $x_hx $y_leg
+
+# nmos turnaround, 1:2 in 50 um units laid out S D S S D S, with the lvt cascodes beside them
+set yn2 -200.0
+set yt_n -171.0
+set yb_n -229.0
+set y_ncd -173.0
+set y_hsl -231.5
+set y_ncl -233.0
+set y_hs -177.0
+proc ptap_column {x} {
+    global yb_n yt_n
+    tap p [expr {$x - 0.3}] [expr {$yb_n + 0.7}] [expr {$x + 0.3}] [expr {$yt_n - 0.7}]
+    rect m1 [expr {$x - 0.2}] $yb_n [expr {$x + 0.2}] $yt_n
+}
+set i 0
+foreach kind {S D S S D S} {
+    set x [expr {20.0 + 22.5 * $i}]
+    set name [expr {$kind eq "D" ? "MNCD_$i" : "MNCS_$i"}]
+    device $name nfet_01v8 $x $yn2 w 50 l 20 nf 1
+    lead $x 20 -1 [expr {$yn2 - 25}] [expr {$yn2 + 25}]
+    lead $x 20 1 [expr {$yn2 - 25}] [expr {$yn2 + 25}]
+    set yg [gate_via $x $yn2 50 nfet]
+    rect m2 [expr {$x - 0.2}] $yg [expr {$x + 0.2}] [expr {$y_ncd + 0.2}]
+    set xt [expr {$x - 11.25}]
+    ptap_column $xt
+    rect m1 [expr {$xt - 0.2}] [expr {$yn2 - 25}] [expr {$x - 10.13}] [expr {$yn2 + 25}]
+    set xd [lead_x $x 20 1]
+    set yb [expr {$kind eq "D" ? $y_ncl : $y_hsl}]
+    via1 $xd [expr {$yn2 - 15}]
+    rect m2 [expr {$xd - 0.2}] $yb [expr {$xd + 0.2}] [expr {$yn2 - 15}]
+    via2 $xd $yb
+    incr i
+}
+ptap_column [expr {20.0 + 22.5 * 5 + 11.25}]
+set x 149.75
+foreach name {MNCDC MNCSC_1 MNCSC_2} {
+    device $name nfet_01v8_lvt $x $yn2 w 40 l 1 nf 1
+    lead $x 1 -1 [expr {$yn2 - 20}] [expr {$yn2 + 20}]
+    lead $x 1 1 [expr {$yn2 - 20}] [expr {$yn2 + 20}]
+    set yg [gate_via $x $yn2 40 nfet]
+    rect m2 [expr {$x - 0.2}] $yg [expr {$x + 0.2}] [expr {$y_ncd + 0.2}]
+    set xs [lead_x $x 1 -1]
+    set xd [lead_x $x 1 1]
+    set yb [expr {$name eq "MNCDC" ? $y_ncl : $y_hsl}]
+    via1 $xs [expr {$yn2 - 10}]
+    rect m2 [expr {$xs - 0.2}] $yb [expr {$xs + 0.2}] [expr {$yn2 - 10}]
+    via2 $xs $yb
+    via1 $xd [expr {$yn2 + 10}]
+    if {$name eq "MNCDC"} {
+        rect m2 [expr {$xd - 0.2}] [expr {$yn2 + 10}] [expr {$xd + 0.2}] $y_ncd
+    } else {
+        rect m2 [expr {$xd - 0.2}] [expr {$yn2 + 10}] [expr {$xd + 0.2}] $y_hs
+        via2 $xd $y_hs
+    }
+    ptap_column [expr {$x + 3.0}]
+    set x [expr {$x + 6.0}]
+}
+set xn_left [expr {20.0 - 11.25}]
+set xn_right [expr {149.75 + 15.0}]
+tap p [expr {$xn_left - 0.3}] [expr {$yb_n - 0.3}] [expr {$xn_right + 0.3}] [expr {$yb_n + 0.3}]
+tap p [expr {$xn_left - 0.3}] [expr {$yt_n - 0.3}] [expr {$xn_right + 0.3}] [expr {$yt_n + 0.3}]
+rect m2 [expr {20.0 - 0.2}] [expr {$y_ncd - 0.2}] [expr {161.75 + 0.2}] [expr {$y_ncd + 0.2}]
+rect m3 [expr {20.0 + 10}] [expr {$y_hsl - 0.2}] [expr {161.75 - 0.5}] [expr {$y_hsl + 0.2}]
+rect m3 [expr {20.0 + 22.5 + 10}] [expr {$y_ncl - 0.2}] [expr {149.75 - 0.5}] [expr {$y_ncl + 0.2}]
+via2 $x_ncd $y_ncd
+rect m3 [expr {$x_ncd - 0.2}] $y_ncd [expr {$x_ncd + 0.2}] $y_cc
+
+# switch and boost row, fed by hs, hx and hg tracks on metal3
+set ys -246.0
+set y_track(hs) -236.0
+set y_track(hx) -237.5
+set y_track(hg) -239.0
+set y_range -241.0
+set y_suh -243.5
+tap p 24.0 -251.3 82.0 -250.7
+proc drop {net x y} {
+    global y_track
+    via2 $x $y_track($net)
+    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_track($net)
+    via1 $x $y
+}
+proc to_strip {x y} { rect m1 [expr {$x - 0.16}] -251.0 [expr {$x + 0.16}] $y }
+
+set yg [small MNHSW nfet_01v8 30.0 $ys 1 0.5]
+drop hs [side 30.0 0.5 -1] $ys
+drop hg [side 30.0 0.5 1] $ys
+via2 30.0 $y_range
+via3 30.0 $y_range
+rect m2 29.8 $yg 30.2 $y_range
+
+set yg [small MHXD nfet_01v8 40.0 $ys 2 4]
+drop hx [side 40.0 4 -1] $ys
+rect m2 [side 40.0 4 -1] [expr {$yg - 0.16}] 50.0 [expr {$yg + 0.16}]
+to_strip [side 40.0 4 1] $ys
+
+small MSENSEH nfet_01v8 50.0 $ys 2 4
+to_strip [side 50.0 4 -1] $ys
+set x_suh [side 50.0 4 1]
+via1 $x_suh $ys
+rect m2 [expr {$x_suh - 0.2}] $ys [expr {$x_suh + 0.2}] $y_suh
+via2 $x_suh $y_suh
+
+set yg [small MBOOSTH nfet_01v8 60.0 $ys 0.42 2]
+drop hg [side 60.0 2 -1] $ys
+to_strip [side 60.0 2 1] $ys
+via2 60.0 $y_suh
+rect m2 59.8 $yg 60.2 $y_suh
+
+# boost capacitor: bottom plate on the suh line, top plate under the range_hi line
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CBOOSTH w 8 l 8
+select cell CBOOSTH
+set b [box values]
+set cw [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
+set ch [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
+move to [um 68.0] [um [expr {$y_range - 1.5 - $ch}]]
+select clear
+set ycap [expr {$y_range - 1.5 - $ch / 2.0}]
+rect m3 $x_suh [expr {$y_suh - 0.2}] 69.0 [expr {$y_suh + 0.2}]
+rect m3 68.0 [expr {$y_suh - 0.2}] 68.6 [expr {$ycap + 0.2}]
+rect m4 [expr {68.0 + $cw / 2.0 - 1.0}] $ycap [expr {68.0 + $cw / 2.0 + 1.0}] $y_range
+
+# the three tracks from their lines above
+set x_hs_down 168.0
+set x_hg_down 186.5
+rect m3 [expr {155.75 + 0.765 - 0.2}] [expr {$y_hs - 0.2}] [expr {$x_hs_down + 0.2}] [expr {$y_hs + 0.2}]
+rect m3 [expr {$x_hs_down - 0.2}] $y_track(hs) [expr {$x_hs_down + 0.2}] $y_hs
+rect m3 [expr {[side 30.0 0.5 -1] - 0.2}] [expr {$y_track(hs) - 0.2}] [expr {$x_hs_down + 0.2}] [expr {$y_track(hs) + 0.2}]
+rect m4 [expr {$x_hx - 0.25}] $y_track(hx) [expr {$x_hx + 0.25}] $y_leg
+via3 $x_hx $y_leg
+via3 $x_hx $y_track(hx)
+rect m3 [expr {[side 40.0 4 -1] - 0.2}] [expr {$y_track(hx) - 0.2}] [expr {$x_hx + 0.2}] [expr {$y_track(hx) + 0.2}]
+via2 $x_hg_down $y_hg
+rect m3 [expr {$x_hg_down - 0.2}] $y_track(hg) [expr {$x_hg_down + 0.2}] $y_hg
+rect m3 [expr {[side 30.0 0.5 1] - 0.2}] [expr {$y_track(hg) - 0.2}] [expr {$x_hg_down + 0.2}] [expr {$y_track(hg) + 0.2}]
+
+# range_hi on metal4 from the vdd switch down to the row
+via2 $x_off $yg_off
+via3 $x_off $yg_off
+rect m4 [expr {$x_off - 0.25}] $y_range [expr {$x_off + 0.25}] $yg_off
+rect m4 18.0 [expr {$y_range - 0.25}] [expr {$x_off + 0.25}] [expr {$y_range + 0.25}]
+
+# cpyd from its trunk, idac trunk down to the high bus
+set y_cpyd -60.0
+via3 $trunk(cpyd) $y_cpyd
+rect m3 [expr {$x_cpyd - 0.2}] [expr {$y_cpyd - 0.2}] $trunk(cpyd) [expr {$y_cpyd + 0.2}]
+rect m3 [expr {$x_cpyd - 0.2}] $y_cc [expr {$x_cpyd + 0.2}] $y_cpyd
+via2 $trunk(idac) $y_ib
+via3 $trunk(idac) $y_ib
+
+# supplies of the new rows from the array's left tap and the nmos ring, down the left side
+set x_vdd -15.5
+set x_vss -17.5
+via1 -11.2 -25.0
+rect m2 $x_vdd -25.2 -11.2 -24.8
+via2 $x_vdd -25.0
+rect m3 [expr {$x_vdd - 0.2}] $yb_h [expr {$x_vdd + 0.2}] -25.0
+foreach y [list $yt_h $yb_h] {
+    via2 $x_vdd $y
+    via1 $x_vdd $y
+    rect m1 $x_vdd [expr {$y - 0.2}] $xt_left [expr {$y + 0.2}]
+}
+via1 -11.2 -40.0
+rect m2 $x_vss -40.2 -11.2 -39.8
+via2 $x_vss -40.0
+rect m3 [expr {$x_vss - 0.2}] -251.0 [expr {$x_vss + 0.2}] -40.0
+foreach {y x} [list $yb_n $xn_left $yt_n $xn_left -251.0 24.0] {
+    via2 $x_vss $y
+    via1 $x_vss $y
+    rect m1 $x_vss [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+}
+
 # trunks
 rect m4 [expr {$trunk(iref) - 0.25}] $ybus(iref) [expr {$trunk(iref) + 0.25}] $array_top
-rect m4 [expr {$trunk(idac) - 0.25}] $bus(idac,c) [expr {$trunk(idac) + 0.25}] $array_top
+rect m4 [expr {$trunk(idac) - 0.25}] $y_ib [expr {$trunk(idac) + 0.25}] $array_top
+rect m4 [expr {$trunk(cpyd) - 0.25}] $y_cpyd [expr {$trunk(cpyd) + 0.25}] $bus(cpy,a)
 rect m4 [expr {$trunk(refd) - 0.25}] -43.2 [expr {$trunk(refd) + 0.25}] $bus(other,a)
 rect m4 [expr {$trunk(npd) - 0.25}] $ynpd [expr {$trunk(npd) + 0.25}] $bus(other,b)
 
@@ -368,6 +693,7 @@ pin IDAC m4 [expr {$trunk(idac) - 0.25}] [expr {$array_top - 0.5}] [expr {$trunk
 pin VCASP m3 -11.0 [expr {$ybus(vcasp) - 0.2}] -10.5 [expr {$ybus(vcasp) + 0.2}]
 pin IBOTA m3 -11.0 [expr {$ybus(ibota) - 0.2}] -10.5 [expr {$ybus(ibota) + 0.2}]
 pin IPED m2 [expr {$xiped - 0.2}] $yiped [expr {$xiped + 0.2}] [expr {$yiped + 0.5}]
+pin RANGE_HI m4 18.0 [expr {$y_range - 0.25}] 18.5 [expr {$y_range + 0.25}]
 
 drcreport
 gds write bias
