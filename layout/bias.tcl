@@ -608,9 +608,9 @@ via1 $x_suh $ys
 rect m2 [expr {$x_suh - 0.2}] $ys [expr {$x_suh + 0.2}] $y_suh
 via2 $x_suh $y_suh
 
-set yg [small MBOOSTH nfet_01v8 60.0 $ys 0.42 2]
-drop hg [side 60.0 2 -1] $ys
-to_strip [side 60.0 2 1] $ys
+set yg [small MBOOSTH nfet_01v8 60.0 $ys 0.42 8]
+drop hg [side 60.0 8 -1] $ys
+to_strip [side 60.0 8 1] $ys
 via2 60.0 $y_suh
 rect m2 59.8 $yg 60.2 $y_suh
 
