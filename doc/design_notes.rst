@@ -810,3 +810,153 @@ ss_cold (extracted), and the model's INL then reads 0.097% and 0.099% of full sc
 0.2%. At mid-scale the loop sends its packets in pairs, about 2,000 runs in a 10 ms frame against about 1,100 at
 250 nA and at 1 uA, so the INL row needs about 7 fC per edge to fail. The planted fault therefore removes the
 pedestal instead (a slip in the pedestal's pmos mirror), which stops the loop at zero input.
+
+Second range in the bias and idac cells
+---------------------------------------
+The 8 uA range adds 8.75 uA to the 1.25 uA of the 25 DAC units, on a gate line of its own (HG), so the main line
+that also sets IBOTA, IPED and VCASP never carries the added gates. Six units of the main array (MCPY, at a04, a10,
+b05, b09, c04 and c10, around the same centre as the DAC units) copy the reference as 300 nA. A cascode on VCASP
+(MCASCPY) gives them the DAC drain voltage, and an nmos turnaround of 1:2 (MNCD and MNCS, 100/20 and 200/20 in
+50 um units laid out S D S S D S) draws 600 nA from the high diode MHREF, a stack of three 24/18 devices at the
+current density of the main units, cascoded by MCASH as the reference diode is by MCASREF. Four stacks of three
+88.8/18 devices (MHDAC) on HG carry the 8.75 uA into IDAC, laid out A A D A A about the diode. The copy is always
+on, so the main line sees the same load in both ranges.
+
+RANGE_HI switches the range at the gate. When it is low, MNHSW opens the turnaround and MHOFF holds HG at VDD, so
+the added units carry 0.24 pA at ff_hot. When it rises, MHOFF opens and MNHSW closes. The 600 nA diode alone would
+need about 300 us to pull the 150 pF of HG off VDD, so the rising edge couples SUH high through CBOOSTH and
+MBOOSTH (0.42/8) discharges HG until the current of the high leg MHLEG, mirrored through MHXD and MSENSEH, drains
+SUH. The boost is long and weak on purpose. With a 0.42/1 boost HG overshot its operating point, and the added
+stacks drew their channel charge from IDAC so fast that IDAC fell below VSS in a scratch run at tt (schematic).
+The swing reached the main line through the DAC units' gate overlap, and with a 0.42/2 boost the main line still
+peaked at 46 to 74 times its 0.1% band during a change to the 8 uA range (bias bench, extracted, commit bc9ceb9).
+
+The idac cascode is now five 20 um fingers and the steering switches 4/0.35, so that 10 uA lifts IDAC by only
+0.09 V and every stack holds at ss_cold and 1.6 V (operating point, schematic):
+
++------------------------------+----------------------+----------------------+
+| vds - vdsat at ss_cold, 1.6 V| 1 uA range           | 8 uA range           |
++==============================+======================+======================+
+| idac cascode                 | 490 mV               | 444 mV               |
++------------------------------+----------------------+----------------------+
+| conducting steering switch   | -8 mV (linear)       | 20 mV                |
++------------------------------+----------------------+----------------------+
+| main DAC unit, drain side    | 196 mV               | 107 mV               |
++------------------------------+----------------------+----------------------+
+| added unit, drain side       | off                  | 115 mV               |
++------------------------------+----------------------+----------------------+
+
+Single long units
+-----------------
+Each unit of the main array was to become one 2/54 device. The continuous models of the kit on this machine bin
+pfet_01v8 and nfet_01v8 only up to L = 20.2 um (every MOS subcircuit of ``combined/continuous/models_fet.spice``
+has an lmax of at most 20.2 um, except nfet_05v0_nvt at 25.25 um), and ngspice stops on a 2/54 pfet_01v8 with
+"could not find a valid modelname". A single device within the bins keeps the unit's current only at a W/L near
+0.037, which at L = 20 um is 0.74/20, a seventh of the area and about 2.7 times the threshold mismatch of the
+stack. The units therefore stay stacks of three 2/18 devices, the added stacks are built the same way, and the
+66 devices that single units would have saved are not saved.
+
+Ratio of the 8 uA range
+-----------------------
+Two systematic errors were found and removed on the schematic. The model gives a 88.8 um device about 1.5% less
+current per um of width than a 24 um one at the same bias, within 0.1% at every corner, so the added units are
+drawn 88.8 um wide rather than 87.5 um. Without cascodes the turnaround's sink followed HG, which sits at 0.32 V
+at ss_cold and 0.82 V at ff_hot, while its diode sat near 0.5 V, and the ratio moved by -2.1% to +3.5% from corner
+to corner. Lvt cascodes on the shared gate (MNCDC, MNCSC) hold both drains near 0.11 V, and the ratio then stays
+within 0.2% of 1:2 at the three corners.
+
+The matching of the path was taken from 30 fixed-seed mismatch samples (seeds 1 to 30) of the operating point
+at tt, on the schematic of commit 6a8a5fc, in a scratch deck. The figures are three sigma:
+
++-----------------------------------------------------------+-------------+
+| current                                                   | 3 sigma     |
++===========================================================+=============+
+| IDAC, 1 uA range                                          | 0.89%       |
++-----------------------------------------------------------+-------------+
+| IDAC, 8 uA range                                          | 1.14%       |
++-----------------------------------------------------------+-------------+
+| added 8.75 uA over the 25 main units (copy, turnaround,   | 0.94%, or   |
+| high diode and added units)                               | 0.82% of    |
+|                                                           | the 10 uA   |
++-----------------------------------------------------------+-------------+
+
+Settling and range change
+-------------------------
+The bias bench judges every gate line (the main line at IREF, VCASP, the IBOTA and pedestal mirrors, and HG)
+against the move that 0.1% more reference current gives it, which is 0.1% of the current that the line sets. It
+prints the distance of each line in those bands at the end of the 256 reset slots, and a range change from the
+settled bias, with RANGE_HI toggled through 1 kOhm in 10 ns and every line judged 256 us later. The gate lines
+have time constants of 20.6 us (main) and 18.8 us (HG) at tt and 19.9 us and 18.2 us at ss_cold (small-signal,
+schematic). Bias bench, extracted bias and idac, commit 590be6a:
+
++-----------------------------------------------+-----------+-----------+-----------+
+| figure                                        | tt        | ss_cold   | ff_hot    |
++===============================================+===========+===========+===========+
+| IDAC, 1 uA range                              | 1.2500 uA | 1.2500 uA | 1.2500 uA |
++-----------------------------------------------+-----------+-----------+-----------+
+| IDAC, 8 uA range                              | 9.993 uA  | 9.988 uA  | 9.997 uA  |
++-----------------------------------------------+-----------+-----------+-----------+
+| IDAC within 0.1% after the supply ramp, 1 uA  | 172.9 us  | 168.3 us  | 180.0 us  |
++-----------------------------------------------+-----------+-----------+-----------+
+| the same, 8 uA range                          | 212.0 us  | 205.3 us  | 222.0 us  |
++-----------------------------------------------+-----------+-----------+-----------+
+| worst line at 256 us, in 0.1% bands, 1 uA     | 0.085     | 0.052     | 0.149     |
++-----------------------------------------------+-----------+-----------+-----------+
+| the same, 8 uA range                          | 0.162     | 0.107     | 0.270     |
++-----------------------------------------------+-----------+-----------+-----------+
+| IDAC within 0.1% after a change to 8 uA       | 156.4 us  | 159.7 us  | 159.0 us  |
++-----------------------------------------------+-----------+-----------+-----------+
+| main line at its peak during that change      | 8.9 bands | 5.3 bands | 14.0 bands|
++-----------------------------------------------+-----------+-----------+-----------+
+| worst line 256 us after that change           | 0.010     | 0.012     | 0.041     |
++-----------------------------------------------+-----------+-----------+-----------+
+| IDAC within 0.1% after a change to 1 uA       | 45.3 us   | 47.6 us   | 44.2 us   |
++-----------------------------------------------+-----------+-----------+-----------+
+| main line at its peak during that change      | 6.1 bands | 6.8 bands | 5.9 bands |
++-----------------------------------------------+-----------+-----------+-----------+
+| worst line 256 us after that change           | 0.012     | 0.006     | 0.042     |
++-----------------------------------------------+-----------+-----------+-----------+
+| pedestal at 70 C (either range)               | 18.7 pA   | 16.2 pA   | 21.5 pA   |
++-----------------------------------------------+-----------+-----------+-----------+
+| bias current beside the DAC, 1 uA / 8 uA      | 0.60 uA / | 0.60 uA / | 0.61 uA / |
+|                                               | 1.42 uA   | 1.42 uA   | 1.43 uA   |
++-----------------------------------------------+-----------+-----------+-----------+
+
+The main line moves during a change to the 8 uA range because IDAC swings while HG comes down. The six copy
+units add 18% to the main line's gates, which lengthens the start-up in the 1 uA range from 138.6 us, 135.4 us
+and 144.4 us (schematic, commit 6da7d35) to about 167 us, 163 us and 174 us on the schematic.
+
+Packet and supply
+-----------------
+The packet bench feeds the idac with 10 uA in the 8 uA range, with 1/19 of the 1 uA range's output resistance and
+0.19 pF more at IDAC, as the bias schematic gives them. Extracted idac, commit c1b28a2:
+
++---------------------------------------------+-------------------+-------------------+-------------------+
+| figure                                      | tt                | ss_cold           | ff_hot            |
++=============================================+===================+===================+===================+
+| change of charge per packet, 1.6 to 2.0 V,  | 0.0013%           | 0.0095%           | 0.0023%           |
+| 1 uA range                                  |                   |                   |                   |
++---------------------------------------------+-------------------+-------------------+-------------------+
+| the same, 8 uA range                        | 0.0011%           | 0.0019%           | 0.0010%           |
++---------------------------------------------+-------------------+-------------------+-------------------+
+| charge per transition, 1 uA range           | 0.021, 0.027 fC   | 0.060, -0.002 fC  | 0.034, 0.057 fC   |
++---------------------------------------------+-------------------+-------------------+-------------------+
+| the same, 8 uA range                        | -0.084, -0.035 fC | -0.145, -0.004 fC | -0.135, -0.083 fC |
++---------------------------------------------+-------------------+-------------------+-------------------+
+
+The supply bench reads 0.012%, 0.007% and 0.020% in the 1 uA range and 0.064%, 0.090% and 0.047% in the 8 uA
+range (extracted bias and idac, commit bc9ceb9). Its transitions in the 8 uA range (4 to 9.6 fC) are not the
+idac's: the integrator in that deck still has only its 8 pF, so a 10 pC packet throws VINT by 1.25 V. The figures
+of that range hold only once the integrator with its 56 pF bank is in the deck.
+
+Drawn bias cell with the second range
+-------------------------------------
+``layout/bias.tcl`` draws the main array in 13 columns with a third bus above each row for the copy units'
+drains, and below the nmos row of the first cell the high line: its fifteen pmos devices in one row with a tap
+column between every two of them (an 88.8 um device is too tall for taps above and below alone), the small pmos
+devices above the diode stack, the turnaround with its cascodes, and the switch and boost row. The cell passes
+Magic's full DRC and the KLayout deck with no error and matches its schematic. It measures 88,539 um2, against
+16,810 um2 before, and the high row alone about 29,000 um2, about the area of the integrator's 56 pF bank that
+may lie above it. The extracted cell holds 178 MOS devices (173 in the schematic, since the turnaround is drawn
+in units). The channel's schematics then hold 274 MOS devices and its extracted core 306, against a budget of
+300 that counted on the 66 devices of single units. The idac measures 1,087 um2.
