@@ -67,7 +67,8 @@ set iped_reference = "$&iped_op"
 
 * Each gate line is judged against the move that 0.1% more reference current gives it,
 * which is 0.1% of the current that the line sets. The high line held at VDD in the 1 uA
-* range does not move, so it gets a band of 1 mV there.
+* range does not move, so it gets a band of 1 mV there, and a line that does not follow the
+* reference at all gets 1 nV, so that it reads far out instead of stopping the run.
 let line_main = v(iref)
 let line_vcasp = v(vcasp)
 let line_ibota = v(ibota)
@@ -82,9 +83,13 @@ alterparam iref_value=100.1n
 reset
 op
 let band_main = abs(v(iref) - $main_op)
+let band_main = band_main + 1n * (band_main lt 1n)
 let band_vcasp = abs(v(vcasp) - $vcasp_op)
+let band_vcasp = band_vcasp + 1n * (band_vcasp lt 1n)
 let band_ibota = abs(v(ibota) - $ibota_op)
+let band_ibota = band_ibota + 1n * (band_ibota lt 1n)
 let band_iped = abs(v(xbias.npe) - $pedestal_op)
+let band_iped = band_iped + 1n * (band_iped lt 1n)
 let band_high = abs(v(xbias.hg) - $high_op)
 let band_high = band_high + 1m * (band_high lt 1u)
 set band_main = "$&band_main"
@@ -142,9 +147,13 @@ alterparam iref_value=100.1n
 reset
 op
 let band_main = abs(v(iref) - $main_op)
+let band_main = band_main + 1n * (band_main lt 1n)
 let band_vcasp = abs(v(vcasp) - $vcasp_op)
+let band_vcasp = band_vcasp + 1n * (band_vcasp lt 1n)
 let band_ibota = abs(v(ibota) - $ibota_op)
+let band_ibota = band_ibota + 1n * (band_ibota lt 1n)
 let band_iped = abs(v(xbias.npe) - $pedestal_op)
+let band_iped = band_iped + 1n * (band_iped lt 1n)
 let band_high = abs(v(xbias.hg) - $high_op)
 let band_high = band_high + 1m * (band_high lt 1u)
 set band_main = "$&band_main"
