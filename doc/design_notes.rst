@@ -926,6 +926,22 @@ The main line moves during a change to the 8 uA range because IDAC swings while 
 units add 18% to the main line's gates, which lengthens the start-up in the 1 uA range from 138.6 us, 135.4 us
 and 144.4 us (schematic, commit 6da7d35) to about 167 us, 163 us and 174 us on the schematic.
 
+The bias bench was also run once at three crossings (extracted, commit 0efe1ac, scratch configuration). Every
+line is within 0.33 of its band at the end of reset in either range, and a change to the 8 uA range settles IDAC
+within 173 us. The 8 uA range's current moves more there, because the model's width effect between the 24 um
+diode and the 88.8 um units is not the same at every corner (14.53 times the diode at ff, 1.6 V, 0 C against
+14.58 at tt, operating point, schematic):
+
++-----------------------------------------------+------------------+------------------+------------------+
+| crossing                                      | ss, 1.6 V, 70 C  | ff, 1.6 V, 0 C   | ff, 2.0 V, 0 C   |
++===============================================+==================+==================+==================+
+| IDAC, 8 uA range                              | 10.015 uA        | 9.956 uA         | 9.972 uA         |
++-----------------------------------------------+------------------+------------------+------------------+
+| IDAC within 0.1% after the ramp, 1 uA / 8 uA  | 185.8 / 226.6 us | 164.4 / 202.2 us | 163.6 / 201.7 us |
++-----------------------------------------------+------------------+------------------+------------------+
+| pedestal at the crossing                      | 16.2 pA          | 23.1 pA          | 24.2 pA          |
++-----------------------------------------------+------------------+------------------+------------------+
+
 Packet and supply
 -----------------
 The packet bench feeds the idac with 10 uA in the 8 uA range, with 1/19 of the 1 uA range's output resistance and
