@@ -28,7 +28,7 @@ ranode anode_source anode 1k
 vbias_supply vdd vdd_bias 0
 vdac_supply vdd vdd_dac 0
 vint_supply vdd vdd_int 0
-xbias vdd_bias vss iref idac vcasp ibota in bias
+xbias vdd_bias vss iref idac vcasp ibota in range_hi bias
 xdac vdd_dac vss idac vcasp in dump dac_en idac
 xint vdd_int vss vcm in vint int_rst ibota range_hi integrator
 xpd in anode photodiode iph=0 idark=0

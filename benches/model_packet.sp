@@ -28,7 +28,7 @@ ven en_source 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0
 + 13u 0 13.001u {vdd} 17u {vdd} 17.001u 0)
 ren en_source dac_en 1k
 
-xbias vdd vss iref idac vcasp ibota in bias
+xbias vdd vss iref idac vcasp ibota in range_hi bias
 xdac vdd vss idac vcasp out dump dac_en idac
 * ammeter between the dac and the summing node
 vmeter out in 0

@@ -35,7 +35,7 @@ xbias vdd vss iref idac vcasp ibota iped range_hi bias
 xdac vdd vss idac vcasp out dump dac_en idac
 * ammeter between the dac and the summing node
 vmeter out in 0
-xint vdd vss vcm in vint int_rst ibota integrator
+xint vdd vss vcm in vint int_rst ibota range_hi integrator
 xpd in vcm photodiode iph={600n * (1 + 7 * range_hi)}
 cchain vint 0 50f
 

@@ -4,7 +4,7 @@
 * integrator and dac
 xintegrator vdd vss vcm in vint int_rst ibota range_hi integrator
 xidac vdd vss idac vcasp in vdump dac_en idac
-xbias vdd vss iref idac vcasp ibota in bias
+xbias vdd vss iref idac vcasp ibota in range_hi bias
 
 * comparator: chain a races chain b from every falling clock edge
 xchain_a vdd vss clk vint arrival_a delay_chain
