@@ -82,16 +82,18 @@ def simulate(folder, name, text):
 def input_cap_log(folder, header, cells, range_hi=0):
     """Log of the C_IN deck, with C_F taken from the capacitors between IN and VINT in the netlist.
 
-    In the 8 uA range the bank joins them: its capacitors between VINT and the bank net, which the closed T-switch
-    ties to IN.
+    The deck measures C_IN with the bank out. The C_F that it prints for the 8 uA range adds the bank's capacitors
+    between VINT and the bank net, which the closed T-switch ties to IN. The bank's own capacitance to VSS (about
+    0.5 pF) is then missing from C_IN, which moves a reading by well under a thousandth of a count.
     """
     text = Path(cells).read_text()
     path = "xchannel.xintegrator"
     feedback = netlist.capacitors_between(text, "integrator", "in", "vint", path)
+    ranged = list(feedback)
     if range_hi:
-        feedback += netlist.capacitors_between(text, "integrator", "vint", "bank", path, internal=True)
-    text = deck("input_cap", header, cells, params={"range_hi": range_hi},
-                replace={"feedback_capacitance": " + ".join(feedback)})
+        ranged += netlist.capacitors_between(text, "integrator", "vint", "bank", path, internal=True)
+    text = deck("input_cap", header, cells, replace={"range_feedback_capacitance": " + ".join(ranged),
+                                                      "feedback_capacitance": " + ".join(feedback)})
     return simulate(folder, "input_cap", text)
 
 

@@ -20,8 +20,10 @@ vdac_en dac_en_source 0 0
 rdac_en dac_en_source dac_en 1k
 vint_rst int_rst_source 0 0
 rint_rst int_rst_source int_rst 1k
-.param range_hi=0
-vrange_hi range_hi_source 0 {range_hi * vdd}
+* The bank of the 8 uA range joins IN through its T-switch, whose resistance turns the OTA's large
+* imaginary gain into tens of picofarads of false capacitance at the test frequency. C_IN is therefore
+* measured with the bank out in either range, and the bank adds only to the C_F that the deck prints.
+vrange_hi range_hi_source 0 0
 rrange_hi range_hi_source range_hi 1k
 
 xchannel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi cuspa_channel
@@ -40,8 +42,8 @@ set num_threads=1
 op
 let feedback = feedback_capacitance
 set feedback = "$&feedback"
-let feedback_pf = feedback * 1e12
-echo "c_f_pf = $&feedback_pf"
+let range_feedback_pf = range_feedback_capacitance * 1e12
+echo "c_f_pf = $&range_feedback_pf"
 
 * C_IN is what the AC current charges besides C_PD and C_F, with VINT moving as the loop moves it
 ac lin 1 20k 20k
