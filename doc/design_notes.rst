@@ -1145,3 +1145,42 @@ Magic's full DRC and the KLayout deck with no error and matches its schematic. I
 may lie above it. The extracted cell holds 178 MOS devices (173 in the schematic, since the turnaround is drawn
 in units). The channel's schematics then hold 274 MOS devices and its extracted core 306, against a budget of
 300 that counted on the 66 devices of single units. The idac measures 1,087 um2.
+
+Decisions lost at the clock edges
+---------------------------------
+The review's case of 1.3 uA from reset was run again on the gain deck at tt (settled start, 8 reset slots, extracted
+integrator, idac and bias of commit 6da7d35, schematic chains and phase detector), with PD saved. With a 50 ns and a
+20 ns largest step the frame lost 2 and 6 decisions, and with 5 ns none: count 195, 187 and 197. In each lost slot
+the solver ran a step of about 19 ns into the rising edge, and PD fell from VDD to 0 within the next 0.3 ns while
+CLK was still below 0.25 V, before any gate of the phase detector had switched. The comparator alone (its bench at
+ff_hot with VINT held at 0.91 V to VDD) holds PD through the rising edge at every level with a 0.05 ns step and
+with the channel decks' 20 ns and 50 ns steps, so the latch is sound and the step control was at fault.
+
+A breakpoint 5 ns before each clock edge stops the solver from running a large step into an edge. On the gain deck
+at 50 ns it gives count 197 and count plus residue 210.247 against 197 and 210.245 with 5 ns (commit 6da7d35), and
+197 and 210.298 against 197 and 210.299 on the cells of commit 112779a. A breakpoint before the rising edge alone is
+not enough there (194), because a win by chain A within tens of nanoseconds of the falling edge is also missed. At
+500 nA both settings read 80 counts, as the 5 ns run does.
+
+The loop deck keeps its 20 ns step with the breakpoint before the rising edge only. Against a 5 ns run (count 78,
+count plus residue 80.029, longest run 2, loop bench at tt on the cells of commit 112779a) it reads 78, 80.030 and
+2. With both breakpoints it reads 78 and 80.031 too, but one decision 18 mV above VREF goes the other way and the
+longest run reads 3; with both breakpoints and a 10 ns step the same happens. The range-change deck runs at the loop
+deck's step and takes its clock. The comparator bench now also races VINT at 1.5 V and at VDD, and holds PD through
+the rising edge there at tt, ss_cold and ff_hot.
+
+Single-device DAC units
+-----------------------
+The plan has each unit of the bias array as one W=2 L=54 device. The kit's MOS models on this machine end at a gate
+length of 20.2 um (``lmax`` of every bin of pfet_01v8), and ngspice stops on the longer device with no valid model.
+A single device that fits the bins would be a third of the area and worsen the 2:25 ratio about 2.7 times, so the
+units stay stacks of three and the 66 devices are not saved. The channel holds 274 MOS devices on its schematics
+and 306 in the extracted netlist, where Magic writes one device for each finger, against the plan's 300.
+
+C_IN in the 8 uA range
+----------------------
+The C_IN deck first ran in the 8 uA range with the bank joined, and read -79 pF at tt (commit 9ba0297). The bank's
+T-switch has a few kilohms in series with 56 pF, and at 20 kHz the OTA's gain is large and nearly imaginary, so the
+switch turns it into tens of picofarads of false capacitance at IN. The deck now measures C_IN with the bank out in
+either range and adds the bank only to the C_F that it prints. The bank's own capacitance to VSS (472 fF of wiring)
+is then left out of the 8 uA range's C_IN, which moves a reading by well under a thousandth of a count.
