@@ -1,9 +1,18 @@
 # Cuspa
 
 Cuspa is a photocurrent-to-digital converter IP on SKY130 for the fluorescence channel of an implantable neural
-recording chip. A charge-balancing loop integrates the photodiode current on an 8 pF feedback capacitor, and a
-PMOS current DAC removes a 1.25 pC packet in every slot after a time-based comparator finds the integrator output
-above its reference. Full scale is 1 uA, which gives 8,000 counts in a 10 ms frame (14 bits at 100 S/s).
+recording chip. A charge-balancing loop integrates the photodiode current on a feedback capacitor, and a PMOS
+current DAC removes a packet of charge in every slot after a time-based comparator finds the integrator output
+above its reference. The `range` pin selects one of two full-scale ranges:
+
+| range | full scale | packet | feedback capacitor | one count in a 10 ms frame |
+|---|---|---|---|---|
+| 0 | 1 uA | 1.25 pC | 8 pF | 125 pA |
+| 1 | 8 uA | 10 pC | 64 pF | 1 nA |
+
+A packet moves the integrator output by 156 mV in either range, and full scale gives 8,000 counts in a 10 ms frame
+(14 bits at 100 S/s). The 8 uA range adds a 56 pF bank to the feedback capacitor, switched in through a T-switch at
+the summing node, a second DAC gate line for 8.75 uA more DAC current, and a stronger OTA output stage.
 
 ```
  photodiode -- IN --+--[integrator, C_F = 8 pF]-- VINT --[delay chain A]-- A --+
@@ -104,6 +113,8 @@ Design review keeps the run table.
 | IN | analog | summing node, photodiode cathode |
 | rst_n | input | active low; release it synchronously to CLK, by the falling edge of a slot |
 | frame_len[13:0] | input | slots per frame (10,000 for 100 S/s); 0 holds the counter idle; synchronized, so it may change at any time |
+| range | input | 0 for the 1 uA range, 1 for the 8 uA range; synchronized like frame_len. A change drops the frame in progress without count_valid, runs the reset again (range_hi moves in its first slot, and 256 slots follow), and frame 0 of the new range starts after it |
+| range_hi | output | the range in force, to the analog blocks; changes only while INT_RST is high |
 | count[13:0], count_valid | output | count of the last frame, valid for one slot at each frame end |
 | over_range | output | set with count_valid for a frame that is full or holds a run of 32 packets, and for the frame after it |
 
