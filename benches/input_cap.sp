@@ -42,7 +42,8 @@ set num_threads=1
 op
 let feedback = feedback_capacitance
 set feedback = "$&feedback"
-let range_feedback_pf = range_feedback_capacitance * 1e12
+let range_feedback = range_feedback_capacitance
+let range_feedback_pf = range_feedback * 1e12
 echo "c_f_pf = $&range_feedback_pf"
 
 * C_IN is what the AC current charges besides C_PD and C_F, with VINT moving as the loop moves it

@@ -40,6 +40,7 @@ vset vset 0 0.9
 rhold vint hold 1g noisy=0
 chold hold 0 1
 gservo 0 in hold vset {10n + 70n * range_hi}
+.csparam dac_servo={10u + 70u * range_hi}
 iinject 0 in dc 0 ac 0
 
 .options reltol=1e-7 abstol=1e-16 vntol=1e-9
@@ -92,7 +93,7 @@ let current_noise_fa = inoise_spectrum[0] * 1e15
 print current_noise_fa
 set current_noise_fa = "$&current_noise_fa"
 alter ven dc = $supply
-alter gservo gain = 10u
+alter gservo gain = $&dac_servo
 op
 noise v(vint) iinject dec 1 100 1k
 setplot previous
