@@ -39,7 +39,9 @@ cchain vint 0 50f
 vset vset 0 0.9
 rhold vint hold 1g noisy=0
 chold hold 0 1
-gservo 0 in hold vset {10n + 70n * range_hi}
+.param servo_gain={10n + 70n * range_hi}
+gservo 0 in hold vset {servo_gain}
+.csparam servo_gain={servo_gain}
 .csparam dac_servo={10u + 70u * range_hi}
 iinject 0 in dc 0 ac 0
 
@@ -49,7 +51,7 @@ iinject 0 in dc 0 ac 0
 set num_threads=1
 * zero-input current: what the servo must supply, with vint near vref
 op
-let zero_current_pa = 10n * (v(hold) - v(vset)) * 1e12
+let zero_current_pa = servo_gain * (v(hold) - v(vset)) * 1e12
 let ota_offset_mv = (v(in) - v(vcm)) * 1e3
 let vint_rest = v(vint)
 print zero_current_pa ota_offset_mv vint_rest
