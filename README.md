@@ -151,6 +151,8 @@ plus residue) and its error. The count alone reads about 78 there, because frame
 ```
 make bench BENCH=gain CORNER=ss_cold  # one bench at one corner, with its mismatch samples
 make bench BENCH=gain SAMPLES=0       # the same without the mismatch samples (the gain bench has five)
+signoff sim signoff/cuspa.toml loop --corner tt --at range_hi=1   # the loop bench in the 8 uA range, at 4 uA
+make bench BENCH=range_change         # a frame in each range across two range changes, about 20 minutes of one core
 make layout                           # the drawn cells into build/layout
 make pictures                         # the layout pictures in doc/
 make bench BENCH=model CORNER=tt      # the block runs and the loop model on 10 ms frames, at tt and at 70 C
@@ -159,6 +161,7 @@ make bench BENCH=rtl                  # the controller's cocotb bench around the
 make flow                             # the controller through the stock OpenROAD flow into build/flow, about 7 minutes
 make headroom                         # regenerates the device table at ss_cold and 1.6 V
 make signoff                          # signoff run on every configuration, as CI does (about 45 minutes on 8 cores)
+make machine-figure                   # user CPU of a fixed ring of kit inverters, recorded beside every timing
 make curves                           # the datasheet's curves in doc/, from the last signoff run of signoff/cuspa.toml
 ```
 
