@@ -45,7 +45,9 @@ gservo 0 in hold vset {servo_gain}
 .csparam dac_servo={10u + 70u * range_hi}
 iinject 0 in dc 0 ac 0
 
-.options reltol=1e-7 abstol=1e-16 vntol=1e-9
+* reltol stays at its default: at 1e-7 the operating point no longer converged in the 1 uA range once the
+* bias cell had its range switches, and the figures read the same to four digits at 1e-5 and at the default
+.options abstol=1e-16
 
 .control
 set num_threads=1
