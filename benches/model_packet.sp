@@ -3,8 +3,10 @@ Cuspa packet charge: a slot of a run and a transition, bias and idac into the in
 .include benches/lib/photodiode.spice
 .include benches/lib/reference.spice
 
-* gear, because trapezoidal integration rings on the idac's out node behind the meter
-.option method=gear reltol=1e-5 abstol=1e-15 chgtol=1e-17
+* gear, because trapezoidal integration rings on the idac's out node behind the meter. reltol is 3e-5: at
+* 1e-5 the operating point at ss_cold in the 1 uA range no longer converged with the bias cell's range
+* switches, and the packet reads the same to six digits at either.
+.option method=gear reltol=3e-5 abstol=1e-15 chgtol=1e-17
 
 * supplies and bench-set levels through a real source impedance
 vdd vdd 0 {vdd}
