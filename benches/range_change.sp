@@ -58,7 +58,7 @@ option method=gear xtrtol=7 klu
 tran 10n 1090u 0 20n
 let iph = i(vphoto)
 let idark = 0 * time + idark_value
-let idump = -i(vdump_source)
+let idump = i(vdump_source)
 wrdata range_change.txt v(clk) v(vint) v(in) v(vcm) v(dac_en) v(count_valid) i(vsupply) iph idark
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 + v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(int_rst) v(range_hi) idump
