@@ -60,7 +60,7 @@ estimated wire loads. The Design review keeps the earlier runs.
 | integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 71.3 deg | 73.1 deg | 69.4 deg | 55 deg | extracted | A |
 | dynamic range at 70 C | 86.3 to 87.1 dB over the corners | | | 78 dB (stretch 84 dB) | model | B |
 | INL from 200 pA to 1 uA, end-point line | 0.019% to 0.021% FS over the corners | | | 0.2% FS | model | B |
-| model count against transistor count, worst of five inputs | AGREE_LO | | | 1 count | model and extracted core | B |
+| model count against transistor count, worst of five inputs | 1 | 0 | 1 | 1 count | model and extracted core | B |
 | controller bench around the loop model, failures | 0 | | | 0 | Icarus | A |
 | outputs unknown after reset | 0 | | | 0 | Icarus | A |
 | controller routing violations | 0 | | | 0 | OpenROAD | A |
@@ -85,7 +85,7 @@ The 8 uA range (`range_hi = 1`), with every input scaled by 8:
 | offset at 70 C (own row) | 30 to 35 pA over the corners | | | +-100 pA | model | B |
 | dynamic range at 70 C, 800 frames (own row) | 88.6 to 90.3 dB over the corners | | | 78 dB | model | B |
 | INL from 1.6 nA to 8 uA (own row) | 0.024% to 0.034% FS over the corners | | | 0.2% FS | model | B |
-| model count against transistor count, worst of five inputs | AGREE_HI | | | 1 count | model and extracted core | B |
+| model count against transistor count, worst of five inputs | 1 | not read: the frame starts with IN 12.3 mV from VCM | 1 | 1 count | model and extracted core | B |
 | range change: worst count plus residue minus ideal over a 1 uA, an 8 uA and a 1 uA frame (own row) | -0.28 count | -0.69 count | | +-2 counts | extracted core | A, read again |
 | range change: DAC current at frame 0 of each range against later in the frame (own row) | 0.0009% | 0.001% | | 0.1% | extracted core | A, read again |
 
