@@ -1184,3 +1184,28 @@ T-switch has a few kilohms in series with 56 pF, and at 20 kHz the OTA's gain is
 switch turns it into tens of picofarads of false capacitance at IN. The deck now measures C_IN with the bank out in
 either range and adds the bank only to the C_F that it prints. The bank's own capacitance to VSS (472 fF of wiring)
 is then left out of the 8 uA range's C_IN, which moves a reading by well under a thousandth of a count.
+
+Block decks' operating point in the 1 uA range
+----------------------------------------------
+In the CI run of commit c62c6f5 the loop-at-rest deck (reltol 1e-7) and the packet deck (reltol 1e-5) lost their
+operating point at ss_cold in the 1 uA range, with gmin and source stepping both failing, and the model bench read
+a zero-input current of -9,000 pA and a packet run from VINT 0.006 V. Both decks had converged before the bias
+cell gained its range switches. The loop-at-rest deck now keeps reltol at its default, where its figures at tt read
+the same to four digits as at 1e-5, and the packet deck runs at 3e-5, where the packet at ss_cold reads 1.250333 pC
+as at 1e-4. The same run read the 8 uA range's zero-input current through the servo with the 1 uA range's gain, a
+factor of 8 low (3 pA against 24 pA), and the deck now takes the servo gain of its range.
+
+The whole model bench and the agreement bench were then run with ``signoff sim`` at commit 7a2984c. Every model row
+of both ranges is met at every corner, and the model agrees with the transistors within 1 count, except the 8 uA
+range at ss_cold, where the frame starts with IN 12.3 mV from VCM and the readout refuses it.
+
+Range change
+------------
+The range-change bench (``benches/range_change.sp``) starts settled in the 1 uA range, converts a 100-cycle frame
+at 500 nA, raises the range pin, converts a frame at 4 uA in the 8 uA range, and returns. Each change drops the frame
+that has just begun and runs the 256 reset slots again. Its tables from the CI run of commit c62c6f5, read again
+after the sign of the dump current was corrected, give count plus residue within 0.0012, -0.28 and 0.0017 count of
+ideal at tt and -0.0085, -0.69 and -0.0085 at ss_cold, and the DAC current at each frame 0 within 0.001% of its
+value later in the frame (1.2503 uA and 9.993 uA at tt, 9.988 uA at ss_cold). The frames of the 8 uA range read a
+quarter to two thirds of a count low at every corner, in the loop bench too (-0.26, -0.66 and -0.19 count), which
+the packet's 0.1% error does not explain. It is within both function rows, and its cause is not found yet.
