@@ -147,13 +147,13 @@ def offset(folder, header, cells, node, range_hi=0):
 
 
 def range_change(folder, header, cells, node, range_hi=0):
-    # the run starts in the 1 uA range whatever the parameter says, and each range has its own C_IN
+    # the run starts in the 1 uA range whatever the parameter says; C_IN is measured with the bank out, so one
+    # measurement serves both ranges
     if range_hi:
         raise BenchError("the range-change bench starts in the 1 uA range, so it takes range_hi = 0 only")
-    c_in_high = input_capacitance(folder, header, cells, 1)
-    nodes = {0: node, 1: SummingNode(feedback=RANGES[1][1], input=c_in_high * 1e-12)}
+    nodes = {0: node, 1: SummingNode(feedback=RANGES[1][1], input=node.input)}
     simulate(folder, "range_change", deck("range_change", header, cells))
-    return {"c_in_high_pf": c_in_high, **post.range_change(folder, float(os.environ["SIGNOFF_VDD"]), nodes)}
+    return post.range_change(folder, float(os.environ["SIGNOFF_VDD"]), nodes)
 
 
 BENCHES = {"loop": loop, "gain": gain, "offset": offset, "range_change": range_change}

@@ -42,7 +42,7 @@ chold hold 0 1
 .param servo_gain={10n + 70n * range_hi}
 gservo 0 in hold vset {servo_gain}
 .csparam servo_gain={servo_gain}
-.csparam dac_servo={10u + 70u * range_hi}
+.csparam dac_servo={1000 * servo_gain}
 iinject 0 in dc 0 ac 0
 
 * reltol stays at its default: at 1e-7 the operating point no longer converged in the 1 uA range once the
