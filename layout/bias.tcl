@@ -371,10 +371,9 @@ set y_hg -75.8
 set y_ib -170.0
 
 # tap column clear of the strips above and below, its metal1 running on to join them
-proc tap_column {x} {
-    global yb_h yt_h
-    tap n [expr {$x - 0.3}] [expr {$yb_h + 0.7}] [expr {$x + 0.3}] [expr {$yt_h - 0.7}]
-    rect m1 [expr {$x - 0.2}] $yb_h [expr {$x + 0.2}] $yt_h
+proc tap_column {type x bottom top} {
+    tap $type [expr {$x - 0.3}] [expr {$bottom + 0.7}] [expr {$x + 0.3}] [expr {$top - 0.7}]
+    rect m1 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
 }
 set s 0
 foreach kind $high_plan {
@@ -395,7 +394,7 @@ foreach kind $high_plan {
         if {$kind eq "D" && $k > 0} {
             tap n [expr {$xt - 0.3}] [expr {$y1 - 0.5}] [expr {$xt + 0.3}] [expr {$y2 + 0.5}]
         } else {
-            tap_column $xt
+            tap_column n $xt $yb_h $yt_h
         }
         if {$k == 0} {
             rect m1 [expr {$xt - 0.2}] $y1 [expr {$x - $bar0}] $y2
@@ -424,7 +423,7 @@ foreach kind $high_plan {
 }
 set x_last [expr {20.0 + 14 * $pitch_h}]
 set xt_right [expr {$x_last + $pitch_h / 2.0}]
-tap_column $xt_right
+tap_column n $xt_right $yb_h $yt_h
 set xt_left [expr {20.0 - $pitch_h / 2.0}]
 tap n [expr {$xt_left - 0.3}] [expr {$yb_h - 0.3}] [expr {$xt_right + 0.3}] [expr {$yb_h + 0.3}]
 tap n [expr {$xt_left - 0.3}] [expr {$yt_h - 0.3}] [expr {$xt_right + 0.3}] [expr {$yt_h + 0.3}]
@@ -515,11 +514,6 @@ set y_ncd -173.0
 set y_hsl -231.5
 set y_ncl -233.0
 set y_hs -177.0
-proc ptap_column {x} {
-    global yb_n yt_n
-    tap p [expr {$x - 0.3}] [expr {$yb_n + 0.7}] [expr {$x + 0.3}] [expr {$yt_n - 0.7}]
-    rect m1 [expr {$x - 0.2}] $yb_n [expr {$x + 0.2}] $yt_n
-}
 set i 0
 foreach kind {S D S S D S} {
     set x [expr {20.0 + 22.5 * $i}]
@@ -530,7 +524,7 @@ foreach kind {S D S S D S} {
     set yg [gate_via $x $yn2 50 nfet]
     rect m2 [expr {$x - 0.2}] $yg [expr {$x + 0.2}] [expr {$y_ncd + 0.2}]
     set xt [expr {$x - 11.25}]
-    ptap_column $xt
+    tap_column p $xt $yb_n $yt_n
     rect m1 [expr {$xt - 0.2}] [expr {$yn2 - 25}] [expr {$x - 10.13}] [expr {$yn2 + 25}]
     set xd [lead_x $x 20 1]
     set yb [expr {$kind eq "D" ? $y_ncl : $y_hsl}]
@@ -539,7 +533,7 @@ foreach kind {S D S S D S} {
     via2 $xd $yb
     incr i
 }
-ptap_column [expr {20.0 + 22.5 * 5 + 11.25}]
+tap_column p [expr {20.0 + 22.5 * 5 + 11.25}] $yb_n $yt_n
 set x 149.75
 foreach name {MNCDC MNCSC_1 MNCSC_2} {
     device $name nfet_01v8_lvt $x $yn2 w 40 l 1 nf 1
@@ -560,7 +554,7 @@ foreach name {MNCDC MNCSC_1 MNCSC_2} {
         rect m2 [expr {$xd - 0.2}] [expr {$yn2 + 10}] [expr {$xd + 0.2}] $y_hs
         via2 $xd $y_hs
     }
-    ptap_column [expr {$x + 3.0}]
+    tap_column p [expr {$x + 3.0}] $yb_n $yt_n
     set x [expr {$x + 6.0}]
 }
 set xn_left [expr {20.0 - 11.25}]
