@@ -51,9 +51,15 @@ xcontroller vdd vss clk rst_n pd range dac_en int_rst range_hi_logic count_valid
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + controller_fast frame_len=200
 
-* d_cosim holds INT_RST low in the operating point, which leaves C_F open and the OTA without feedback,
-* so the summing node and the output start at VCM
-.ic v(in)=0.6 v(vint)=0.6
+* d_cosim holds INT_RST low in the operating point, which leaves C_F open, the OTA without feedback and the
+* reset's compensation capacitor floating. Two bench-only 1 kohm elements, on for the first 0.4 us (INT_RST
+* rises at 1 ns), start the integrator at its reset operating point: one from VINT to IN closes the loop, and
+* one ties the reset compensation's open end to the OTA's compensation node. With .ic on IN and VINT instead,
+* that end sat at 0 V, pulled the OTA's first stage down when INT_RST closed the switch, and VINT overshot to
+* 1.17 V; at ss_cold in the 8 uA range its slew back left IN 12 mV from VCM after 13 slots at 7.6 uA.
+bstart vint in i={(time < 0.4u) ? v(vint, in) * 1m : 0}
+bstart_comp xchannel.xintegrator.compr xchannel.xintegrator.comp
++ i={(time < 0.4u) ? v(xchannel.xintegrator.compr, xchannel.xintegrator.comp) * 1m : 0}
 
 .control
 set num_threads=1
