@@ -82,18 +82,20 @@ def simulate(folder, name, text):
 def input_cap_log(folder, header, cells, range_hi=0):
     """Log of the C_IN deck, with C_F taken from the capacitors between IN and VINT in the netlist.
 
-    The deck measures C_IN with the bank out. The C_F that it prints for the 8 uA range adds the bank's capacitors
-    between VINT and the bank net, which the closed T-switch ties to IN. The bank's own capacitance to VSS (about
-    0.5 pF) is then missing from C_IN, which moves a reading by well under a thousandth of a count.
+    The deck measures C_IN with the bank out. For the 8 uA range, where the closed T-switch ties the bank's bottom
+    plate net and the switch's middle net to IN, the C_F that it prints adds the bank's capacitors to VINT, and the
+    C_IN that it prints adds their capacitors to every other net, read from the extracted netlist.
     """
     text = Path(cells).read_text()
     path = "xchannel.xintegrator"
     feedback = netlist.capacitors_between(text, "integrator", "in", "vint", path)
-    ranged = list(feedback)
+    ranged, loading = list(feedback), ["0"]
     if range_hi:
         ranged += netlist.capacitors_between(text, "integrator", "vint", "bank", path, internal=True)
+        loading += netlist.capacitors_leaving(text, "integrator", ["bank", "kmid"], ["in", "vint"], path)
     text = deck("input_cap", header, cells, replace={"range_feedback_capacitance": " + ".join(ranged),
-                                                      "feedback_capacitance": " + ".join(feedback)})
+                                                      "feedback_capacitance": " + ".join(feedback),
+                                                      "range_input_capacitance": " + ".join(loading)})
     return simulate(folder, "input_cap", text)
 
 
@@ -104,7 +106,7 @@ def input_capacitance(folder, header, cells, range_hi=0):
 
 def checked_capacitance(figures):
     try:
-        c_in, c_test = float(figures["c_in_pf"]), float(figures["c_test_pf"])
+        c_in, c_test = float(figures["c_in_range_pf"]), float(figures["c_test_pf"])
     except (KeyError, ValueError):
         raise BenchError("input_cap.sp printed no C_IN or no check") from None
     if not 0.99 < c_test < 1.01:
@@ -147,11 +149,12 @@ def offset(folder, header, cells, node, range_hi=0):
 
 
 def range_change(folder, header, cells, node, range_hi=0):
-    # the run starts in the 1 uA range whatever the parameter says; C_IN is measured with the bank out, so one
-    # measurement serves both ranges
+    # the run starts in the 1 uA range whatever the parameter says; the 8 uA range's C_IN adds the bank's nets
     if range_hi:
         raise BenchError("the range-change bench starts in the 1 uA range, so it takes range_hi = 0 only")
-    nodes = {0: node, 1: SummingNode(feedback=RANGES[1][1], input=node.input)}
+    c_in_high = input_capacitance(folder, header, cells, 1)
+    print(f"c_in_high_pf = {c_in_high:.6g}", flush=True)
+    nodes = {0: node, 1: SummingNode(feedback=RANGES[1][1], input=c_in_high * 1e-12)}
     simulate(folder, "range_change", deck("range_change", header, cells))
     return post.range_change(folder, float(os.environ["SIGNOFF_VDD"]), nodes)
 

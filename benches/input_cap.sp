@@ -22,7 +22,8 @@ vint_rst int_rst_source 0 0
 rint_rst int_rst_source int_rst 1k
 * The bank of the 8 uA range joins IN through its T-switch, whose resistance turns the OTA's large
 * imaginary gain into tens of picofarads of false capacitance at the test frequency. C_IN is therefore
-* measured with the bank out in either range, and the bank adds only to the C_F that the deck prints.
+* measured with the bank out in either range. In the 8 uA range the bank's capacitors to VINT add to the
+* C_F that the deck prints, and those of the bank's and the switch's nets to other nets add to C_IN.
 vrange_hi range_hi_source 0 0
 rrange_hi range_hi_source range_hi 1k
 
@@ -69,6 +70,10 @@ let gain = v(vint) / v(in)
 let c_total = imag((1 - v(in) / 1g) / v(in)) / (2 * pi * frequency)
 let c_test_pf = (c_total - 20p - $feedback * (1 - real(gain))) * 1e12 - $c_in_pf
 echo "c_test_pf = $&c_test_pf"
+
+* the range's C_IN: the bank's and the T-switch's capacitance to other nets, summed from the netlist
+let c_in_range_pf = $c_in_pf + (range_input_capacitance) * 1e12
+echo "c_in_range_pf = $&c_in_range_pf"
 .endc
 
 .end

@@ -9,7 +9,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # figures that each block run must print, exactly once
 RUNS = {
-    "input_cap": ("c_f_pf", "c_in_pf", "c_test_pf"),
+    "input_cap": ("c_f_pf", "c_in_range_pf", "c_test_pf"),
     "model_packet": ("packet_pc", "transition_fc", "vint_low", "vint_high"),
     "model_loop": ("zero_current_pa", "ota_offset_mv", "ota_gain", "time_constant_ns", "read_noise_uv",
                    "current_noise_fa", "dac_noise_fa", "bias_supply_ua", "dac_supply_ua", "ota_supply_ua"),
@@ -85,7 +85,7 @@ def from_runs(runs):
         "time_constant": loop["time_constant_ns"] * 1e-9,
         "feedback": capacitance["c_f_pf"] * 1e-12,
         "photodiode": PHOTODIODE,
-        "input": capacitance["c_in_pf"] * 1e-12,
+        "input": capacitance["c_in_range_pf"] * 1e-12,
         "comparator_offset": comparator["offset_mv"] * 1e-3,
         "read_time": FALLING_EDGE + decide / 2,
         "vcm": 0.6,

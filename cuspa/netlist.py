@@ -48,17 +48,13 @@ def multiplier(words):
     return 1.0
 
 
-def capacitors_between(text, cell, first, second, path, internal=False):
-    """ngspice expressions for the capacitance of every capacitor of `cell` joining ports `first` and `second`.
+def capacitors(text, cell, path):
+    """(nodes, ngspice expression) of every capacitor of `cell`, kit device or extracted parasitic.
 
     path is the instance path of the cell in the deck (xchannel.xintegrator), so that each expression reads the
-    capacitance of that very instance, its mismatch included. With internal, second is a net inside the cell.
+    capacitance of that very instance, its mismatch included.
     """
     ports, body = cell_lines(text, cell)
-    wanted = {first.lower(), second.lower()}
-    needed = {first.lower()} if internal else wanted
-    if not needed <= set(ports):
-        raise ReadoutError(f"{cell} has no port {' or '.join(sorted(needed - set(ports)))}")
     found = []
     for line in body:
         words = line.split()
@@ -67,16 +63,41 @@ def capacitors_between(text, cell, first, second, path, internal=False):
             models = [index for index, word in enumerate(words) if word.lower() in KIT_CAPACITORS]
             if not models:
                 continue
-            nodes = {word.lower() for word in words[1:models[0]]}
+            nodes = frozenset(word.lower() for word in words[1:models[0]])
             device = f"@c.{path}.{name}.c1"
         elif name.startswith("c"):
-            nodes = {word.lower() for word in words[1:3]}
+            nodes = frozenset(word.lower() for word in words[1:3])
             device = f"@{name[0]}.{path}.{name}"
         else:
             continue
-        if nodes == wanted:
-            count = multiplier(words)
-            found.append(f"{count:g} * {device}[capacitance]" if count != 1 else f"{device}[capacitance]")
+        count = multiplier(words)
+        found.append((nodes, f"{count:g} * {device}[capacitance]" if count != 1 else f"{device}[capacitance]"))
+    return ports, found
+
+
+def capacitors_between(text, cell, first, second, path, internal=False):
+    """ngspice expressions for the capacitance of every capacitor of `cell` joining ports `first` and `second`.
+
+    With internal, second is a net inside the cell.
+    """
+    ports, every = capacitors(text, cell, path)
+    wanted = {first.lower(), second.lower()}
+    needed = {first.lower()} if internal else wanted
+    if not needed <= set(ports):
+        raise ReadoutError(f"{cell} has no port {' or '.join(sorted(needed - set(ports)))}")
+    found = [expression for nodes, expression in every if nodes == wanted]
     if not found:
         raise ReadoutError(f"{cell} has no capacitor between {first} and {second}")
     return found
+
+
+def capacitors_leaving(text, cell, nets, joined, path):
+    """Expressions for every capacitor of `cell` from one of the inner `nets` to a net outside nets and joined.
+
+    With the nets tied to one node, these load that node; capacitors to the joined nets are counted elsewhere. A
+    schematic has none, so the list may be empty.
+    """
+    _, every = capacitors(text, cell, path)
+    nets = {net.lower() for net in nets}
+    inside = nets | {net.lower() for net in joined}
+    return [expression for nodes, expression in every if len(nodes) == 2 and nodes & nets and not nodes <= inside]

@@ -37,17 +37,17 @@ def test_figures_are_read_from_a_log():
     assert dict(bench.FIGURE.findall(log)) == {"c_f_pf": "8.12045", "c_in_pf": "0.196482", "c_test_pf": "0.999999"}
 
 
-@pytest.mark.parametrize("figures, message", [({"c_in_pf": "0.2", "c_test_pf": "0.5"}, "known 1 pF"),
-                                              ({"c_in_pf": "0.2", "c_test_pf": "2.0"}, "known 1 pF"),
-                                              ({"c_in_pf": "-0.1", "c_test_pf": "1.0"}, "plausible"),
-                                              ({"c_in_pf": "0.2"}, "no C_IN"), ({"c_in_pf": "", "c_test_pf": "1"}, "no C_IN")])
+@pytest.mark.parametrize("figures, message", [({"c_in_range_pf": "0.2", "c_test_pf": "0.5"}, "known 1 pF"),
+                                              ({"c_in_range_pf": "0.2", "c_test_pf": "2.0"}, "known 1 pF"),
+                                              ({"c_in_range_pf": "-0.1", "c_test_pf": "1.0"}, "plausible"),
+                                              ({"c_in_range_pf": "0.2"}, "no C_IN"), ({"c_in_range_pf": "", "c_test_pf": "1"}, "no C_IN")])
 def test_a_wrong_capacitance_reading_fails(figures, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.checked_capacitance(figures)
 
 
 def test_a_checked_capacitance_reading_passes():
-    assert bench.checked_capacitance({"c_in_pf": "0.196482", "c_test_pf": "0.999999"}) == pytest.approx(0.196482)
+    assert bench.checked_capacitance({"c_in_range_pf": "0.196482", "c_test_pf": "0.999999"}) == pytest.approx(0.196482)
 
 
 def test_range_defaults_to_the_1ua_range(monkeypatch):
