@@ -462,6 +462,18 @@ INT_RST fell after the eight reset slots (gain deck cut to 30 us, commit cae9c31
 start IN and VINT at VCM with ``.ic`` (without ``uic``). In the same run IN then sits 0.9 mV from VCM after 5 us
 and 0.13 mV from it when INT_RST falls, so the eight reset slots of the settled-start controller are kept.
 
+In the 8 uA range that start was not enough. At ss_cold and 7.6 uA the agreement bench's frame started with IN
+12.3 mV from VCM (CI run of commit c62c6f5), and the gain deck alone showed why (``signoff sim`` of a scratch
+configuration at ss_cold, working tree of commit e029619): the reset compensation capacitor's open end sat at 0 V
+in the operating point, and when INT_RST closed its switch at 1 ns it pulled the OTA's first stage down, so the
+output sink turned off and VINT rose to 1.17 V. The OTA then slewed back under the reset compensation at about
+13 mV/us, and IN was still 12.8 mV from VCM at 14 us, when the 13 reset slots of the 8 uA range end. The gain
+deck now starts without ``.ic``: two bench-only elements of 1 kohm, on only for the first 0.4 us, tie VINT to IN
+and the compensation capacitor's open end to the OTA's compensation node, so the operating point is the reset
+state. In the same runs IN then sits -0.37 mV from VCM at 14 us at 7.6 uA and 0.78 mV at 240 nA, and the
+agreement bench at ss_cold in the 8 uA range reads its five frames within 1 count of the model (``signoff sim``,
+same tree). The offset deck runs only in the 1 uA range and keeps its ``.ic``.
+
 The readout fails a frame, or the offset deck's calibration window, that starts with IN more than 10 mV from
 VCM. In reset IN sits within the OTA's input offset of VCM (1.9 mV sigma). In the sign-off runs at tt, ss_cold
 and ff_hot (commit 3864636) every settled start lies within 0.3 mV of VCM, and in the five mismatch samples of the
@@ -1162,12 +1174,20 @@ at 50 ns it gives count 197 and count plus residue 210.247 against 197 and 210.2
 not enough there (194), because a win by chain A within tens of nanoseconds of the falling edge is also missed. At
 500 nA both settings read 80 counts, as the 5 ns run does.
 
-The loop deck keeps its 20 ns step with the breakpoint before the rising edge only. Against a 5 ns run (count 78,
-count plus residue 80.029, longest run 2, loop bench at tt on the cells of commit 112779a) it reads 78, 80.030 and
-2. With both breakpoints it reads 78 and 80.031 too, but one decision 18 mV above VREF goes the other way and the
-longest run reads 3; with both breakpoints and a 10 ns step the same happens. The range-change deck runs at the loop
-deck's step and takes its clock. The comparator bench now also races VINT at 1.5 V and at VDD, and holds PD through
-the rising edge there at tt, ss_cold and ff_hot.
+The loop and range-change decks keep their 20 ns step, and their clocks now have the breakpoint before both edges
+too. Until this change those two clocks had a point 5 ns before the first rising edge only: the source repeats from
+0.5 us, so a point before 0.5 us never recurs, and the solver again ran steps of about 19 ns into every rising
+edge. In the clean-clone CI run of commit e029619 the loop bench's longest run of packets read 3 at tt and 4 at
+ff_hot. Its table at tt, rerun with PD and the phase detector's inner nets saved, shows the cause: in the 0.3 ns
+step after a 19 ns step, with CLK still at 0.22 V and both chains high, the arbiter latch and the hold latch both
+flipped, and a decision 85 mV above VREF was lost. With a breakpoint 5 ns before the rising edge only, ff_hot read
+a longest run of 2 and tt still 3, from one race 8 mV above VREF; with ``xtrtol=1`` in place of 7 tt read 3 and
+the run took twice the CPU. With a breakpoint before both edges the deck reads a longest run of 2 at tt, ss_cold and
+ff_hot, with count 78 and count plus residue within 0.011 count of the CI run's at each corner, and the same CPU
+(244 s to 285 s of user CPU; the loop decks of that CI run rerun by hand with ngspice, extracted core, other runs on
+the machine, machine figure 25.0 s before that CI run).
+The comparator bench now also races VINT at 1.5 V and at VDD, and holds PD through the rising edge there at tt,
+ss_cold and ff_hot.
 
 Single-device DAC units
 -----------------------
@@ -1181,9 +1201,11 @@ C_IN in the 8 uA range
 ----------------------
 The C_IN deck first ran in the 8 uA range with the bank joined, and read -79 pF at tt (commit 9ba0297). The bank's
 T-switch has a few kilohms in series with 56 pF, and at 20 kHz the OTA's gain is large and nearly imaginary, so the
-switch turns it into tens of picofarads of false capacitance at IN. The deck now measures C_IN with the bank out in
-either range and adds the bank only to the C_F that it prints. The bank's own capacitance to VSS (472 fF of wiring)
-is then left out of the 8 uA range's C_IN, which moves a reading by well under a thousandth of a count.
+switch turns it into tens of picofarads of false capacitance at IN. The deck measures C_IN with the bank out in
+either range. For the 8 uA range it adds the bank's capacitors to VINT to the C_F that it prints, and the
+capacitors from the bank's net and the T-switch's middle net to every other net to the C_IN that it prints, both
+read from the extracted netlist. At tt that adds 0.521 pF of wiring to the measured 0.206 pF (C_IN 0.728 pF,
+C_F 66.5 pF; the C_IN deck on the extracted core of commit e029619). A schematic has no such wiring and adds none.
 
 Block decks' operating point in the 1 uA range
 ----------------------------------------------
@@ -1209,3 +1231,75 @@ ideal at tt and -0.0085, -0.69 and -0.0085 at ss_cold, and the DAC current at ea
 value later in the frame (1.2503 uA and 9.993 uA at tt, 9.988 uA at ss_cold). The frames of the 8 uA range read a
 quarter to two thirds of a count low at every corner, in the loop bench too (-0.26, -0.66 and -0.19 count), which
 the packet's 0.1% error does not explain. It is within both function rows, and its cause is not found yet.
+
+Crossings of the 8 uA range
+---------------------------
+The bias bench and the range-change bench were run once at the five crossings of the specification's ranges, from a
+scratch configuration with the crossings as its corners and the bias, idac and integrator cells extracted
+(``signoff sim``, working tree of commit e029619 with the clock breakpoint before the rising edge of the note
+Decisions lost at the clock edges, before the one before the falling edge and before the 8 uA range's C_IN gained
+the bank's wiring). The stability bench ran at the same crossings in both ranges earlier (Integrator in the 8 uA
+range). The bias bench in the 8 uA range starts there from the supply ramp and then changes to the 1 uA range; in
+the 1 uA range it changes to the 8 uA range. Every gate line is given at the end of the 256 reset slots in units of
+its 0.1% band, so 1 is the band's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - IDAC, 8 uA range
+     - IDAC within 0.1% after the ramp, 8 uA range
+     - worst line at the end of reset, 8 uA range
+     - IDAC within 0.1% after a change to the 8 uA / 1 uA range
+     - range change: 1 uA, 8 uA, 1 uA frame against ideal
+     - IDAC at frame 0 from its later value, worst
+   * - ss, 1.6 V, 70 C
+     - 10.015 uA
+     - 226.3 us
+     - 0.33 band
+     - 174.9 / 43.0 us
+     - 0.0004, -0.710, 0.0002 count
+     - 0.0022%
+   * - ff, 2.0 V, 0 C
+     - 9.972 uA
+     - 202.0 us
+     - 0.09 band
+     - 142.1 / 47.0 us
+     - 0.0014, -0.101, 0.0011 count
+     - 0.0004%
+   * - ff, 1.6 V, 70 C
+     - 9.983 uA
+     - 222.5 us
+     - 0.28 band
+     - 169.6 / 46.0 us
+     - 0.0019, -0.466, 0.0017 count
+     - 0.0016%
+   * - ss, res and cap low, 1.6 V, 0 C
+     - 9.988 uA
+     - 204.8 us
+     - 0.11 band
+     - 163.3 / 47.6 us
+     - -0.0067, -0.530, -0.0054 count
+     - 0.0011%
+   * - ff, res and cap high, 2.0 V, 70 C
+     - 9.997 uA
+     - 222.7 us
+     - 0.28 band
+     - 154.4 / 44.2 us
+     - 0.0015, -0.224, 0.0013 count
+     - 0.0008%
+
+Every crossing meets the range-change rows (count plus residue within 2 counts, every gate line within 0.1% at
+frame 0), and IDAC settles within the 256 reset slots in either range and after either change. The frame of the
+8 uA range again reads low, by 0.10 to 0.71 count. The range-change runs took 515 s to 646 s of user CPU each, five
+at a time, with the machine figure at 25.0 s before that day's CI run.
+
+Planted fault of the range
+--------------------------
+Two slips tried earlier were not caught: the range compensation switch on the wrong phase of RANGE_HI (phase margin
+55.7 deg at ff_hot, still above the row) and the bank's middle switch on the wrong phase judged by the phase margin,
+which rises. The planted fault is now that second slip judged where it does harm: the T-switch's middle device MKM
+takes its gate from hi_on instead of hi_off, in the schematic and the layout alike, so in the 8 uA range the summing
+node sees VCM through MKI and MKM in series. The model bench in the 8 uA range at tt, on the patched tree with the
+extracted integrator, read a gain error of 43.7% against the row's 2% and a zero-input current of 70 nA
+(``signoff sim``, working tree of commit e029619), and the sign-off's fault check names ``gain_error_high``.
