@@ -102,7 +102,9 @@ op
 noise v(vint) iinject dec 1 100 1k
 setplot previous
 let dac_on_fa = inoise_spectrum[0] * 1e15
-let dac_noise_fa = sqrt(dac_on_fa^2 - $current_noise_fa^2)
+* where the DAC adds less than the rest, the difference can fall below zero, and its root would be imaginary
+let dac_excess = dac_on_fa^2 - $current_noise_fa^2
+let dac_noise_fa = sqrt(dac_excess * (dac_excess gt 0))
 print dac_noise_fa dac_on_fa
 .endc
 
