@@ -1191,8 +1191,10 @@ ss_cold and ff_hot.
 
 Single-device DAC units
 -----------------------
-The plan has each unit of the bias array as one W=2 L=54 device. The kit's MOS models on this machine end at a gate
-length of 20.2 um (``lmax`` of every bin of pfet_01v8), and ngspice stops on the longer device with no valid model.
+The plan has each unit of the bias array as one W=2 L=54 device. The combined continuous models, which the
+sign-off's simulation header includes, end at a gate length of 20.2 um (``lmax`` of every bin of pfet_01v8), and
+ngspice stops on the longer device with no valid model. The kit's own pm3 model files under ``libs.ref`` do bin
+pfet_01v8 up to 100 um, but the sign-off chooses the model set, so the limit stands as a tool item.
 A single device that fits the bins would be a third of the area and worsen the 2:25 ratio about 2.7 times, so the
 units stay stacks of three and the 66 devices are not saved. The channel holds 274 MOS devices on its schematics
 and 306 in the extracted netlist, where Magic writes one device for each finger, against the plan's 300.

@@ -41,63 +41,61 @@ frame after it.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c62c6f5 on 2026-12-23 (run A), which runs
-`signoff run` on every configuration in signoff/, except the model, agreement and range-change rows. Run A read
-those with a loop-at-rest deck whose operating point failed at ss_cold in the 1 uA range and with a wrong sign of
-the dump current, so their figures come from `signoff sim signoff/cuspa.toml model` and `agree` at commit 7a2984c
-(run B) and from run A's range-change tables read again with the corrected sign. The integrator, idac and bias are
-extracted from their layouts, and the delay chains and the phase detector are simulated from their schematics with
-estimated wire loads. The Design review keeps the earlier runs.
+The figures below come from `.ci/run` on a clean clone of commit 5ba4aeb on 2026-12-23 (run C), which runs
+`signoff run` on every configuration in signoff/. Every row of `signoff/cuspa.toml` was met in run C, and its
+planted range fault ended in an error rather than a miss, which the next commit mends (Design notes, Planted fault
+of the range). The integrator, idac and bias are extracted from their layouts, and the delay chains and the phase
+detector are simulated from their schematics with estimated wire loads. The Design review keeps the earlier runs.
 
-| figure | tt | ss_cold | ff_hot | limit | netlist | run |
-|---|---|---|---|---|---|---|
-| function: count plus residue minus ideal, 500 nA, from power-up | +0.0005 count | -0.016 count | +0.0009 count | +-1 at tt, +-2 at every corner | extracted core | A |
-| analog power, converting 500 nA | 13.0 uW | | | 30 uW at tt | extracted core | A |
-| gain error, worst of 20, 60, 200, 500 and 900 nA | 0.33% | 0.34% | 0.44% | 2% | extracted core | A |
-| gain error over 5 mismatch samples at tt, worst | 1.40% | | | 2% | extracted core | A |
-| offset at 70 C, zero input | 19.8 pA | 17.5 pA | 22.5 pA | +-100 pA (stretch +-30 pA) | extracted core | A |
-| change of charge per packet from 1.6 V to 2.0 V | 0.013% | 0.004% | 0.021% | 0.3% | extracted | A |
-| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 71.3 deg | 73.1 deg | 69.4 deg | 55 deg | extracted | A |
-| dynamic range at 70 C | 86.3 to 87.1 dB over the corners | | | 78 dB (stretch 84 dB) | model | B |
-| INL from 200 pA to 1 uA, end-point line | 0.019% to 0.021% FS over the corners | | | 0.2% FS | model | B |
-| model count against transistor count, worst of five inputs | 1 | 0 | 1 | 1 count | model and extracted core | B |
-| controller bench around the loop model, failures | 0 | | | 0 | Icarus | A |
-| outputs unknown after reset | 0 | | | 0 | Icarus | A |
-| controller routing violations | 0 | | | 0 | OpenROAD | A |
-| controller slack with a 5% derate, slow and fast Liberty | 0.864 ns and 0.198 ns | | | 0 ns or more | OpenROAD | A |
-| net zero-input current at 70 C over 5 mismatch samples at tt, least (own row) | 15.6 pA | | | above 0 | extracted core | A |
-| comparator decision after the falling edge, VINT = VREF +- 10 mV (own row) | 251 ns | 370 ns | 170 ns | 450 ns | schematic | A |
-| comparator offset over 10 mismatch samples at tt (own row) | -4.5 to +3.2 mV | | | +-20 mV | schematic | A |
-| longest run of packets at 500 nA (own row, unmet) | 3 | 2 | 4 | 2 | extracted core | A |
-| summing-node charge one slot after a run of packets (own row) | 0.015 packet | 0.012 packet | 0.018 packet | 0.1 packet | extracted core | A |
-| IDAC settling to 0.1% after a 10 us supply ramp (own row) | | 168.3 us | | 256 us at ss_cold | extracted | A |
+| figure | tt | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|
+| function: count plus residue minus ideal, 500 nA, from power-up | -0.0006 count | -0.011 count | +0.002 count | +-1 at tt, +-2 at every corner | extracted core |
+| analog power, converting 500 nA | 13.0 uW | | | 30 uW at tt | extracted core |
+| gain error, worst of 20, 60, 200, 500 and 900 nA | 0.33% | 0.34% | 0.44% | 2% | extracted core |
+| gain error over 5 mismatch samples at tt, worst | 1.39% | | | 2% | extracted core |
+| offset at 70 C, zero input | 19.8 pA | 17.5 pA | 22.5 pA | +-100 pA (stretch +-30 pA) | extracted core |
+| change of charge per packet from 1.6 V to 2.0 V | 0.013% | 0.004% | 0.021% | 0.3% | extracted |
+| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 71.3 deg | 73.1 deg | 69.4 deg | 55 deg | extracted |
+| dynamic range at 70 C | 86.7 dB | 87.1 dB | 86.3 dB | 78 dB (stretch 84 dB) | model |
+| INL from 200 pA to 1 uA, end-point line | 0.021% FS | 0.021% FS | 0.019% FS | 0.2% FS | model |
+| model count against transistor count, worst of five inputs | 1 | 1 | 1 | 1 count | model and extracted core |
+| controller bench around the loop model, failures | 0 | | | 0 | Icarus |
+| outputs unknown after reset | 0 | | | 0 | Icarus |
+| controller routing violations | 0 | | | 0 | OpenROAD |
+| controller slack with a 5% derate, slow and fast Liberty | 0.864 ns and 0.198 ns | | | 0 ns or more | OpenROAD |
+| net zero-input current at 70 C over 5 mismatch samples at tt, least (own row) | 15.6 pA | | | above 0 | extracted core |
+| comparator decision after the falling edge, VINT = VREF +- 10 mV (own row) | 251 ns | 370 ns | 170 ns | 450 ns | schematic |
+| comparator offset over 10 mismatch samples at tt (own row) | -4.5 to +3.2 mV | | | +-20 mV | schematic |
+| longest run of packets at 500 nA (own row) | 2 | 2 | 2 | 2 | extracted core |
+| summing-node charge one slot after a run of packets (own row) | 0.015 packet | 0.012 packet | 0.016 packet | 0.1 packet | extracted core |
+| IDAC settling to 0.1% after a 10 us supply ramp (own row) | | 168.3 us | | 256 us at ss_cold | extracted |
 
 The 8 uA range (`range_hi = 1`), with every input scaled by 8:
 
-| figure | tt | ss_cold | ff_hot | limit | netlist | run |
-|---|---|---|---|---|---|---|
-| function: count plus residue minus ideal, 4 uA, from power-up | -0.26 count | -0.66 count | -0.19 count | +-1 at tt, +-2 at every corner | extracted core | A |
-| analog power, converting 4 uA (own row) | 49.1 uW | | | 60 uW at tt | extracted core | A |
-| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 79.6 deg | 80.8 deg | 76.4 deg | 55 deg | extracted | A |
-| change of charge per packet from 1.6 V to 2.0 V (own row) | 0.093% | 0.106% | 0.079% | 0.3% | extracted | A |
-| gain error, worst of 160 nA to 7.2 uA (own row) | 0.05% to 0.12% over the corners | | | 2% | model | B |
-| gain error over 5 mismatch samples at tt (own row) | 1.32% | | | 2% | model | B |
-| offset at 70 C (own row) | 30 to 35 pA over the corners | | | +-100 pA | model | B |
-| dynamic range at 70 C, 800 frames (own row) | 88.6 to 90.3 dB over the corners | | | 78 dB | model | B |
-| INL from 1.6 nA to 8 uA (own row) | 0.024% to 0.034% FS over the corners | | | 0.2% FS | model | B |
-| model count against transistor count, worst of five inputs | 1 | not read: the frame starts with IN 12.3 mV from VCM | 1 | 1 count | model and extracted core | B |
-| range change: worst count plus residue minus ideal over a 1 uA, an 8 uA and a 1 uA frame (own row) | -0.28 count | -0.69 count | | +-2 counts | extracted core | A, read again |
-| range change: DAC current at frame 0 of each range against later in the frame (own row) | 0.0009% | 0.001% | | 0.1% | extracted core | A, read again |
+| figure | tt | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|
+| function: count plus residue minus ideal, 4 uA, from power-up | -0.26 count | -0.65 count | -0.18 count | +-1 at tt, +-2 at every corner | extracted core |
+| analog power, converting 4 uA (own row) | 49.1 uW | | | 60 uW at tt | extracted core |
+| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 79.6 deg | 80.8 deg | 76.4 deg | 55 deg | extracted |
+| change of charge per packet from 1.6 V to 2.0 V (own row) | 0.093% | 0.106% | 0.079% | 0.3% | extracted |
+| gain error, worst of 160 nA to 7.2 uA (own row) | 0.09% | 0.12% | 0.05% | 2% | model |
+| gain error over 5 mismatch samples at tt (own row) | 1.32% | | | 2% | model |
+| offset at 70 C (own row) | 30 pA | 25 pA | 35 pA | +-100 pA | model |
+| dynamic range at 70 C, 800 frames (own row) | 90.3 dB | 91.1 dB | 89.7 dB | 78 dB | model |
+| INL from 1.6 nA to 8 uA (own row) | 0.030% FS | 0.034% FS | 0.029% FS | 0.2% FS | model |
+| model count against transistor count, worst of five inputs | 1 | 1 | 1 | 1 count | model and extracted core |
+| range change: worst count plus residue minus ideal over a 1 uA, an 8 uA and a 1 uA frame (own row) | -0.28 count | -0.68 count | | +-2 counts | extracted core |
+| range change: DAC current at frame 0 of each range against later in the frame (own row) | 0.0009% | 0.001% | | 0.1% | extracted core |
 
 "Extracted core" means the whole channel with the integrator, idac and bias extracted and the comparator from its
-schematic. The pending list (`signoff/pending`, which CI prints) holds what is unmet: the longest run of packets at
-500 nA, the model's agreement in the 8 uA range at ss_cold, the run cost, the DAC units that the kit cannot model
-as single devices and the device count that follows, the planted fault for the range switching, and the crossings
-of the 8 uA range. `signoff run signoff/cuspa.toml` therefore ends SIGNOFF OPEN, and the integrator, idac and bias
-configurations end SIGNOFF PASS.
+schematic. The frames of the 8 uA range read a quarter to two thirds of a count low, within their rows, and the
+cause is not found yet (Design notes, Range change). The pending list (`signoff/pending`, which CI prints) holds
+what is unmet: the run cost, the DAC units that the sign-off's models cannot hold as single devices, and the device
+count that follows. `signoff run signoff/cuspa.toml` ends SIGNOFF OPEN once its fault check passes, and the
+integrator, idac and bias configurations end SIGNOFF PASS.
 
 The drawn cells each pass zero DRC errors (Magic's full rules and the KLayout deck), LVS, and their own row at
-every corner on the extracted netlist (run A):
+every corner on the extracted netlist (run C):
 
 | cell | area | own configuration and row | worst over tt, ss_cold and ff_hot |
 |---|---|---|---|
@@ -109,8 +107,9 @@ The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_la
 
 | measured | value | run |
 |---|---|---|
-| `.ci/run` on a clean clone, empty HOME | exit 1 in 50 min 18 s of wall time; machine figure 25.2 s before it (`make machine-figure`) | run A, 8 cores; it failed on the rows that run B and the corrected sign mend, and on rows now pending |
-| the same before the 8 uA range | exit 0 in 36 min 44 s to 42 min 59 s, supply figure 18.9 s to 20.4 s just after | commits ebcb2c7 and 4dd14bf, 8 cores |
+| `.ci/run` on a clean clone, empty HOME | exit 1 (the fault check's error above) in 41 min 17 s of wall time and 14,466 s of user CPU; machine figure 23.0 s before it (`make machine-figure`) | run C, 8 cores |
+| the same CPU on 2 cores | about 121 min, against the plan's 100 min | run C, user CPU halved |
+| earlier runs with the 8 uA range | 44 min 8 s and 14,952 s (commit e029619, exit 0), 50 min 18 s (commit c62c6f5, exit 1) | 8 cores |
 
 The machine figure is the user CPU of a fixed ring of kit inverters (`make machine-figure`), and it replaces the
 supply figure of earlier runs, which grew with the bias cell. The Design review keeps the run table.
