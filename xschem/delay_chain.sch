@@ -326,15 +326,6 @@ C {devices/lab_pin.sym} 1920 -710 0 1 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 1880 -740 0 0 {name=l65 lab=detb}
 N 1920 -740 1960 -740 {lab=VSS}
 C {devices/lab_pin.sym} 1960 -740 0 1 {name=l66 lab=VSS}
-C {devices/capa.sym} 2200 -900 0 0 {name=CWTIM m=1 value=5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2200 -930 0 1 {name=l67 lab=tim}
-C {devices/lab_pin.sym} 2200 -870 0 1 {name=l68 lab=VSS}
-C {devices/capa.sym} 2350 -900 0 0 {name=CWCLK m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2350 -930 0 1 {name=l69 lab=clkb}
-C {devices/lab_pin.sym} 2350 -870 0 1 {name=l70 lab=VSS}
-C {devices/capa.sym} 2500 -900 0 0 {name=CWOUT m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2500 -930 0 1 {name=l71 lab=OUT}
-C {devices/lab_pin.sym} 2500 -870 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -400 0 0 {name=MNKEEP1
 W=0.42
 L=10
