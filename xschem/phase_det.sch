@@ -625,12 +625,3 @@ C {devices/lab_pin.sym} 1020 -210 0 1 {name=l142 lab=VSS}
 C {devices/lab_pin.sym} 980 -240 0 0 {name=l143 lab=qb}
 N 1020 -240 1060 -240 {lab=VSS}
 C {devices/lab_pin.sym} 1060 -240 0 1 {name=l144 lab=VSS}
-C {devices/capa.sym} 1300 -400 0 0 {name=CWPD m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1300 -430 0 1 {name=l145 lab=PD}
-C {devices/lab_pin.sym} 1300 -370 0 1 {name=l146 lab=VSS}
-C {devices/capa.sym} 1450 -400 0 0 {name=CWNA m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1450 -430 0 1 {name=l147 lab=na}
-C {devices/lab_pin.sym} 1450 -370 0 1 {name=l148 lab=VSS}
-C {devices/capa.sym} 1600 -400 0 0 {name=CWNB m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1600 -430 0 1 {name=l149 lab=nb}
-C {devices/lab_pin.sym} 1600 -370 0 1 {name=l150 lab=VSS}
