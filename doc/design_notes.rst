@@ -1305,3 +1305,26 @@ takes its gate from hi_on instead of hi_off, in the schematic and the layout ali
 node sees VCM through MKI and MKM in series. The model bench in the 8 uA range at tt, on the patched tree with the
 extracted integrator, read a gain error of 43.7% against the row's 2% and a zero-input current of 70 nA
 (``signoff sim``, working tree of commit e029619), and the sign-off's fault check names ``gain_error_high``.
+
+Drawn delay chain and phase detector
+------------------------------------
+Both leaf cells of the comparator are drawn by short Magic scripts on the shared primitives, and each passes its own
+configuration (``signoff run signoff/delay_chain.toml`` and ``signoff/phase_det.toml``, SIGNOFF PASS, commits
+f83931d and a3ea467, machine figure 23.3 s to 25.9 s). Their schematics lose the estimated wire loads.
+
+The chain puts the starving device, the reset switch and the 7 x 7 um timing capacitor side by side in its bottom
+row, with VCTRL entering at the left edge beside the starving device's gate and a VSS strip between it and the
+clock buffer above. Its timing node carries about 12 fF of wiring, 4.9 fF of it inside the kit's MIM generator
+itself, so the extracted chain arrives 12% to 15% later than the schematic (270.3, 395.5 and 184.8 ns at tt,
+ss_cold and ff_hot against 239.8, 354.6 and 161.3 ns). The kit's SRAM macros hold a cell named delay_chain on
+Magic's search path, so the script draws under another name and renames the cell before writing the GDS.
+
+The phase detector is one row of pfet-over-nfet columns with the A half the mirror of the B half. The arbiter's
+two outputs must cross at the axis, so one turns on metal3 and the other bridges it on metal4 for about 2 um. Their
+tracks were spaced one track apart, which cut their coupling from 3.7 fF to 2.3 fF. The arbiter bench reads 0, 0.57
+and 0 ns at tt, ss_cold and ff_hot, where PD is already at full swing when the later arrival comes at tt and ff_hot.
+
+With both cells extracted in the channel, the comparator bench decides in 396 ns at ss_cold against 370 ns on the
+schematics, and its offset over the ten mismatch samples at tt lies between -6.3 and +10.4 mV (``signoff sim``,
+working tree of the merge). The loop bench at tt reads -0.003 count at 500 nA and -0.26 count at 4 uA, with a
+longest run of 2.
