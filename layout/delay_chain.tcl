@@ -1,20 +1,5 @@
 source [file join [file dirname [info script]] common shapes.tcl]
 
-# one-finger device with leads from both strips out to vias 0.75 um away, and a via on its top gate contact
-proc small {name kind x y w l} {
-    device $name $kind $x $y w $w l $l nf 1
-    set strip [expr {$l / 2.0 + 0.145}]
-    rect m1 [expr {$x - 0.91}] [expr {$y - 0.115}] [expr {$x - $strip}] [expr {$y + 0.115}]
-    rect m1 [expr {$x + $strip}] [expr {$y - 0.115}] [expr {$x + 0.91}] [expr {$y + 0.115}]
-    set top [expr {$kind eq "nfet_01v8" ? 0.39 : 0.435}]
-    set yg [expr {$y + $w / 2.0 + $top + 0.03}]
-
-    # the unused lower gate contact is too small alone
-    rect m1 [expr {$x - 0.16}] [expr {$y - $w / 2.0 - $top - 0.13}] [expr {$x + 0.16}] [expr {$y - $w / 2.0 - $top + 0.23}]
-    via1 $x $yg
-    return $yg
-}
-
 # metal1 from a lead to a supply strip
 proc to_rail {x y1 y2} {
     rect m1 [expr {$x - 0.135}] [expr {min($y1, $y2)}] [expr {$x + 0.135}] [expr {max($y1, $y2)}]

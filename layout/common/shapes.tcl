@@ -1,4 +1,4 @@
-# drawing primitives that the idac and bias scripts source: coordinates in um
+# drawing primitives that the layout scripts source: coordinates in um
 
 set scale [lindex [cif scale out] 0]
 
@@ -68,6 +68,21 @@ proc drcreport {} {
     foreach {why boxes} [drc listall why] {
         puts "DRC: $why : [llength $boxes] at [lindex $boxes 0]"
     }
+}
+
+# one-finger device with horizontal leads from both strips to vias 0.75 um out, and a via on its gate
+proc small {name kind x y w l} {
+    device $name $kind $x $y w $w l $l nf 1
+    set strip [expr {$l / 2.0 + 0.145}]
+    rect m1 [expr {$x - 0.91}] [expr {$y - 0.115}] [expr {$x - $strip}] [expr {$y + 0.115}]
+    rect m1 [expr {$x + $strip}] [expr {$y - 0.115}] [expr {$x + 0.91}] [expr {$y + 0.115}]
+    set top [expr {$kind eq "nfet_01v8" ? 0.39 : 0.435}]
+    set yg [expr {$y + $w / 2.0 + $top + 0.03}]
+
+    # the unused lower gate contact is too small alone
+    rect m1 [expr {$x - 0.16}] [expr {$y - $w / 2.0 - $top - 0.13}] [expr {$x + 0.16}] [expr {$y - $w / 2.0 - $top + 0.23}]
+    via1 $x $yg
+    return $yg
 }
 
 # a port labelled on metal in the top cell
