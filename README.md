@@ -47,8 +47,10 @@ planted range fault ended in an error rather than a miss, which commit 56f315d m
 of the range). A clean-clone run of commit beb98e8 (run D) then ended every configuration in SIGNOFF PASS. In runs C
 and D the integrator, idac and bias are extracted from their layouts, and the delay chains and the phase detector
 are simulated from their schematics with estimated wire loads. Since then the chains and the detector are drawn
-too, and every row runs on all five cells extracted (Design notes, Drawn delay chain and phase detector). The Design
-review keeps the earlier runs.
+too, and a clean-clone run of commit de2bc58 (run E) met every row on all five cells extracted and ended all six
+configurations in SIGNOFF PASS, with the comparator deciding in 396 ns at ss_cold (limit 450 ns), its offset over
+mismatch between -6.3 and +10.4 mV (limit +-20 mV), and the other figures within 0.03 count or 0.02% of run C's
+(Design notes, Drawn delay chain and phase detector). The Design review keeps the earlier runs.
 
 | figure | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
@@ -112,6 +114,7 @@ The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_la
 
 | measured | value | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, all five cells drawn | exit 0 in 39 min 16 s of wall time and 13,568 s of user CPU; machine figure 21.8 s before it | run E, 8 cores |
 | `.ci/run` on a clean clone, empty HOME | exit 0 in 38 min 56 s of wall time and 13,538 s of user CPU; machine figure 24.6 s before it (`make machine-figure`), with two layout helpers on the machine during part of it | run D, 8 cores |
 | the same | exit 1 (the fault check's error above) in 41 min 17 s and 14,466 s; machine figure 23.0 s before it | run C, 8 cores |
 | the same CPU on 2 cores | about 113 min (run D) and 121 min (run C), against the plan's 100 min | user CPU halved |
