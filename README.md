@@ -50,7 +50,7 @@ are simulated from their schematics with estimated wire loads. Since then the ch
 too, and a clean-clone run of commit de2bc58 (run E) met every row on all five cells extracted and ended all six
 configurations in SIGNOFF PASS, with the comparator deciding in 396 ns at ss_cold (limit 450 ns), its offset over
 mismatch between -6.3 and +10.4 mV (limit +-20 mV) and its decision at ff_hot in 185 ns. Analog power read 13.3 uW
-and 49.5 uW in the two ranges, and the function, gain and INL figures moved by at most 0.03 count or 0.005% from
+and 49.5 uW in the two ranges, and the function, gain and INL figures moved by at most 0.03 count or 0.02% from
 run C's (Design notes, Drawn delay chain and phase detector). The Design review keeps the earlier runs.
 
 | figure | tt | ss_cold | ff_hot | limit | netlist |
