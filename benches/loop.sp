@@ -26,12 +26,7 @@ rref vref_source vref 10k
 xreference iref vss reference value=100n
 
 * clock and reset
-* The clock has a breakpoint 5 ns before each edge. The repeat starts at 0.5 us, so a point before an edge
-* must lie inside the repeated part to recur. Where the solver ran a 19 ns step into the rising edge, the
-* step after it flipped the phase detector's latches and lost a decision 85 mV above VREF; without the
-* breakpoint before the falling edge, a race 8 mV above VREF was lost at tt.
-vclk clk_source 0 pwl(0 0 0.495u 0 0.5u 0 0.502u {vdd} 0.995u {vdd} 1u {vdd} 1.002u 0 1.495u 0 1.5u 0) r=0.5u
-rclk clk_source clk 1k
+.include benches/lib/clock.spice
 vrst rst_source 0 pwl(0 0 30u 0 30.002u {vdd})
 rrst rst_source rst_n 1k
 

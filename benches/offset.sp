@@ -18,11 +18,7 @@ vref_source vref_source 0 0.9
 rref vref_source vref 10k
 xreference iref vss reference value=100n
 
-* The clock has a breakpoint 5 ns before each edge, so the solver never runs a 50 ns step into an edge.
-* Without them the hold latch flipped in the solver at the rising edge, and fast wins at high VINT were
-* lost at the falling edge.
-vclk clk_source 0 pwl(0 0 0.495u 0 0.5u 0 0.502u {vdd} 0.995u {vdd} 1u {vdd} 1.002u 0 1.495u 0 1.5u 0) r=0.5u
-rclk clk_source clk 1k
+.include benches/lib/clock.spice
 vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rst_source rst_n 1k
 
