@@ -115,6 +115,7 @@ The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_la
 
 | measured | value | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, all five cells drawn, shared device procedure | exit 0 in 41 min 49 s of wall time and 14,580 s of user CPU; machine figure 22.5 s before it | commit 59b5502, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, all five cells drawn | exit 0 in 39 min 16 s of wall time and 13,568 s of user CPU; machine figure 21.8 s before it | run E, 8 cores |
 | `.ci/run` on a clean clone, empty HOME | exit 0 in 38 min 56 s of wall time and 13,538 s of user CPU; machine figure 24.6 s before it (`make machine-figure`), with two layout helpers on the machine during part of it | run D, 8 cores |
 | the same | exit 1 (the fault check's error above) in 41 min 17 s and 14,466 s; machine figure 23.0 s before it | run C, 8 cores |
