@@ -27,6 +27,9 @@ layout: $(LAYOUTS)
 
 $(filter-out build/layout/integrator.gds,$(LAYOUTS)): layout/common/shapes.tcl
 
+# the channel macro reads its leaf cells' GDS
+build/layout/cuspa_channel.gds: $(filter-out build/layout/cuspa_channel.gds,$(LAYOUTS))
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@

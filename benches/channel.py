@@ -29,10 +29,26 @@ class BenchError(Exception):
     pass
 
 
+def layout(cells):
+    """Where the integrator sits in the cells netlist: (cell, instance path, prefix of its inner nets).
+
+    The channel drawn as one macro is extracted flat, so the integrator's inner nets are nets of the macro itself,
+    named xintegrator_NET.
+    """
+    text = Path(cells).read_text()
+    if netlist.defines(text, "cuspa_channel") and not netlist.defines(text, "integrator"):
+        return "cuspa_channel", "xchannel", "xintegrator_"
+    return "integrator", "xchannel.xintegrator", ""
+
+
 def deck(name, header, cells, params=None, replace=None):
     """A bench deck with the sign-off header and cells, absolute includes and the run's own controller."""
     title, *body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     text = "\n".join(body)
+    if netlist.defines(Path(cells).read_text(), "cuspa_channel"):
+        text = re.sub(r"^\.include spice/cuspa_channel\.spice\n", "", text, flags=re.M)
+    if layout(cells)[2]:
+        text = text.replace("xchannel.xintegrator.", "xchannel.xintegrator_")
     text = re.sub(r"^\.include benches/lib/controller\.spice$", ".include controller.spice", text, flags=re.M)
     text = re.sub(r"^\.include (benches|spice)/", lambda match: f".include {ROOT}/{match.group(1)}/", text, flags=re.M)
     for key, value in (params or {}).items():
@@ -87,12 +103,12 @@ def input_cap_log(folder, header, cells, range_hi=0):
     C_IN that it prints adds their capacitors to every other net, read from the extracted netlist.
     """
     text = Path(cells).read_text()
-    path = "xchannel.xintegrator"
-    feedback = netlist.capacitors_between(text, "integrator", "in", "vint", path)
+    cell, path, inner = layout(cells)
+    feedback = netlist.capacitors_between(text, cell, "in", "vint", path)
     ranged, loading = list(feedback), ["0"]
     if range_hi:
-        ranged += netlist.capacitors_between(text, "integrator", "vint", "bank", path, internal=True)
-        loading += netlist.capacitors_leaving(text, "integrator", ["bank", "kmid"], ["in", "vint"], path)
+        ranged += netlist.capacitors_between(text, cell, "vint", f"{inner}bank", path, internal=True)
+        loading += netlist.capacitors_leaving(text, cell, [f"{inner}bank", f"{inner}kmid"], ["in", "vint"], path)
     text = deck("input_cap", header, cells, replace={"range_feedback_capacitance": " + ".join(ranged),
                                                       "feedback_capacitance": " + ".join(feedback),
                                                       "range_input_capacitance": " + ".join(loading)})

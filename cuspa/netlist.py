@@ -37,6 +37,11 @@ def cell_lines(text, cell):
     return ports, body
 
 
+def defines(text, cell):
+    """Whether the netlist defines subcircuit `cell`."""
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, flags=re.M | re.I) is not None
+
+
 def multiplier(words):
     for word in words:
         name, _, value = word.partition("=")
