@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch
 # each drawn cell is one magic script, run in build/layout, which writes CELL.gds there
 layout: $(LAYOUTS)
 
-$(filter-out build/layout/integrator.gds,$(LAYOUTS)): layout/common/shapes.tcl
+$(LAYOUTS): layout/common/shapes.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)

@@ -283,15 +283,8 @@ foreach net {ibota vcasp iref ppd su} {
 via3 $trunk(iref) $ybus(iref)
 
 # start-up capacitor under the su bus, top plate to vdd on metal4 up the left side
-box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CSTART w 8 l 8
-select cell CSTART
-set b [box values]
-set cw [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
-set ch [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
-move to [um 3.0] [um [expr {$ybus(su) + 0.1 - $ch}]]
-select clear
-set ycap [expr {$ybus(su) + 0.1 - $ch / 2.0}]
+lassign [mim CSTART 8 3.0 [expr {$ybus(su) + 0.1}] nw] cap_x1 cap_y1 cap_x2 cap_y2
+set ycap [expr {($cap_y1 + $cap_y2) / 2.0}]
 rect m4 -11.45 [expr {$ycap - 1.0}] 5.0 [expr {$ycap + 1.0}]
 rect m4 -11.45 [expr {$ycap - 1.0}] -10.95 -20.0
 via3 -11.2 -20.0
@@ -609,18 +602,12 @@ via2 60.0 $y_suh
 rect m2 59.8 $yg 60.2 $y_suh
 
 # boost capacitor: bottom plate on the suh line, top plate under the range_hi line
-box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CBOOSTH w 8 l 8
-select cell CBOOSTH
-set b [box values]
-set cw [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
-set ch [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
-move to [um 68.0] [um [expr {$y_range - 1.5 - $ch}]]
-select clear
-set ycap [expr {$y_range - 1.5 - $ch / 2.0}]
+lassign [mim CBOOSTH 8 68.0 [expr {$y_range - 1.5}] nw] cap_x1 cap_y1 cap_x2 cap_y2
+set xcap [expr {($cap_x1 + $cap_x2) / 2.0}]
+set ycap [expr {($cap_y1 + $cap_y2) / 2.0}]
 rect m3 $x_suh [expr {$y_suh - 0.2}] 69.0 [expr {$y_suh + 0.2}]
 rect m3 68.0 [expr {$y_suh - 0.2}] 68.6 [expr {$ycap + 0.2}]
-rect m4 [expr {68.0 + $cw / 2.0 - 1.0}] $ycap [expr {68.0 + $cw / 2.0 + 1.0}] $y_range
+rect m4 [expr {$xcap - 1.0}] $ycap [expr {$xcap + 1.0}] $y_range
 
 # the three tracks from their lines above
 set x_hs_down 168.0

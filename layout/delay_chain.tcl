@@ -73,15 +73,8 @@ foreach k {2 3} {
 # timing capacitor beside the switch: top plate is tim on metal4, bottom plate vss on metal3
 set x_cap 18.35
 set y_cap 4.2
-box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CTIM w 7 l 7
-select cell CTIM
-set b [box values]
-set cap_w [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
-set cap_h [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
-move to [um [expr {$x_cap - $cap_w / 2.0}]] [um [expr {$y_cap - $cap_h / 2.0}]]
-select clear
-rect m3 [expr {$x_cap - $cap_w / 2.0}] [expr {$y_cap + $cap_h / 2.0 - 0.5}] [expr {$x_cap + $cap_w / 2.0}] [expr {$y_strip + 0.25}]
+lassign [mim CTIM 7 $x_cap $y_cap] cap_x1 cap_y1 cap_x2 cap_y2
+rect m3 $cap_x1 [expr {$cap_y2 - 0.5}] $cap_x2 [expr {$y_strip + 0.25}]
 foreach x {15.5 17.5 19.5 21.5} {
     via1 $x $y_strip
     via2 $x $y_strip
@@ -90,7 +83,7 @@ foreach x {21.6 22.4} {
     via1 $x $y_vss
     via2 $x $y_vss
 }
-rect m3 21.35 [expr {$y_vss - 0.25}] [expr {$x_cap + $cap_w / 2.0}] [expr {$y_vss + 0.3}]
+rect m3 21.35 [expr {$y_vss - 0.25}] $cap_x2 [expr {$y_vss + 0.3}]
 
 # tim from the switch drain to the top plate
 set x_tim 12.45

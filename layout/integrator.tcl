@@ -1,43 +1,8 @@
-# run by `make layout` in build/layout; writes integrator.gds there
+source [file join [file dirname [info script]] common shapes.tcl]
 
 drc off
 snap internal
 load integrator -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc hwire {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-# generated device with its bounding box at left, centred on y; returns that box in um
-proc place {name device left y params {turn 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
-    select cell $name
-    if {$turn} {clockwise 90}
-    lassign [box values] x1 y1 x2 y2
-    set width [expr {($x2 - $x1) / 200.0}]
-    set height [expr {($y2 - $y1) / 200.0}]
-    set bottom [expr {$y - $height / 2.0}]
-    move to ${left}um ${bottom}um
-    select clear
-    return [list $left $bottom [expr {$left + $width}] [expr {$bottom + $height}]]
-}
 
 # channel of metal2 tracks above the device row, supply rails below it
 set nets {tail outa mirror VCM IN IBOTA mid rst_on rst_off INT_RST comp compr VINT RANGE_HI hi_off hi_on kmid bank gho comph}
@@ -59,8 +24,8 @@ set cursor 2.0
 # metal1 from (x, y) to the net's track or rail
 proc drop {net x y} {
     global track wire via1
-    vwire metal1 $x $y $track($net) $wire
-    via via1 $x $track($net) $via1
+    vwire m1 $x $y $track($net) $wire
+    square via1 $x $track($net) $via1
 }
 
 # MOS device in the row; even diffusion columns are the source, odd ones the drain
@@ -81,28 +46,28 @@ proc mos {name device w l nf source gate drain body} {
     set first [expr {(0.5 - $nf / 2.0) * $pitch + $x}]
     set last [expr {($nf / 2.0 - 0.5) * $pitch + $x}]
     set reach [expr {$nf == 1 ? 0.2 : 0.1}]
-    rect metal1 [expr {$first - $reach}] $gate_y1 [expr {$last + $reach}] $gate_y2
+    rect m1 [expr {$first - $reach}] $gate_y1 [expr {$last + $reach}] $gate_y2
     drop $gate $x [expr {$gate_y1 + 0.15}]
 
     # the unused bottom contacts get the same bar, which keeps a short gate's contact above the minimum area
-    rect metal1 [expr {$first - $reach}] -$gate_y2 [expr {$last + $reach}] -$gate_y1
+    rect m1 [expr {$first - $reach}] -$gate_y2 [expr {$last + $reach}] -$gate_y1
 
     if {$nf == 1} {
         set y_s 0
-        hwire metal1 0 $exit_left [expr {$x - $pitch / 2.0}] 0.23
-        hwire metal1 0 [expr {$x + $pitch / 2.0}] $exit_right 0.23
+        hwire m1 0 $exit_left [expr {$x - $pitch / 2.0}] 0.23
+        hwire m1 0 [expr {$x + $pitch / 2.0}] $exit_right 0.23
         drop $source $exit_left 0
         drop $drain $exit_right 0
     } else {
         set y_s [expr {-$w / 4.0}]
         set y_d [expr {$w / 4.0}]
         for {set k 0} {$k <= $nf} {incr k} {
-            via via1 [expr {($k - $nf / 2.0) * $pitch + $x}] [expr {$k % 2 ? $y_d : $y_s}] $via1
+            square via1 [expr {($k - $nf / 2.0) * $pitch + $x}] [expr {$k % 2 ? $y_d : $y_s}] $via1
         }
-        hwire metal2 $y_s $exit_left [expr {$nf / 2.0 * $pitch + $x}] $wire
-        hwire metal2 $y_d [expr {(1 - $nf / 2.0) * $pitch + $x}] $exit_right $wire
-        via via1 $exit_left $y_s $via1
-        via via1 $exit_right $y_d $via1
+        hwire m2 $y_s $exit_left [expr {$nf / 2.0 * $pitch + $x}] $wire
+        hwire m2 $y_d [expr {(1 - $nf / 2.0) * $pitch + $x}] $exit_right $wire
+        square via1 $exit_left $y_s $via1
+        square via1 $exit_right $y_d $via1
         drop $source $exit_left $y_s
         drop $drain $exit_right $y_d
     }
@@ -110,8 +75,8 @@ proc mos {name device w l nf source gate drain body} {
     # guard ring, through its bottom metal1
     set ring_y [expr {$bottom + 0.265}]
     if {$body eq $source} {
-        hwire metal1 $ring_y $exit_left $x 0.23
-        vwire metal1 $exit_left $ring_y $y_s $wire
+        hwire m1 $ring_y $exit_left $x 0.23
+        vwire m1 $exit_left $ring_y $y_s $wire
     } else {
         drop $body $x $ring_y
     }
@@ -166,11 +131,11 @@ set near1 [expr {$x - 12.05}]
 set near2 [expr {$x - 9.945}]
 set far1 [expr {$x + 9.945}]
 set far2 [expr {$x + 12.05}]
-rect metal1 $near1 -0.54 $near2 0.54
-rect metal1 $far1 0.29 $far2 1.37
-rect metal1 $far1 -1.37 $far2 -0.29
+rect m1 $near1 -0.54 $near2 0.54
+rect m1 $far1 0.29 $far2 1.37
+rect m1 $far1 -1.37 $far2 -0.29
 foreach {end net exit} [list 1.245 comp [expr {$left - 0.6}] -1.245 outa [expr {$left - 1.6}]] {
-    hwire metal1 $end $exit [expr {$near1 + 0.5}] $wire
+    hwire m1 $end $exit [expr {$near1 + 0.5}] $wire
     drop $net $exit $end
 }
 drop VSS $x [expr {$bottom + 0.265}]
@@ -203,8 +168,7 @@ foreach unit $units {
     set size [expr {$net eq "comp" ? 18 : 20}]
     set cx [expr {$cap_x0 + $column * $pitch}]
     set cy [expr {$cap_y0 + $row * $pitch}]
-    set half_x [expr {$size / 2.0 + 0.93}]
-    place C$index cap_mim_m3_1 [expr {$cx - $half_x}] $cy [list w $size l $size nx 1 ny 1]
+    mim C$index $size $cx $cy
     set plate($column,$row) [list [expr {$cx - 0.73}] [expr {$cy - $size / 2.0 + 0.2}] [expr {$cy + $size / 2.0 - 0.2}]]
     incr index
 }
@@ -214,7 +178,7 @@ set sheet_x1 [expr {$cap_x0 - 10.93}]
 set sheet_x2 [expr {$cap_x0 + 9 * $pitch + 10.93}]
 set sheet_y1 [expr {$cap_y0 - 10.2}]
 set sheet_y2 [expr {$cap_y0 + $pitch + 10.2}]
-rect metal3 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
+rect m3 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
 
 # top plates: bridges between rows and a bar under row 0
 set bar_y [expr {$sheet_y1 - 1.5}]
@@ -222,38 +186,38 @@ for {set column 0} {$column < 10} {incr column} {
     lassign $plate($column,0) px low0 high0
     if {$column < 8} {
         lassign $plate($column,1) px1 low1 high1
-        vwire metal4 $px $high0 $low1 1.0
+        vwire m4 $px $high0 $low1 1.0
     }
-    vwire metal4 $px $bar_y $low0 1.0
+    vwire m4 $px $bar_y $low0 1.0
 }
 set bar_in_x2 [lindex $plate(4,0) 0]
 set bar_compr_x1 [lindex $plate(5,0) 0]
 set bar_compr_x2 [lindex $plate(8,0) 0]
-hwire metal4 $bar_y [lindex $plate(0,0) 0] $bar_in_x2 1.0
-hwire metal4 $bar_y $bar_compr_x1 $bar_compr_x2 1.0
+hwire m4 $bar_y [lindex $plate(0,0) 0] $bar_in_x2 1.0
+hwire m4 $bar_y $bar_compr_x1 $bar_compr_x2 1.0
 
 # normal c_c top plate: out to the right of the array and down
 lassign $plate(8,1) comp_x low high
 set over_y [expr {$sheet_y2 + 1.5}]
 set side_x [expr {$sheet_x2 + 1.5}]
-vwire metal4 $comp_x $high $over_y 1.0
-hwire metal4 $over_y $comp_x $side_x 1.0
-vwire metal4 $side_x $over_y $bar_y 1.0
+vwire m4 $comp_x $high $over_y 1.0
+hwire m4 $over_y $comp_x $side_x 1.0
+vwire m4 $side_x $over_y $bar_y 1.0
 
 # down to the channel on metal3
 proc descend {net x y} {
     global track via2 via3
-    via via3 $x $y $via3
-    vwire metal3 $x $y $track($net) 0.5
-    via via2 $x $track($net) $via2
+    square via3 $x $y $via3
+    vwire m3 $x $y $track($net) 0.5
+    square via2 $x $track($net) $via2
 }
 descend IN [lindex $plate(2,0) 0] $bar_y
 descend compr [lindex $plate(6,0) 0] $bar_y
 descend comph [lindex $plate(9,0) 0] $bar_y
 descend comp $side_x $bar_y
 set vint_x [expr {$sheet_x1 + 2.0}]
-vwire metal3 $vint_x $sheet_y1 $track(VINT) 0.5
-via via2 $vint_x $track(VINT) $via2
+vwire m3 $vint_x $sheet_y1 $track(VINT) 0.5
+square via2 $vint_x $track(VINT) $via2
 
 # bank: 35 units of 28 um in four rows above the array
 set bank_size 28
@@ -270,7 +234,7 @@ for {set index 0} {$index < 35} {incr index} {
     set row [expr {$index / $bank_columns}]
     set cx [expr {$bank_x0 + $column * $bank_pitch}]
     set cy [expr {$bank_y0 + $row * $bank_pitch}]
-    place K$index cap_mim_m3_1 [expr {$cx - $bank_half_x}] $cy [list w $bank_size l $bank_size nx 1 ny 1]
+    mim K$index $bank_size $cx $cy
     set bank_top($column,$row) [list [expr {$cx - 0.73}] [expr {$cy - $bank_size / 2.0 + 0.2}] [expr {$cy + $bank_size / 2.0 - 0.2}]]
 }
 
@@ -279,34 +243,34 @@ set bank_x1 [expr {$bank_x0 - $bank_half_x}]
 set bank_x2 [expr {$bank_x0 + ($bank_columns - 1) * $bank_pitch + $bank_half_x}]
 set bank_y1 [expr {$bank_y0 - $bank_half_y}]
 set bank_y2 [expr {$bank_y0 + ($bank_rows - 1) * $bank_pitch + $bank_half_y}]
-rect metal3 $bank_x1 $bank_y1 $bank_x2 $bank_y2
+rect m3 $bank_x1 $bank_y1 $bank_x2 $bank_y2
 for {set column 0} {$column < $bank_columns} {incr column} {
     for {set row 1} {[info exists bank_top($column,$row)]} {incr row} {
         lassign $bank_top($column,[expr {$row - 1}]) px low0 high0
         lassign $bank_top($column,$row) px low1 high1
-        vwire metal4 $px $high0 $low1 1.0
+        vwire m4 $px $high0 $low1 1.0
     }
     lassign $bank_top($column,0) px low0 high0
-    vwire metal4 $px $bank_bar_y $low0 1.0
+    vwire m4 $px $bank_bar_y $low0 1.0
 }
-hwire metal4 $bank_bar_y [lindex $bank_top(0,0) 0] [lindex $bank_top([expr {$bank_columns - 1}],0) 0] 1.0
+hwire m4 $bank_bar_y [lindex $bank_top(0,0) 0] [lindex $bank_top([expr {$bank_columns - 1}],0) 0] 1.0
 
 # bank and its vint down to the channel, right of the array
 set bank_vint_x [expr {$side_x + 4.0}]
 descend VINT $bank_vint_x $bank_bar_y
 set bank_x [expr {$side_x + 7.0}]
-vwire metal3 $bank_x $bank_y1 $track(bank) 0.5
-via via2 $bank_x $track(bank) $via2
+vwire m3 $bank_x $bank_y1 $track(bank) 0.5
+square via2 $bank_x $track(bank) $via2
 
 # tracks and rails, with the ports labelled at the left end
 set track_end [expr {max($row_end, $bank_x + 1.0)}]
 foreach net [concat $nets VSS VDD] {
     set width [expr {$net eq "VSS" || $net eq "VDD" ? 1.0 : $wire}]
-    hwire metal2 $track($net) 0 $track_end $width
+    hwire m2 $track($net) 0 $track_end $width
 }
 set order 1
 foreach net {VDD VSS VCM IN VINT INT_RST IBOTA RANGE_HI} {
-    box 0um [expr {$track($net) - 0.1}]um 0.2um [expr {$track($net) + 0.1}]um
+    box 0um [um [expr {$track($net) - 0.1}]] 0.2um [um [expr {$track($net) + 0.1}]]
     label $net center metal2
     port make $order
     incr order

@@ -9,17 +9,67 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a kit device from Magic's generator, centred at (x, y)
-proc device {name kind x y args} {
+# wires of a given width, reaching half the width past both ends
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# square of a given size centred at (x, y), such as a via of a set size
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a cell from Magic's device generator, made at the origin and left selected; returns its width and height
+proc generate {name kind params {turn 0}} {
     global scale
     box 0um 0um 0um 0um
-    eval magic::gencell sky130::sky130_fd_pr__$kind $name $args guard 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$params
     select cell $name
-    set b [box values]
-    set w [expr {([lindex $b 2] - [lindex $b 0]) * $scale}]
-    set h [expr {([lindex $b 3] - [lindex $b 1]) * $scale}]
+    if {$turn} {clockwise 90}
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+}
+
+# a kit device centred at (x, y)
+proc device {name kind x y args} {
+    lassign [generate $name $kind [concat $args guard 0]] w h
     move to [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]]
     select clear
+}
+
+# a kit device with its left edge at x, centred on y, optionally turned a quarter clockwise; returns its box
+proc place {name kind left y params {turn 0}} {
+    lassign [generate $name $kind $params $turn] w h
+    set bottom [expr {$y - $h / 2.0}]
+    move to [um $left] [um $bottom]
+    select clear
+    return [list $left $bottom [expr {$left + $w}] [expr {$bottom + $h}]]
+}
+
+# square MIM capacitor placed with the point of its box named by at (c, nw, se and the like) on (x, y); returns
+# its box
+proc mim {name size x y {at c}} {
+    lassign [generate $name cap_mim_m3_1 [list w $size l $size]] w h
+    switch -glob $at {
+        *w {set left $x}
+        *e {set left [expr {$x - $w}]}
+        default {set left [expr {$x - $w / 2.0}]}
+    }
+    switch -glob $at {
+        s* {set bottom $y}
+        n* {set bottom [expr {$y - $h}]}
+        default {set bottom [expr {$y - $h / 2.0}]}
+    }
+    move to [um $left] [um $bottom]
+    select clear
+    return [list $left $bottom [expr {$left + $w}] [expr {$bottom + $h}]]
 }
 
 proc via1 {x y} {
