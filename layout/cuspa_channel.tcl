@@ -7,31 +7,8 @@ foreach cell {integrator idac bias delay_chain phase_det} {
 }
 load cuspa_channel -force
 
-proc hbar {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vbar {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc via4 {x y} {
-    rect m4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-}
-
-# vias from metal `from` up to metal `to` at one point
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via$level $x $y
-    }
-}
-
-# a leaf placed with its own origin at (x, y)
-proc place {cell instance x y {orientation 0}} {
+# a leaf cell placed with its own origin at (x, y)
+proc leaf {cell instance x y {orientation 0}} {
     box 0um 0um 0um 0um
     getcell $cell $orientation child 0 0 parent [um $x] [um $y]
     identify $instance
@@ -51,12 +28,12 @@ set xchain_a 352.0
 set xchain_b [expr {2 * $axis - $xchain_a}]
 set yphase 369.6
 
-place bias xbias $xbias $ybias
-place integrator xintegrator $xint $yint
-place idac xidac $xdac $ydac
-place delay_chain xchain_a $xchain_a $ychain
-place delay_chain xchain_b $xchain_b $ychain h
-place phase_det xphase $axis $yphase v
+leaf bias xbias $xbias $ybias
+leaf integrator xintegrator $xint $yint
+leaf idac xidac $xdac $ydac
+leaf delay_chain xchain_a $xchain_a $ychain
+leaf delay_chain xchain_b $xchain_b $ychain h
+leaf phase_det xphase $axis $yphase v
 
 # edges and supply rings: vss inside, vdd outside, so that neither crosses the other on metal5
 set left 0.0

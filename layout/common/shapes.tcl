@@ -90,6 +90,30 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
+# wires that end exactly at the given coordinates
+proc hbar {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vbar {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# vias from metal `from` up to metal `to` at one point
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via$level $x $y
+    }
+}
+
 # tap strip of kind n or p with contacts up to metal1, along its longer side
 proc tap {kind x1 y1 x2 y2} {
     rect ${kind}subdiff $x1 $y1 $x2 $y2
