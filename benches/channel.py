@@ -36,8 +36,10 @@ def layout(cells):
     named xintegrator_NET.
     """
     text = Path(cells).read_text()
-    if netlist.defines(text, "cuspa_channel") and not netlist.defines(text, "integrator"):
-        return "cuspa_channel", "xchannel", "xintegrator_"
+    if netlist.defines(text, "cuspa_channel"):
+        _, body = netlist.cell_lines(text, "cuspa_channel")
+        if not any(line.split()[-1].lower() == "integrator" for line in body):
+            return "cuspa_channel", "xchannel", "xintegrator_"
     return "integrator", "xchannel.xintegrator", ""
 
 

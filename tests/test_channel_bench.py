@@ -9,26 +9,59 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 
-def test_deck_takes_the_header_cells_and_parameters():
-    text = bench.deck("gain", "/run/header.spice", "/run/cells.spice", params={"iph": "20n"},
+LEAVES = ".subckt integrator vdd vss vcm in vint int_rst ibota range_hi\n.ends\n"
+FLAT = (".subckt cuspa_channel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi\n"
+        "X0 xintegrator_compr vint sky130_fd_pr__cap_mim_m3_1 l=20 w=20\n.ends\n")
+HIERARCHICAL = (".subckt cuspa_channel vdd vss vcm vdump vref iref clk in vint dac_en int_rst pd range_hi\n"
+                "xintegrator vdd vss vcm in vint int_rst ibota range_hi integrator\n.ends\n" + LEAVES)
+
+
+@pytest.fixture
+def cells(tmp_path):
+    def write(text, name="cells.spice"):
+        path = tmp_path / name
+        path.write_text(text)
+        return str(path)
+    return write
+
+
+def test_deck_takes_the_header_cells_and_parameters(cells):
+    path = cells(LEAVES)
+    text = bench.deck("gain", "/run/header.spice", path, params={"iph": "20n"},
                       replace={"wrdata gain.txt": "wrdata gain_20na.txt"})
     lines = text.splitlines()
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[1:3] == [".include /run/header.spice", f".include {path}"]
     assert ".param iph=20n" in lines and ".param iph=500n" not in lines
     assert ".include controller.spice" in lines
     assert f".include {ROOT}/spice/cuspa_channel.spice" in lines
     assert any(line.startswith("wrdata gain_20na.txt") for line in lines)
+    assert "xchannel.xintegrator.compr" in text
 
 
-def test_deck_without_the_parameter_fails():
+def test_deck_on_the_flat_macro_reads_the_flattened_nets(cells):
+    text = bench.deck("gain", "/h", cells(FLAT + LEAVES))
+    assert f".include {ROOT}/spice/cuspa_channel.spice" not in text.splitlines()
+    assert "xchannel.xintegrator_compr" in text and "xchannel.xintegrator.compr" not in text
+    assert bench.layout(cells(FLAT + LEAVES)) == ("cuspa_channel", "xchannel", "xintegrator_")
+
+
+def test_deck_on_a_hierarchical_channel_keeps_the_instance_paths(cells):
+    text = bench.deck("gain", "/h", cells(HIERARCHICAL))
+    assert f".include {ROOT}/spice/cuspa_channel.spice" not in text.splitlines()
+    assert "xchannel.xintegrator.compr" in text
+    assert bench.layout(cells(HIERARCHICAL)) == ("integrator", "xchannel.xintegrator", "")
+
+
+def test_deck_without_the_parameter_fails(cells):
     with pytest.raises(bench.BenchError, match="no single .param"):
-        bench.deck("offset", "/h", "/c", params={"iph": "20n"})
+        bench.deck("offset", "/h", cells(LEAVES), params={"iph": "20n"})
 
 
-def test_input_capacitance_deck_needs_its_feedback_capacitance():
+def test_input_capacitance_deck_needs_its_feedback_capacitance(cells):
+    path = cells(LEAVES)
     with pytest.raises(bench.BenchError, match="has no"):
-        bench.deck("gain", "/h", "/c", replace={"feedback_capacitance": "1p"})
-    text = bench.deck("input_cap", "/h", "/c", replace={"feedback_capacitance": "8p"})
+        bench.deck("gain", "/h", path, replace={"feedback_capacitance": "1p"})
+    text = bench.deck("input_cap", "/h", path, replace={"feedback_capacitance": "8p"})
     assert "let feedback = 8p" in text
 
 
