@@ -10,7 +10,7 @@ IPH ?= 500n
 SAMPLES ?=
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layout pictures curves test bench convert flow signoff headroom machine-figure clean
+.PHONY: all netlists rtl layout pictures curves test bench convert flow signoff headroom macro-contents machine-figure clean
 
 all: netlists $(if $(wildcard rtl/cuspa_ctrl.sv),rtl) layout
 
@@ -76,6 +76,12 @@ flow:
 signoff: all
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; done; exit $$status
+
+# the macro's extraction against its leaves' own: every device, and the wiring of the nets between leaves
+macro-contents: netlists layout
+	signoff extract signoff/cuspa_channel.toml cuspa_channel
+	signoff extract signoff/cuspa.toml integrator idac bias delay_chain phase_det
+	$(PYTHON) tools/macro_contents.py
 
 # user CPU of a fixed deck of kit devices, recorded beside every timing
 machine-figure:

@@ -1328,3 +1328,48 @@ With both cells extracted in the channel, the comparator bench decides in 396 ns
 schematics, and its offset over the ten mismatch samples at tt lies between -6.3 and +10.4 mV (``signoff sim``,
 working tree of the merge). The loop bench at tt reads -0.003 count at 500 nA and -0.26 count at 4 uA, with a
 longest run of 2.
+
+Channel macro
+-------------
+``layout/cuspa_channel.tcl`` places the five leaf cells from their GDS files by their own origins and draws every
+net between them from coordinates. The bias cell sits at the bottom, the integrator above it, and the idac in the
+channel between them, directly over the bias cell's IDAC trunk, so the DAC's unit current runs about 8 um of wire.
+The comparator sits to the right of the integrator, at the height of its track channel. The integrator's port
+tracks run across its whole width, so each net leaves it at the end nearer its destination: IN, VCM and VINT go to
+the pins on the left edge, IBOTA and RANGE_HI come up from the bias cell's left side, and IN, VINT and INT_RST also
+leave at the right end toward the idac and the comparator. The macro is 470 x 545 um (256,150 um2), and Magic's full
+rules, the KLayout deck and LVS of the flattened macro against ``spice/cuspa_channel.spice`` pass
+(``signoff run signoff/cuspa_channel.toml --only drawn``, working tree of commit 708ce3d).
+
+The two chains are one cell, chain B the mirror image of chain A about the detector's axis, and the detector is
+turned upside down so that its CLK and PD pins face the clock line above the comparator. Every wire on one side
+of the axis is drawn once in a loop over both sides, so the arrival nets match: each carries 3.354 fF in the
+extracted macro, of which 0.86 fF is the wire between the chain's output and the detector's input.
+
+Sensitive nets are kept apart from the switching ones by where each enters its cell:
+
+* VINT reaches chain A's control input from the left at the bottom of the chain, and VREF reaches chain B's from
+  the right edge at the same height. CLK runs on metal3 above the comparator and drops into both chains' clock
+  inputs at their outer ends from above, so no clock wire passes the control inputs.
+* The chain outputs run only in the two gaps between the chains and the detector.
+* The IN trunk runs under the integrator from the pedestal riser to the integrator's right end and takes the idac
+  output from above. DAC_EN leaves the idac downward and runs along the top of the bias cell to the right edge, 43 um
+  below the trunk.
+* The supplies are two rings on metal5, VSS inside VDD so that they never cross. The integrator and the bias cell
+  are fed from the left side, the idac and the comparator from the right side, so the comparator's switching
+  current does not flow in the integrator's rails.
+
+In the extracted macro no capacitor joins IN, VINT or VREF to CLK, DAC_EN, either arrival net or PD. The largest
+remaining couplings of the sensitive nets are VINT to RANGE_HI (16.7 fF, 15.6 fF of it inside the integrator cell,
+and RANGE_HI moves only in reset), IN to IREF (2.0 fF, where the pedestal riser crosses the IREF line) and IN to
+VDUMP (0.85 fF, where the dump line runs beside the IN trunk). The wiring adds 32 fF to IN against the 25 fF that
+the schematic estimated, and C_IN at tt moves from 0.206 pF to 0.214 pF.
+
+On the macro extracted as one cell the loop bench reads -0.0023 count at tt (``signoff sim
+signoff/cuspa_channel.toml loop --corner tt``, commit 708ce3d), against -0.0031 count on the five cells extracted
+apart.
+
+A wiring slip between two blocks is planted as a patch to the macro script
+(``tests/faults/macro_ibota_on_in_track.patch``). The OTA's bias riser lands one track low at the integrator's left
+end, on the IN stub that runs past it to the pin. The drawn layout then passes Magic's DRC, and LVS reports IN
+joined to an extra source or drain and IBOTA unmatched (``signoff extract`` on a patched copy).
