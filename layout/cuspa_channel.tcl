@@ -15,6 +15,14 @@ proc leaf {cell instance x y {orientation 0}} {
     select clear
 }
 
+# a metal1 rail carried out of a leaf's edge to x, up to metal `top` there, and on that metal to a strap at y_strap
+proc rail_tap {y edge x width top y_strap} {
+    set way [expr {$x < $edge ? -1 : 1}]
+    hbar m1 $y $edge [expr {$x + $way * 0.3}] $width
+    stack $x $y 1 $top
+    vbar m$top $x $y_strap $y [expr {$top == 5 ? 1.6 : 0.5}]
+}
+
 # leaf origins; the comparator is mirror-symmetric about x = axis
 set xbias 42.0
 set ybias 257.0
@@ -214,13 +222,9 @@ foreach side {-1 1} {
 
     # chain rails: vdd at the outer end, vss at the inner end
     set x_vdd [expr {$outer + $side * 1.5}]
-    hbar m1 $y_chain_vdd $outer [expr {$x_vdd + $side * 0.3}] 0.4
-    stack $x_vdd $y_chain_vdd 1 4
-    vbar m4 $x_vdd $y_chain_vdd $y_cmp_vdd 0.5
+    rail_tap $y_chain_vdd $outer $x_vdd 0.4 4 $y_cmp_vdd
     set x_vss [expr {$inner - $side * 2.0}]
-    hbar m1 $y_chain_vss $inner [expr {$x_vss - $side * 0.3}] 0.4
-    stack $x_vss $y_chain_vss 1 5
-    vbar m5 $x_vss $y_cmp_vss $y_chain_vss 1.6
+    rail_tap $y_chain_vss $inner $x_vss 0.4 5 $y_cmp_vss
 
     # arrival from the chain's output to the detector's input
     set x_turn [expr {$inner - $side * 2.0}]
@@ -231,13 +235,9 @@ foreach side {-1 1} {
 
     # detector rails into both gaps
     set x_pvdd [expr {$phase_edge + $side * 1.2}]
-    hbar m1 $y_phase_vdd $phase_edge [expr {$x_pvdd + $side * 0.3}] 0.6
-    stack $x_pvdd $y_phase_vdd 1 4
-    vbar m4 $x_pvdd $y_phase_vdd $y_cmp_vdd 0.5
+    rail_tap $y_phase_vdd $phase_edge $x_pvdd 0.6 4 $y_cmp_vdd
     set x_pvss [expr {$inner - $side * 1.0}]
-    hbar m1 $y_phase_vss $phase_edge [expr {$x_pvss + $side * 0.3}] 0.6
-    stack $x_pvss $y_phase_vss 1 5
-    vbar m5 $x_pvss $y_cmp_vss $y_phase_vss 1.6
+    rail_tap $y_phase_vss $phase_edge $x_pvss 0.6 5 $y_cmp_vss
 }
 
 # detector clock and decision, both facing up
