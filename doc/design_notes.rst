@@ -1373,3 +1373,43 @@ A wiring slip between two blocks is planted as a patch to the macro script
 (``tests/faults/macro_ibota_on_in_track.patch``). The OTA's bias riser lands one track low at the integrator's left
 end, on the IN stub that runs past it to the pin. The drawn layout then passes Magic's DRC, and LVS reports IN
 joined to an extra source or drain and IBOTA unmatched (``signoff extract`` on a patched copy).
+
+Crossings on the macro
+~~~~~~~~~~~~~~~~~~~~~~
+The loop bench ran on the macro extracted as one cell once in each range at the five crossings of the
+specification's ranges, from a scratch configuration with the crossings as its corners (``signoff sim``, commit
+0a91865's layout, two runs at a time). Each run is one 200-slot frame from power-up at half scale (500 nA or 4 uA),
+and its error is count plus residue against the ideal count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - 1 uA range: error, power
+     - 8 uA range: error, power
+     - C_IN, 1 uA / 8 uA range
+   * - ss, 1.6 V, 70 C
+     - +0.003 count, 11.3 uW
+     - -0.786 count, 44.5 uW
+     - 0.216 / 0.740 pF
+   * - ff, 2.0 V, 0 C
+     - -0.002 count, 15.5 uW
+     - +0.004 count, 54.8 uW
+     - 0.214 / 0.738 pF
+   * - ff, 1.6 V, 70 C
+     - +0.004 count, 11.8 uW
+     - -0.337 count, 44.3 uW
+     - 0.220 / 0.745 pF
+   * - ss, res and cap low, 1.6 V, 0 C
+     - -0.017 count, 11.2 uW
+     - -0.167 count, 42.3 uW
+     - 0.208 / 0.732 pF
+   * - ff, res and cap high, 2.0 V, 70 C
+     - +0.001 count, 16.6 uW
+     - -0.234 count, 58.3 uW
+     - 0.221 / 0.746 pF
+
+Every run is within the function row's 2 counts. The longest run of packets is 2 everywhere except at ff, 1.6 V and
+70 C in the 1 uA range, where it is 3, and the charge left one slot after a run stays within 0.08 packet. The 8 uA
+range again reads low at most crossings, by up to 0.79 count. Each run took 199 s to 284 s of user CPU, with the
+machine figure at 24.6 s just after them.
