@@ -41,89 +41,96 @@ frame after it.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5ba4aeb on 2026-12-23 (run C), which runs
-`signoff run` on every configuration in signoff/. Every row of `signoff/cuspa.toml` was met in run C, and its
-planted range fault ended in an error rather than a miss, which commit 56f315d mends (Design notes, Planted fault
-of the range). A clean-clone run of commit beb98e8 (run D) then ended every configuration in SIGNOFF PASS. In runs C
-and D the integrator, idac and bias are extracted from their layouts, and the delay chains and the phase detector
-are simulated from their schematics with estimated wire loads. Since then the chains and the detector are drawn
-too, and a clean-clone run of commit de2bc58 (run E) met every row on all five cells extracted and ended all six
-configurations in SIGNOFF PASS, with the comparator deciding in 396 ns at ss_cold (limit 450 ns), its offset over
-mismatch between -6.3 and +10.4 mV (limit +-20 mV) and its decision at ff_hot in 185 ns. Analog power read 13.3 uW
-and 49.5 uW in the two ranges, and the function, gain and INL figures moved by at most 0.03 count or 0.02% from
-run C's (Design notes, Drawn delay chain and phase detector). The Design review keeps the earlier runs.
+The figures below come from `.ci/run` on a clean clone of commit 0a91865 on 2026-12-24 (run F), which runs
+`signoff run` on every configuration in signoff/ and ended all seven in SIGNOFF PASS. The analog channel is drawn
+as one macro, `cuspa_channel`, and in run F the channel benches (loop, gain, offset and range change, and the
+channel frames of the agreement bench) ran on the macro extracted as one cell, the wiring between its leaf cells
+included ("extracted macro"). The block benches (stability, supply, bias, comparator and the loop model's block
+runs) ran on each leaf cell extracted apart ("extracted cells"). The Design review keeps the earlier runs.
 
 | figure | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
-| function: count plus residue minus ideal, 500 nA, from power-up | -0.0006 count | -0.011 count | +0.002 count | +-1 at tt, +-2 at every corner | extracted core |
-| analog power, converting 500 nA | 13.0 uW | | | 30 uW at tt | extracted core |
-| gain error, worst of 20, 60, 200, 500 and 900 nA | 0.33% | 0.34% | 0.44% | 2% | extracted core |
-| gain error over 5 mismatch samples at tt, worst | 1.39% | | | 2% | extracted core |
-| offset at 70 C, zero input | 19.8 pA | 17.5 pA | 22.5 pA | +-100 pA (stretch +-30 pA) | extracted core |
-| change of charge per packet from 1.6 V to 2.0 V | 0.013% | 0.004% | 0.021% | 0.3% | extracted |
-| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 71.3 deg | 73.1 deg | 69.4 deg | 55 deg | extracted |
+| function: count plus residue minus ideal, 500 nA, from power-up | -0.002 count | -0.021 count | +0.002 count | +-1 at tt, +-2 at every corner | extracted macro |
+| analog power, converting 500 nA | 13.3 uW | | | 30 uW at tt | extracted macro |
+| gain error, worst of 20, 60, 200, 500 and 900 nA | 0.33% | 0.29% | 0.40% | 2% | extracted macro |
+| gain error over 5 mismatch samples at tt, worst | 1.24% | | | 2% | extracted macro |
+| offset at 70 C, zero input | 19.8 pA | 17.5 pA | 22.5 pA | +-100 pA (stretch +-30 pA) | extracted macro |
+| change of charge per packet from 1.6 V to 2.0 V | 0.013% | 0.004% | 0.021% | 0.3% | extracted cells |
+| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 71.3 deg | 73.1 deg | 69.4 deg | 55 deg | extracted cells |
 | dynamic range at 70 C | 86.7 dB | 87.1 dB | 86.3 dB | 78 dB (stretch 84 dB) | model |
-| INL from 200 pA to 1 uA, end-point line | 0.021% FS | 0.021% FS | 0.019% FS | 0.2% FS | model |
-| model count against transistor count, worst of five inputs | 1 | 1 | 1 | 1 count | model and extracted core |
+| INL from 200 pA to 1 uA, end-point line | 0.025% FS | 0.024% FS | 0.019% FS | 0.2% FS | model |
+| model count against transistor count, worst of five inputs | 1 | 1 | 1 | 1 count | model and extracted macro |
 | controller bench around the loop model, failures | 0 | | | 0 | Icarus |
 | outputs unknown after reset | 0 | | | 0 | Icarus |
 | controller routing violations | 0 | | | 0 | OpenROAD |
 | controller slack with a 5% derate, slow and fast Liberty | 0.864 ns and 0.198 ns | | | 0 ns or more | OpenROAD |
-| net zero-input current at 70 C over 5 mismatch samples at tt, least (own row) | 15.6 pA | | | above 0 | extracted core |
-| comparator decision after the falling edge, VINT = VREF +- 10 mV (own row) | 251 ns | 370 ns | 170 ns | 450 ns | schematic |
-| comparator offset over 10 mismatch samples at tt (own row) | -4.5 to +3.2 mV | | | +-20 mV | schematic |
-| longest run of packets at 500 nA (own row) | 2 | 2 | 2 | 2 | extracted core |
-| summing-node charge one slot after a run of packets (own row) | 0.015 packet | 0.012 packet | 0.016 packet | 0.1 packet | extracted core |
-| IDAC settling to 0.1% after a 10 us supply ramp (own row) | | 168.3 us | | 256 us at ss_cold | extracted |
+| net zero-input current at 70 C over 5 mismatch samples at tt, least (own row) | 18.0 pA | | | above 0 | extracted macro |
+| comparator decision after the falling edge, VINT = VREF +- 10 mV (own row) | 271 ns | 396 ns | 185 ns | 450 ns | extracted cells |
+| comparator offset over 10 mismatch samples at tt (own row) | -6.3 to +10.4 mV | | | +-20 mV | extracted cells |
+| longest run of packets at 500 nA (own row) | 2 | 2 | 2 | 2 | extracted macro |
+| summing-node charge one slot after a run of packets (own row) | 0.015 packet | 0.011 packet | 0.018 packet | 0.1 packet | extracted macro |
+| IDAC settling to 0.1% after a 10 us supply ramp (own row) | | 168.3 us | | 256 us at ss_cold | extracted cells |
 
 The 8 uA range (`range_hi = 1`), with every input scaled by 8:
 
 | figure | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
-| function: count plus residue minus ideal, 4 uA, from power-up | -0.26 count | -0.65 count | -0.18 count | +-1 at tt, +-2 at every corner | extracted core |
-| analog power, converting 4 uA (own row) | 49.1 uW | | | 60 uW at tt | extracted core |
-| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 79.6 deg | 80.8 deg | 76.4 deg | 55 deg | extracted |
-| change of charge per packet from 1.6 V to 2.0 V (own row) | 0.093% | 0.106% | 0.079% | 0.3% | extracted |
-| gain error, worst of 160 nA to 7.2 uA (own row) | 0.09% | 0.12% | 0.05% | 2% | model |
+| function: count plus residue minus ideal, 4 uA, from power-up | -0.26 count | -0.71 count | -0.17 count | +-1 at tt, +-2 at every corner | extracted macro |
+| analog power, converting 4 uA (own row) | 49.4 uW | | | 60 uW at tt | extracted macro |
+| integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 79.6 deg | 80.8 deg | 76.4 deg | 55 deg | extracted cells |
+| change of charge per packet from 1.6 V to 2.0 V (own row) | 0.093% | 0.106% | 0.079% | 0.3% | extracted cells |
+| gain error, worst of 160 nA to 7.2 uA (own row) | 0.09% | 0.13% | 0.05% | 2% | model |
 | gain error over 5 mismatch samples at tt (own row) | 1.32% | | | 2% | model |
 | offset at 70 C (own row) | 30 pA | 25 pA | 35 pA | +-100 pA | model |
 | dynamic range at 70 C, 800 frames (own row) | 90.3 dB | 91.1 dB | 89.7 dB | 78 dB | model |
-| INL from 1.6 nA to 8 uA (own row) | 0.030% FS | 0.034% FS | 0.029% FS | 0.2% FS | model |
-| model count against transistor count, worst of five inputs | 1 | 1 | 1 | 1 count | model and extracted core |
-| range change: worst count plus residue minus ideal over a 1 uA, an 8 uA and a 1 uA frame (own row) | -0.28 count | -0.68 count | | +-2 counts | extracted core |
-| range change: DAC current at frame 0 of each range against later in the frame (own row) | 0.0009% | 0.001% | | 0.1% | extracted core |
+| INL from 1.6 nA to 8 uA (own row) | 0.026% FS | 0.034% FS | 0.024% FS | 0.2% FS | model |
+| model count against transistor count, worst of five inputs | 1 | 1 | 1 | 1 count | model and extracted macro |
+| range change: worst count plus residue minus ideal over a 1 uA, an 8 uA and a 1 uA frame (own row) | -0.28 count | -0.69 count | | +-2 counts | extracted macro |
+| range change: DAC current at frame 0 of each range against later in the frame (own row) | 0.0010% | 0.0012% | | 0.1% | extracted macro |
 
-"Extracted core" means the whole channel with the integrator, idac and bias extracted and the comparator from its
-schematic. The frames of the 8 uA range read a quarter to two thirds of a count low, within their rows, and the
-cause is not found yet (Design notes, Range change). The pending list (`signoff/pending`, which CI prints) holds
-what is unmet: the run cost, the DAC units that the sign-off's models cannot hold as single devices, and the device
-count that follows, and the parts of the drawn channel macro that are not built yet. These are the project's own
-items, so `signoff run` ends SIGNOFF PASS on every configuration (run D).
+The frames of the 8 uA range read a quarter to two thirds of a count low, within their rows, and the cause is not
+found yet (Design notes, Range change). The pending list (`signoff/pending`, which CI prints) holds what is unmet:
+the run cost, the DAC units that the sign-off's models cannot hold as single devices, and the device count that
+follows. These are the project's own items, so `signoff run` ends SIGNOFF PASS on every configuration.
 
-The drawn cells each pass zero DRC errors (Magic's full rules and the KLayout deck), LVS, and their own row at
-every corner on the extracted netlist (run C for the first three, the cells' own sign-off runs for the last two):
+Every drawn cell and the macro pass zero DRC errors (Magic's full rules and the KLayout deck), LVS, and their own
+row at every corner on the extracted netlist in run F:
 
 | cell | area | own configuration and row | worst over tt, ss_cold and ff_hot |
 |---|---|---|---|
+| cuspa_channel | 256,150 um2 (470 x 545 um) | `signoff/cuspa_channel.toml`, function on the macro extracted as one cell | -0.021 count (limit +-2) |
 | integrator | 65,368 um2 | `signoff/integrator.toml`, phase margin | 69.4 deg |
 | idac | 1,087 um2 | `signoff/idac.toml`, change of charge per packet | 0.0095% |
 | bias | 88,539 um2 | `signoff/bias.toml`, start-up settling | 180.1 us |
 | delay_chain | 373 um2 | `signoff/delay_chain.toml`, arrival after the falling edge at VCTRL = 0.9 V | 395.5 ns (limit 420 ns) |
 | phase_det | 486 um2 | `signoff/phase_det.toml`, PD at full swing after the later of two arrivals 1 ns apart | 0.57 ns (limit 20 ns) |
 
-The pictures `doc/integrator_layout.png`, `doc/idac_layout.png` and `doc/bias_layout.png` show the cells.
+The pictures `doc/cuspa_channel_layout.png`, `doc/integrator_layout.png`, `doc/idac_layout.png`,
+`doc/bias_layout.png`, `doc/delay_chain_layout.png` and `doc/phase_det_layout.png` show the macro and its cells.
 
 | measured | value | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, the channel drawn as one macro | exit 0 in 41 min 32 s of wall time and 14,544 s of user CPU; machine figure 22.7 s before it | run F, commit 0a91865, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, all five cells drawn, shared device procedure | exit 0 in 41 min 49 s of wall time and 14,580 s of user CPU; machine figure 22.5 s before it | commit 59b5502, 8 cores |
-| `.ci/run` on a clean clone, empty HOME, all five cells drawn | exit 0 in 39 min 16 s of wall time and 13,568 s of user CPU; machine figure 21.8 s before it | run E, 8 cores |
-| `.ci/run` on a clean clone, empty HOME | exit 0 in 38 min 56 s of wall time and 13,538 s of user CPU; machine figure 24.6 s before it (`make machine-figure`), with two layout helpers on the machine during part of it | run D, 8 cores |
-| the same | exit 1 (the fault check's error above) in 41 min 17 s and 14,466 s; machine figure 23.0 s before it | run C, 8 cores |
-| the same CPU on 2 cores | about 113 min (run D) and 121 min (run C), against the plan's 100 min | user CPU halved |
-| earlier runs with the 8 uA range | 44 min 8 s and 14,952 s (commit e029619, exit 0), 50 min 18 s (commit c62c6f5, exit 1) | 8 cores |
+| `.ci/run` on a clean clone, empty HOME, all five cells drawn | exit 0 in 39 min 16 s of wall time and 13,568 s of user CPU; machine figure 21.8 s before it | run E, commit de2bc58, 8 cores |
+| the same CPU on 2 cores | about 121 min (run F), against the plan's 100 min | user CPU halved |
 
-The machine figure is the user CPU of a fixed ring of kit inverters (`make machine-figure`), and it replaces the
-supply figure of earlier runs, which grew with the bias cell. The Design review keeps the run table.
+The machine figure is the user CPU of a fixed ring of kit inverters (`make machine-figure`). The Design review keeps
+the run table.
+
+## Views
+
+| view | file | made by |
+|---|---|---|
+| macro layout, with its leaf cells | `build/layout/cuspa_channel.gds` | `make layout` |
+| macro abstract | `build/layout/cuspa_channel.lef` | `make layout` |
+| macro pins for a chip netlist | `rtl/cuspa_channel.v` | committed |
+| macro netlist | `spice/cuspa_channel.spice` over the leaves' netlists in `build/netlist` | `make netlists` |
+| leaf layouts | `build/layout/CELL.gds` | `make layout` |
+| controller layout | `build/flow/results/sky130hd/cuspa_ctrl/base/6_final.gds` | `make flow` |
+| controller source | `rtl/cuspa_ctrl.sv` | committed |
+
+GDS, LEF and the flow's results are built, never committed.
 
 ## Ports
 
@@ -178,7 +185,8 @@ make bench BENCH=gain CORNER=ss_cold  # one bench at one corner, with its mismat
 make bench BENCH=gain SAMPLES=0       # the same without the mismatch samples (the gain bench has five)
 signoff sim signoff/cuspa.toml loop --corner tt --at range_hi=1   # the loop bench in the 8 uA range, at 4 uA
 make bench BENCH=range_change         # a frame in each range across two range changes, about 20 minutes of one core
-make layout                           # the drawn cells into build/layout
+make layout                           # the drawn cells and the channel macro, GDS and LEF, into build/layout
+make macro-contents                   # the macro's extraction against its leaves': devices and the wiring between them
 make pictures                         # the layout pictures in doc/
 make bench BENCH=model CORNER=tt      # the block runs and the loop model on 10 ms frames, at tt and at 70 C
 make bench BENCH=agree CORNER=tt      # the model against the channel at five inputs, about 15 minutes of one core
