@@ -1339,7 +1339,49 @@ tracks run across its whole width, so each net leaves it at the end nearer its d
 the pins on the left edge, IBOTA and RANGE_HI come up from the bias cell's left side, and IN, VINT and INT_RST also
 leave at the right end toward the idac and the comparator. The macro is 470 x 545 um (256,150 um2), and Magic's full
 rules, the KLayout deck and LVS of the flattened macro against ``spice/cuspa_channel.spice`` pass
-(``signoff run signoff/cuspa_channel.toml --only drawn``, working tree of commit 708ce3d).
+(run F, the clean-clone CI run of commit 0a91865). Its extraction holds exactly the devices of the leaves' own
+extractions (331 MOS devices, 58 MIM capacitors and 4 resistors), and the wiring between the leaves adds the
+capacitance below (``make macro-contents`` on the same layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - in the leaves
+     - in the macro
+     - wiring
+   * - IN
+     - 458.3 fF
+     - 490.7 fF
+     - 32.4 fF
+   * - VINT
+     - 3,545.2 fF
+     - 3,553.0 fF
+     - 7.7 fF
+   * - arrival_a, arrival_b
+     - 2.49 fF each
+     - 3.35 fF each
+     - 0.86 fF each
+   * - CLK
+     - 5.1 fF
+     - 19.0 fF
+     - 13.9 fF
+   * - IDAC
+     - 246.9 fF
+     - 248.4 fF
+     - 1.4 fF
+   * - VCASP
+     - 74.1 fF
+     - 87.3 fF
+     - 13.2 fF
+   * - IBOTA
+     - 87.7 fF
+     - 99.7 fF
+     - 11.9 fF
+   * - RANGE_HI
+     - 74.7 fF
+     - 108.7 fF
+     - 34.0 fF
 
 The two chains are one cell, chain B the mirror image of chain A about the detector's axis, and the detector is
 turned upside down so that its CLK and PD pins face the clock line above the comparator. Every wire on one side
@@ -1365,9 +1407,9 @@ and RANGE_HI moves only in reset), IN to IREF (2.0 fF, where the pedestal riser 
 VDUMP (0.85 fF, where the dump line runs beside the IN trunk). The wiring adds 32 fF to IN against the 25 fF that
 the schematic estimated, and C_IN at tt moves from 0.206 pF to 0.214 pF.
 
-On the macro extracted as one cell the loop bench reads -0.0023 count at tt (``signoff sim
-signoff/cuspa_channel.toml loop --corner tt``, commit 708ce3d), against -0.0031 count on the five cells extracted
-apart.
+On the macro extracted as one cell the loop bench reads -0.0023, -0.021 and +0.002 count at tt, ss_cold and
+ff_hot in run F, against -0.0031, -0.023 and +0.0016 count on the five cells extracted apart in the CI run of
+commit 59b5502. Every other channel row moved as little (README, Results).
 
 A wiring slip between two blocks is planted as a patch to the macro script
 (``tests/faults/macro_ibota_on_in_track.patch``). The OTA's bias riser lands one track low at the integrator's left
