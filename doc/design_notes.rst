@@ -1409,7 +1409,8 @@ the schematic estimated, and C_IN at tt moves from 0.206 pF to 0.214 pF.
 
 On the macro extracted as one cell the loop bench reads -0.0023, -0.021 and +0.002 count at tt, ss_cold and
 ff_hot in run F, against -0.0031, -0.023 and +0.0016 count on the five cells extracted apart in the CI run of
-commit 59b5502. Every other channel row moved as little (README, Results).
+commit 59b5502. The worst gain error moved from 0.34% to 0.33% at tt, from 0.44% to 0.40% at ff_hot and from
+1.39% to 1.24% over the five mismatch samples, and the offset at tt stayed at 19.8 pA.
 
 A wiring slip between two blocks is planted as a patch to the macro script
 (``tests/faults/macro_ibota_on_in_track.patch``). The OTA's bias riser lands one track low at the integrator's left
