@@ -1232,7 +1232,12 @@ after the sign of the dump current was corrected, give count plus residue within
 ideal at tt and -0.0085, -0.69 and -0.0085 at ss_cold, and the DAC current at each frame 0 within 0.001% of its
 value later in the frame (1.2503 uA and 9.993 uA at tt, 9.988 uA at ss_cold). The frames of the 8 uA range read a
 quarter to two thirds of a count low at every corner, in the loop bench too (-0.26, -0.66 and -0.19 count), which
-the packet's 0.1% error does not explain. It is within both function rows, and its cause is not found yet.
+the packet's 0.1% error does not explain. It is within both function rows, and its cause is not found yet. One
+lead is the readout's step calibration in that range. In run F the loop bench on the macro calibrates a packet
+step of 183 mV, 246 mV and 194 mV at tt, ss_cold and ff_hot in the 8 uA range (54.6, 40.6 and 51.6 pF), against a
+nominal 156 mV and the loop model's 66.5 pF, and 161 mV to 267 mV at the crossings. The 1 uA range calibrates 147,
+131 and 165 mV (8.5, 9.5 and 7.6 pF), which follows the capacitor corners, whereas at ss_cold, where the
+capacitors are high, the 8 uA range calibrates its smallest C_F.
 
 Crossings of the 8 uA range
 ---------------------------

@@ -20,5 +20,5 @@ write_sdc -no_timestamp [file join $::env(REPORTS_DIR) 6_corners.sdc]
 
 # pd rises and falls in every slot that gives a packet, which is half of them at mid-scale
 set_power_activity -input_ports [get_ports pd] -activity 1.0
-set_power_activity -input_ports [get_ports {frame_len[*] rst_n}] -activity 0.0
+set_power_activity -input_ports [get_ports {frame_len[*] range rst_n}] -activity 0.0
 report_power -scene typ -digits 6 > [file join $::env(REPORTS_DIR) 6_power_typ.rpt]
