@@ -145,27 +145,27 @@ Operating conditions
      - 0.9 V, characterised from a source of 10 kOhm
      - the same
    * - IREF
-     - 100 nA from a sink with at least 0.1 V of compliance (the pin sits near VDD - 1.3 V at ss and 0 C)
+     - 100 nA from a sink with at least 0.1 V of compliance (the pin sits 1.25 V below VDD at ss_cold, bias bench)
      - the same
 
 Electrical characteristics
 --------------------------
 
-Every figure in this datasheet comes from one run: ``.ci/run`` on a clean clone of commit 59b5502 on 2026-12-23.
-It ran ``signoff run`` on all six configurations (the channel and the five drawn cells), each ended in SIGNOFF
-PASS, and the run exited 0. Each figure names the bench that made it. The corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and capacitors low). The
-worst column is the worst corner, or the worst mismatch sample where the row has a mismatch run.
+Every figure in this datasheet comes from one run: ``.ci/run`` on a clean clone of commit 0a91865 on 2026-12-24.
+It ran ``signoff run`` on all seven configurations (the channel, the channel macro and the five drawn cells), each
+ended in SIGNOFF PASS, and the run exited 0. Each figure names the bench that made it. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and
+capacitors low). The worst column is the worst corner, or the worst mismatch sample where the row has a mismatch
+run.
 
 The source column says what was simulated. No figure below comes from a schematic.
 
-- "Extracted core" is the whole channel with all five cells (integrator, idac, bias, two instances of
-  delay_chain and phase_det) extracted from their own layouts with their wiring capacitance. Each cell is
-  extracted on its own, and the nets between the cells carry the estimated wire capacitances of the channel
-  netlist (5 fF to 40 fF).
-- "Extracted" followed by cell names is a block bench on those cells alone, extracted.
+- "Extracted macro" is the channel macro ``cuspa_channel`` (Channel macro, below) extracted from its layout as one
+  flat cell. It holds the integrator, idac, bias, two instances of delay_chain and phase_det, and the wiring
+  between them with its capacitance.
+- "Extracted" followed by cell names is a block bench on those cells alone, each extracted from its own layout.
 - "Model" is the loop model (Loop model, below) with its parameters from block runs on the extracted cells at the
-  same corner, temperature, range and mismatch sample.
+  same corner, temperature, range and mismatch sample, and with C_F and C_IN from the extracted macro.
 
 The limits are the specification's, except those marked (own), which the project sets for itself. In the 8 uA
 range the specification sets the function, phase margin and model agreement rows, and the project carries the
@@ -191,28 +191,28 @@ range the specification sets the function, phase margin and model agreement rows
      - design
    * - count plus residue minus ideal
      - 500 nA, one 200-slot frame from power-up
-     - -0.003 count
-     - -0.023 count (ss_cold)
+     - -0.002 count
+     - -0.021 count (ss_cold)
      - +-1 at tt, +-2
-     - loop, extracted core
+     - loop, extracted macro
    * - gain error
      - worst of 20, 60, 200, 500 and 900 nA, 200-slot frames read with the residue
-     - 0.34%
-     - 0.44% (ff_hot); 1.39% over 5 mismatch samples at tt
+     - 0.33%
+     - 0.40% (ff_hot); 1.24% over 5 mismatch samples at tt
      - 2%
-     - gain, extracted core
+     - gain, extracted macro
    * - zero-input offset current
      - 70 C, photocurrent and dark current zero, untrimmed
      - 19.8 pA
      - 22.5 pA (ff_hot)
      - +-100 pA (stretch +-30 pA)
-     - offset, extracted core
+     - offset, extracted macro
    * - net zero-input current over mismatch
      - 70 C, 5 mismatch samples at tt
-     - 15.6 pA to 21.8 pA
-     - 15.6 pA
+     - 18.0 pA to 21.1 pA
+     - 18.0 pA
      - above 0 (own)
-     - offset, extracted core
+     - offset, extracted macro
    * - dynamic range
      - 70 C, 104 free-running zero-input 10 ms frames
      - 86.7 dB
@@ -234,9 +234,9 @@ range the specification sets the function, phase margin and model agreement rows
    * - model against transistors
      - largest count difference, 30, 150, 400, 700 and 950 nA, 200-slot frames
      - 1 count
-     - 1 count (tt, ff_hot)
+     - 1 count at every corner
      - 1 count
-     - agree, model and extracted core
+     - agree, model and extracted macro
    * - change of charge per packet
      - 1.6 V to 2.0 V
      - 0.013%
@@ -290,13 +290,13 @@ range the specification sets the function, phase margin and model agreement rows
      - 2
      - 2 at every corner
      - 2 (own)
-     - loop, extracted core
+     - loop, extracted macro
    * - summing-node charge one slot after a run
      - 500 nA
      - 0.015 packet
-     - 0.017 packet (ff_hot)
+     - 0.018 packet (ff_hot)
      - 0.1 packet (own)
-     - loop, extracted core
+     - loop, extracted macro
    * - IDAC settling to 0.1%
      - from the start of a 10 us supply ramp
      - 172.9 us
@@ -308,7 +308,7 @@ range the specification sets the function, phase margin and model agreement rows
      - 13.3 uW
      -
      - 30 uW
-     - loop, extracted core
+     - loop, extracted macro
    * - controller power
      - typical Liberty, 1 MHz, pd toggling once a slot
      - 13.2 uW
@@ -320,7 +320,8 @@ The floor in picoamperes is the floor in counts times 125 pA. The crossover is :
 gain is :math:`20 \log_{10} A`, from the loop model's parameters :math:`\tau` and :math:`A` (333.5 ns and 22,269 at
 tt, 347.3 ns and 17,061 at ff_hot). The comparator also decided every race the right way and held PD through the
 rising edge at every corner. The IDAC settling at tt and ff_hot comes from the bias cell's own configuration
-(startup bench), and at ss_cold the channel's bias bench reads the same 168.3 us.
+(startup bench), and at ss_cold the channel's bias bench, which also holds the extracted idac, reads the same
+168.3 us.
 
 8 uA range
 ~~~~~~~~~~
@@ -345,13 +346,13 @@ Every input of the 1 uA range is scaled by 8.
    * - count plus residue minus ideal
      - 4 uA, one 200-slot frame from power-up
      - -0.26 count
-     - -0.68 count (ss_cold)
+     - -0.71 count (ss_cold)
      - +-1 at tt, +-2
-     - loop, extracted core
+     - loop, extracted macro
    * - gain error
      - worst of 160 nA, 480 nA, 1.6 uA, 4 uA and 7.2 uA, count plus residue against the nominal 10 pC packet
      - 0.086%
-     - 0.126% (ss_cold); 1.32% over 5 mismatch samples at tt
+     - 0.127% (ss_cold); 1.32% over 5 mismatch samples at tt
      - 2% (own)
      - model
    * - zero-input offset current
@@ -374,7 +375,7 @@ Every input of the 1 uA range is scaled by 8.
      - model
    * - INL
      - 1.6 nA to 8 uA, end-point line, 10 ms frames
-     - 0.031% FS
+     - 0.026% FS
      - 0.034% FS (ss_cold)
      - 0.2% FS (own)
      - model
@@ -383,7 +384,7 @@ Every input of the 1 uA range is scaled by 8.
      - 1 count
      - 1 count at every corner
      - 1 count
-     - agree, model and extracted core
+     - agree, model and extracted macro
    * - change of charge per packet
      - 1.6 V to 2.0 V
      - 0.093%
@@ -425,27 +426,27 @@ Every input of the 1 uA range is scaled by 8.
      - 2
      - 2 at every corner
      -
-     - loop, extracted core
+     - loop, extracted macro
    * - summing-node charge one slot after a run
      - 4 uA
      - 0.025 packet
-     - 0.062 packet (ss_cold)
+     - 0.061 packet (ss_cold)
      -
-     - loop, extracted core
+     - loop, extracted macro
    * - analog power
      - 1.8 V, 27 C, 1 MHz, converting 4 uA
-     - 49.5 uW
+     - 49.4 uW
      -
      - 60 uW (own)
-     - loop, extracted core
+     - loop, extracted macro
 
 The floor in picoamperes is the floor in counts times 1 nA, and the offset is the mean count of the floor's frames
 times 1 nA. The crossover and the OTA gain are derived as in the 1 uA range (293.1 ns and 16,580 at tt, 321.4 ns at
 ss_cold, 7,931 at ff_hot). The longest run and the summing-node charge are printed by the loop bench in this range,
 where no row judges them.
 
-The transistor frames of the 8 uA range read low at every corner (-0.26, -0.68 and -0.18 count in the loop bench),
-and the model's count plus residue lies 0.08 to 0.86 count above the transistors' at the five inputs of the
+The transistor frames of the 8 uA range read low at every corner (-0.26, -0.71 and -0.17 count in the loop bench),
+and the model's count plus residue lies 0.17 to 1.04 count above the transistors' at the five inputs of the
 agreement bench. The packet's error of at most 0.12% does not explain this, and its cause has not been found
 (Design notes, Range change). Both are within their rows.
 
@@ -453,9 +454,9 @@ Range-change bench
 ~~~~~~~~~~~~~~~~~~
 
 The range-change bench converts a 100-slot frame at 500 nA in the 1 uA range, raises ``range``, converts a frame at
-4 uA in the 8 uA range, and lowers ``range`` for a third frame at 500 nA. It runs the whole channel with the
-controller at tt and ss_cold. The bias bench changes RANGE_HI from the 1 uA to the 8 uA range with the bias cell
-alone, at ss_cold.
+4 uA in the 8 uA range, and lowers ``range`` for a third frame at 500 nA. It runs the extracted macro with the
+controller at tt and ss_cold. The bias bench changes RANGE_HI from the 1 uA to the 8 uA range with the bias and idac
+cells alone, at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -469,27 +470,27 @@ alone, at ss_cold.
    * - count plus residue minus ideal
      - 1 uA, 8 uA and 1 uA frames, each frame 0 after a change
      - -0.001, -0.28 and -0.001 count
-     - -0.007, -0.69 and -0.013 count
+     - -0.008, -0.69 and -0.008 count
      - +-2 (own)
-     - range_change, extracted core
+     - range_change, extracted macro
    * - DAC current at the start of frame 0
      - against its value later in that frame, worst of the three frames
-     - 0.0009%
      - 0.0010%
+     - 0.0012%
      - 0.1% (own)
-     - range_change, extracted core
+     - range_change, extracted macro
    * - DAC current in frame 0
      - 1 uA, 8 uA and 1 uA frames
-     - 1.25032, 9.99269 and 1.25033 uA
-     - 1.25034, 9.98768 and 1.25035 uA
+     - 1.25032, 9.99271 and 1.25033 uA
+     - 1.25035, 9.98770 and 1.25035 uA
      -
-     - range_change, extracted core
+     - range_change, extracted macro
    * - IDAC settling to 0.1% after RANGE_HI rises
      - 1 uA range to 8 uA range
      -
      - 159.7 us
      - within the 256 reset slots
-     - bias, extracted bias
+     - bias, extracted bias and idac
 
 At the end of the 256 slots after that change every gate line of the bias cell is within 0.012 of its 0.1% band
 (bias bench, ss_cold).
@@ -604,7 +605,7 @@ Power by block
 
 The supply currents of the bias cell, the idac and the OTA were read from the loop at rest in the model bench, and
 the comparator's from the comparator bench, all at tt (1.8 V, 27 C) in each range. Their sum is 13.3 uW in the
-1 uA range and 49.4 uW in the 8 uA range, against 13.3 uW and 49.5 uW for the whole channel in the loop bench
+1 uA range and 49.4 uW in the 8 uA range, against 13.3 uW and 49.4 uW for the extracted macro in the loop bench
 while converting 500 nA and 4 uA.
 
 .. list-table::
@@ -648,8 +649,8 @@ Area and layout
 ---------------
 
 The areas are the bounding boxes of the cells' GDS in the run, which the run's sign-off of each cell also reports.
-The device counts are those that Netgen matched, and the wiring capacitance is what Magic extracted. The
-controller's figures come from the final report of the flow bench.
+The device counts are those of the schematics, which Netgen matched, and the wiring capacitance is what Magic
+extracted. The controller's figures come from the final report of the flow bench.
 
 .. list-table::
    :header-rows: 1
@@ -691,6 +692,12 @@ controller's figures come from the final report of the flow bench.
      - 32
      - 67 fF
      - drawn in Magic, A half mirroring B half
+   * - cuspa_channel
+     - 470.00 x 545.00 um
+     - 256,150 um2
+     - 313
+     - 12,750 fF
+     - drawn in Magic from the cells above, their wiring and two supply rails (Channel macro, below)
    * - cuspa_ctrl
      - 128.69 x 128.69 um die
      - 16,560 um2 die holding 8,429 um2 of cells (929 instances, 211 of them tap cells and 138 flip-flops,
@@ -699,15 +706,118 @@ controller's figures come from the final report of the flow bench.
      -
      - sky130_fd_sc_hd, stock OpenROAD flow
 
-In the same run each drawn cell passed Magic's full DRC rules and the KLayout deck with no violation and matched
-its schematic in Netgen. Antenna rules were not run, and density rules were not run on these cells. The layouts are
-shown below (``make pictures``).
+In the same run each drawn cell and the macro passed Magic's full DRC rules and the KLayout deck with no violation
+and matched its schematic in Netgen. Antenna rules were not run, and density rules were not run on these cells. The
+layouts are shown below (``make pictures``).
 
 .. image:: integrator_layout.png
 .. image:: idac_layout.png
 .. image:: bias_layout.png
 .. image:: delay_chain_layout.png
 .. image:: phase_det_layout.png
+
+Channel macro
+-------------
+
+The analog channel is delivered as one drawn macro, ``cuspa_channel``, of 470.00 x 545.00 um (256,150 um2). It
+contains the cells above, with delay_chain placed twice, and the wiring between them. Two supply rails on metal5 run
+up the left edge, along the top and down the upper part of the right edge, with VSS inside VDD. The controller is a
+separate block from the flow, and the chip connects it to the macro's pins. Every pin lies on the macro's boundary:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - layer
+     - direction
+   * - VDD, VSS
+     - bottom, at the foot of each rail's left side
+     - met5
+     - supply
+   * - IN, VCM, VINT
+     - left
+     - met2
+     - analog
+   * - IREF
+     - left
+     - met3
+     - analog
+   * - RANGE_HI
+     - left
+     - met4
+     - input, from the controller
+   * - DAC_EN, INT_RST
+     - right
+     - met3, met2
+     - input, from the controller
+   * - CLK
+     - right
+     - met3
+     - input
+   * - VREF
+     - right
+     - met2
+     - analog
+   * - VDUMP
+     - right
+     - met3
+     - analog
+   * - PD
+     - right
+     - met3
+     - output, to the controller
+
+In the run's extraction of the macro no capacitor joins IN, VINT or VREF to CLK, DAC_EN, PD or either chain output,
+and the chip's wiring to the pins should keep the same separation. VREF enters on the right edge 18 um below CLK, so
+its wire must be kept clear of CLK and PD there.
+
+The extracted macro holds 331 MOS devices (one for each finger), 58 MIM capacitors and 4 resistors, the same count
+of every device model as its six leaf instances in their own extractions of the run. Its wiring capacitance of
+12,750 fF is 347 fF more than theirs together, and 116 fF of the difference lies on the nets that join two leaves
+(34 fF on RANGE_HI and 32 fF on IN). ``make macro-contents`` makes the same comparison on a local build.
+
+The macro's own configuration (``signoff/cuspa_channel.toml``) gave these results in the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC
+     - no violation of Magic's full rules or of the KLayout deck
+   * - LVS, the flattened macro against ``spice/cuspa_channel.spice`` over the leaves' schematics
+     - 313 devices and 13 ports match
+   * - LEF
+     - 13 pins, 470 by 545 um, no metal outside a pin or an obstruction
+   * - function row, loop bench on the extracted macro, 500 nA, one 200-slot frame from power-up
+     - -0.002 count at tt, -0.021 at ss_cold and +0.002 at ff_hot (limit +-2 counts)
+   * - planted fault, the OTA's bias riser landed on the IN track
+     - caught by LVS
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+     - made by
+   * - layout
+     - ``build/layout/cuspa_channel.gds``, with the leaf cells
+     - ``make layout``
+   * - abstract
+     - ``build/layout/cuspa_channel.lef``, pins and obstructions
+     - ``make layout``
+   * - pins for a chip netlist
+     - ``rtl/cuspa_channel.v``
+     - committed
+   * - netlist
+     - ``spice/cuspa_channel.spice`` over the leaves' netlists in ``build/netlist``
+     - ``make netlists``
+   * - controller layout
+     - ``build/flow/results/sky130hd/cuspa_ctrl/base/6_final.gds``
+     - ``make flow``
+
+.. image:: cuspa_channel_layout.png
 
 Photodiode and reference pins
 -----------------------------
@@ -725,8 +835,8 @@ VCM sets the summing node and must be quiet within the loop's bandwidth, because
 directly. VDUMP must be held at VCM and be able to sink the DAC's current (1.25 uA or 10 uA), so that the DAC's
 inner node does not move when the current is steered. VREF sets the level that VINT is balanced about. It sits 0.3 V
 above VCM, which keeps VINT inside the OTA's swing of 0.55 V to 1.25 V. IREF sets the packet in both ranges, so its
-accuracy is the converter's gain accuracy. The pin is the gate and drain of the reference diode, must be fed by a
-current sink with at least 0.1 V of compliance, and sits near VDD - 1.3 V at ss and 0 C.
+accuracy is the converter's gain accuracy. The pin is the gate and drain of the reference diode and must be fed by a
+current sink with the compliance given under Operating conditions.
 
 Loop model
 ----------
@@ -774,8 +884,9 @@ devices are silent in transient and it has no periodic noise analysis, so both c
 point and are estimates. The current densities are read at 100 Hz, the frame rate, so that the flicker noise of the
 mirrors is counted at its level there.
 
-The parameters come from four block runs at the same corner, temperature, range and mismatch sample, on the
-extracted cells. In the 8 uA range the block runs hold RANGE_HI high and scale their photocurrent by 8.
+The parameters come from four block runs at the same corner, temperature, range and mismatch sample. The
+capacitance run is made on the extracted macro and the other three on the extracted cells. In the 8 uA range the
+block runs hold RANGE_HI high and scale their photocurrent by 8.
 
 .. list-table::
    :header-rows: 1
@@ -789,15 +900,15 @@ extracted cells. In the 8 uA range the block runs hold RANGE_HI high and scale t
      - the loop at rest with the photodiode, VINT held near VREF by a slow servo: the servo current, IN - VCM, two
        operating points either side of VREF, the loop gain's crossover, and ``.noise`` into IN and at VINT
    * - :math:`C_F`, :math:`C_{IN}`
-     - the capacitors between IN and VINT in the extracted netlist, and an AC current into the channel's summing
-       node with the bank out; in the 8 uA range C_F adds the bank's capacitors to VINT and C_IN the bank's and
-       the T-switch's wiring to every other net, both from the extracted netlist
+     - the capacitors between IN and VINT in the extracted macro, and an AC current into the macro's summing node
+       with the bank out; in the 8 uA range C_F adds the bank's capacitors to VINT and C_IN the bank's and the
+       T-switch's wiring to every other net, both from the extracted macro
    * - :math:`V_{OFF}`, :math:`t_R`
      - the comparator bench: the offset search, and the decision time at VINT = VREF +- 10 mV
 
 :math:`C_{PD}` = 20 pF and :math:`R_{SH}` = 1 GOhm are the photodiode's. A missing, repeated, truncated or
 non-numeric figure of any block run stops the model bench. At tt the block runs give C_F = 8.505 pF and
-C_IN = 0.206 pF in the 1 uA range, and C_F = 66.53 pF and C_IN = 0.728 pF in the 8 uA range.
+C_IN = 0.214 pF in the 1 uA range, and C_F = 66.53 pF and C_IN = 0.738 pF in the 8 uA range.
 
 The dynamic range is full scale (8,000 counts) over the rms count of free-running zero-input frames of 10 ms with
 the mean taken off. They come from 8 chains, each starting at its own point below the threshold and its first
@@ -812,7 +923,7 @@ Curves
 ------
 
 The curves are drawn by ``tools/datasheet_plots.py`` (``make curves``) from the model bench's runs of the run named
-under Electrical characteristics (commit 59b5502), each range beside the other.
+under Electrical characteristics (commit 0a91865), each range beside the other.
 
 .. image:: transfer.png
 .. image:: transfer_high.png
