@@ -1402,7 +1402,8 @@ Sensitive nets are kept apart from the switching ones by where each enters its c
 * The IN trunk runs under the integrator from the pedestal riser to the integrator's right end and takes the idac
   output from above. DAC_EN leaves the idac downward and runs along the top of the bias cell to the right edge, 43 um
   below the trunk.
-* The supplies are two rings on metal5, VSS inside VDD so that they never cross. The integrator and the bias cell
+* The supplies are two open rings on metal5 along the left, top and upper right sides, VSS inside VDD so that
+  they never cross. The integrator and the bias cell
   are fed from the left side, the idac and the comparator from the right side, so the comparator's switching
   current does not flow in the integrator's rails.
 

@@ -177,7 +177,7 @@ make convert IPH=500n    # converts IPH on the transistor channel at tt
 
 `make convert` runs the loop bench through `signoff sim`: the channel from a supply ramp, 256 reset slots and one
 200-slot frame, which is 80 counts at 500 nA. It prints nothing until the run ends, after about 8 to 10 minutes of
-one core (about 500 s of CPU at a supply figure of 26 s), and then prints the frame's count with the reading (count
+one core (277 s of ngspice CPU for the loop deck at tt in run F, machine figure 22.7 s), and then prints the frame's count with the reading (count
 plus residue) and its error. The count alone reads about 78 there, because frame 0 starts with VINT at VCM.
 
 ```
