@@ -310,8 +310,8 @@ range the specification sets the function, phase margin and model agreement rows
      - 30 uW
      - loop, extracted macro
    * - controller power
-     - typical Liberty, 1 MHz, pd toggling once a slot
-     - 13.2 uW
+     - typical Liberty, 1 MHz, pd toggling once a slot, frame_len, range and rst_n static (run of commit 685d1db)
+     - 12.4 uW
      -
      -
      - flow, routed controller
@@ -636,11 +636,11 @@ while converting 500 nA and 4 uA.
      - 2.10 uW
      - 1.17 uA
      - 2.10 uW
-   * - controller (typical Liberty, routed)
+   * - controller (typical Liberty, routed, run of commit 685d1db)
      -
-     - 13.2 uW
+     - 12.4 uW
      -
-     - 13.2 uW
+     - 12.4 uW
 
 The powers are the currents times 1.8 V. The comparator bench does not depend on the range, and the model bench
 read the same current in both ranges. The controller's power is one figure of the flow for both ranges.

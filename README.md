@@ -46,7 +46,10 @@ The figures below come from `.ci/run` on a clean clone of commit 0a91865 on 2026
 as one macro, `cuspa_channel`, and in run F the channel benches (loop, gain, offset and range change, and the
 channel frames of the agreement bench) ran on the macro extracted as one cell, the wiring between its leaf cells
 included ("extracted macro"). The block benches (stability, supply, bias, comparator and the loop model's block
-runs) ran on each leaf cell extracted apart ("extracted cells"). The Design review keeps the earlier runs.
+runs) ran on each leaf cell extracted apart ("extracted cells"). A clean-clone run of commit 685d1db (run G), whose
+only change to the checks is the controller's power report with `range` held static (12.4 uW against 13.2 uW), also
+ended all seven configurations in SIGNOFF PASS, and the rows compared with the table below (function, power, gain,
+offset, comparator timing and range change) read the same. The Design review keeps the earlier runs.
 
 | figure | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
@@ -110,10 +113,11 @@ The pictures `doc/cuspa_channel_layout.png`, `doc/integrator_layout.png`, `doc/i
 
 | measured | value | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, the controller's power report with `range` static | exit 0 in 39 min 5 s of wall time and 13,586 s of user CPU; machine figure 22.8 s before it | run G, commit 685d1db, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, the channel drawn as one macro | exit 0 in 41 min 32 s of wall time and 14,544 s of user CPU; machine figure 22.7 s before it | run F, commit 0a91865, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, all five cells drawn, shared device procedure | exit 0 in 41 min 49 s of wall time and 14,580 s of user CPU; machine figure 22.5 s before it | commit 59b5502, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, all five cells drawn | exit 0 in 39 min 16 s of wall time and 13,568 s of user CPU; machine figure 21.8 s before it | run E, commit de2bc58, 8 cores |
-| the same CPU on 2 cores | about 121 min (run F), against the plan's 100 min | user CPU halved |
+| the same CPU on 2 cores | about 121 min (run F) and 113 min (run G), against the plan's 100 min | user CPU halved |
 
 The machine figure is the user CPU of a fixed ring of kit inverters (`make machine-figure`). The Design review keeps
 the run table.
