@@ -12,23 +12,23 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cuspa import netlist  # noqa: E402
+from cuspa.residue import ReadoutError  # noqa: E402
+
 LEAVES = {"integrator": 1, "idac": 1, "bias": 1, "delay_chain": 2, "phase_det": 1}
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
 
 
-def lines(path):
-    joined = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return joined
-
-
-def contents(path):
+def contents(path, cell):
+    """Ports, devices of each kit model, and capacitance on each net of one extracted subcircuit."""
+    try:
+        ports, body = netlist.cell_lines(path.read_text(), cell)
+    except ReadoutError as error:
+        sys.exit(f"{path}: {error}")
     devices, capacitance = collections.Counter(), collections.Counter()
-    for line in lines(path):
+    for line in body:
         words = line.split()
         if words[0][0] in "Xx":
             models = [word for word in words if word.startswith("sky130_fd_pr__")]
@@ -40,28 +40,20 @@ def contents(path):
                 sys.exit(f"{path}: unread capacitor {line}")
             for net in words[1:3]:
                 capacitance[net.lower()] += float(value.group(1)) * UNITS[value.group(2).lower()]
-    return devices, capacitance
+    return ports, devices, capacitance
 
 
-def ports(path, cell):
-    for line in lines(path):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() == cell:
-            return [word.lower() for word in words[2:]]
-    sys.exit(f"{path} has no subcircuit {cell}")
-
-
-def joining_nets(folder):
+def joining_nets(leaves):
     """Nets of the macro's schematic that reach more than one leaf instance, with the capacitance that the leaves'
     own extractions put on them."""
     reach, inside = collections.Counter(), collections.Counter()
-    for line in lines(ROOT / "spice/cuspa_channel.spice"):
+    _, body = netlist.cell_lines((ROOT / "spice/cuspa_channel.spice").read_text(), "cuspa_channel")
+    for line in body:
         words = line.split()
         if words[0][0] not in "Xx":
             continue
-        cell, nets = words[-1].lower(), [word.lower() for word in words[1:-1]]
-        _, capacitance = contents(folder / f"{cell}.spice")
-        for port, net in zip(ports(folder / f"{cell}.spice", cell), nets):
+        ports, _, capacitance = leaves[words[-1].lower()]
+        for port, net in zip(ports, (word.lower() for word in words[1:-1])):
             reach[net] += 1
             inside[net] += capacitance[port]
     return {net: inside[net] for net, count in reach.items() if count > 1 and net not in ("vdd", "vss")}
@@ -72,11 +64,11 @@ def main():
     missing = [name for name in ["cuspa_channel", *LEAVES] if not (folder / f"{name}.spice").is_file()]
     if missing:
         sys.exit(f"no extracted netlist of {', '.join(missing)} in {folder}: run signoff extract first")
-    macro, wiring = contents(folder / "cuspa_channel.spice")
+    _, macro, wiring = contents(folder / "cuspa_channel.spice", "cuspa_channel")
+    extracted = {name: contents(folder / f"{name}.spice", name) for name in LEAVES}
     leaves = collections.Counter()
     for name, copies in LEAVES.items():
-        devices, _ = contents(folder / f"{name}.spice")
-        for model, count in devices.items():
+        for model, count in extracted[name][1].items():
             leaves[model] += copies * count
     failed = False
     print("| model | macro | leaves |")
@@ -86,7 +78,7 @@ def main():
         failed |= macro[model] != leaves[model]
     print("\n| net | macro | leaves | wiring |")
     print("|---|---|---|---|")
-    for net, inside in sorted(joining_nets(folder).items()):
+    for net, inside in sorted(joining_nets(extracted).items()):
         print(f"| {net} | {wiring[net] * 1e15:.2f} fF | {inside * 1e15:.2f} fF | {(wiring[net] - inside) * 1e15:.2f} fF |")
         failed |= wiring[net] <= inside
     return 1 if failed else 0
