@@ -29,13 +29,12 @@ class BenchError(Exception):
     pass
 
 
-def layout(cells):
-    """Where the integrator sits in the cells netlist: (cell, instance path, prefix of its inner nets).
+def layout(text):
+    """Where the integrator sits in the cells netlist's text: (cell, instance path, prefix of its inner nets).
 
     The channel drawn as one macro is extracted flat, so the integrator's inner nets are nets of the macro itself,
     named xintegrator_NET.
     """
-    text = Path(cells).read_text()
     if netlist.defines(text, "cuspa_channel"):
         _, body = netlist.cell_lines(text, "cuspa_channel")
         if not any(line.split()[-1].lower() == "integrator" for line in body):
@@ -47,9 +46,10 @@ def deck(name, header, cells, params=None, replace=None):
     """A bench deck with the sign-off header and cells, absolute includes and the run's own controller."""
     title, *body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     text = "\n".join(body)
-    if netlist.defines(Path(cells).read_text(), "cuspa_channel"):
+    cells_text = Path(cells).read_text()
+    if netlist.defines(cells_text, "cuspa_channel"):
         text = re.sub(r"^\.include spice/cuspa_channel\.spice\n", "", text, flags=re.M)
-    if layout(cells)[2]:
+    if layout(cells_text)[2]:
         text = text.replace("xchannel.xintegrator.", "xchannel.xintegrator_")
     text = re.sub(r"^\.include benches/lib/controller\.spice$", ".include controller.spice", text, flags=re.M)
     text = re.sub(r"^\.include (benches|spice)/", lambda match: f".include {ROOT}/{match.group(1)}/", text, flags=re.M)
@@ -105,7 +105,7 @@ def input_cap_log(folder, header, cells, range_hi=0):
     C_IN that it prints adds their capacitors to every other net, read from the extracted netlist.
     """
     text = Path(cells).read_text()
-    cell, path, inner = layout(cells)
+    cell, path, inner = layout(text)
     feedback = netlist.capacitors_between(text, cell, "in", "vint", path)
     ranged, loading = list(feedback), ["0"]
     if range_hi:

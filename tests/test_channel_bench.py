@@ -42,14 +42,14 @@ def test_deck_on_the_flat_macro_reads_the_flattened_nets(cells):
     text = bench.deck("gain", "/h", cells(FLAT + LEAVES))
     assert f".include {ROOT}/spice/cuspa_channel.spice" not in text.splitlines()
     assert "xchannel.xintegrator_compr" in text and "xchannel.xintegrator.compr" not in text
-    assert bench.layout(cells(FLAT + LEAVES)) == ("cuspa_channel", "xchannel", "xintegrator_")
+    assert bench.layout(FLAT + LEAVES) == ("cuspa_channel", "xchannel", "xintegrator_")
 
 
 def test_deck_on_a_hierarchical_channel_keeps_the_instance_paths(cells):
     text = bench.deck("gain", "/h", cells(HIERARCHICAL))
     assert f".include {ROOT}/spice/cuspa_channel.spice" not in text.splitlines()
     assert "xchannel.xintegrator.compr" in text
-    assert bench.layout(cells(HIERARCHICAL)) == ("integrator", "xchannel.xintegrator", "")
+    assert bench.layout(HIERARCHICAL) == ("integrator", "xchannel.xintegrator", "")
 
 
 def test_deck_without_the_parameter_fails(cells):
