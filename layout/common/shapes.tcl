@@ -12,12 +12,12 @@ proc rect {layer x1 y1 x2 y2} {
 # wires of a given width, reaching half the width past both ends
 proc vwire {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    vbar $layer $x [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}] $width
 }
 
 proc hwire {layer y x1 x2 width} {
     set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+    hbar $layer $y [expr {min($x1, $x2) - $half}] [expr {max($x1, $x2) + $half}] $width
 }
 
 # square of a given size centred at (x, y), such as a via of a set size
