@@ -1418,6 +1418,13 @@ ff_hot in run F, against -0.0031, -0.023 and +0.0016 count on the five cells ext
 commit 59b5502. The worst gain error moved from 0.34% to 0.33% at tt, from 0.44% to 0.40% at ff_hot and from
 1.39% to 1.24% over the five mismatch samples, and the offset at tt stayed at 19.8 pA.
 
+Two faults of the first cut were found by the macro's own checks. Magic's DRC reported a metal2 spacing error
+where the via stack from the bias cell's IDAC trunk landed on the idac's IDAC pin, beside the pin's own notches; the
+stack now sits 1.4 um below the pin and a short metal2 bar joins them. LVS then left arrival_a and arrival_b
+unmatched: the wire from each chain's output was drawn at the height of the output pin's label box, where the pin
+is only a vertical stub, and missed the track at 13 um in the chain. The arrival wires now leave at the track's
+height and turn down to the detector's inputs on metal3.
+
 A wiring slip between two blocks is planted as a patch to the macro script
 (``tests/faults/macro_ibota_on_in_track.patch``). The OTA's bias riser lands one track low at the integrator's left
 end, on the IN stub that runs past it to the pin. The drawn layout then passes Magic's DRC, and LVS reports IN
