@@ -113,6 +113,7 @@ The pictures `doc/cuspa_channel_layout.png`, `doc/integrator_layout.png`, `doc/i
 
 | measured | value | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, the tree as submitted for the macro | exit 0 in 39 min 54 s of wall time and 13,745 s of user CPU; machine figure 24.7 s before it | run I, commit e046471, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, the controller's power report with `range` static | exit 0 in 39 min 5 s of wall time and 13,586 s of user CPU; machine figure 22.8 s before it | run G, commit 685d1db, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, the channel drawn as one macro | exit 0 in 41 min 32 s of wall time and 14,544 s of user CPU; machine figure 22.7 s before it | run F, commit 0a91865, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, all five cells drawn, shared device procedure | exit 0 in 41 min 49 s of wall time and 14,580 s of user CPU; machine figure 22.5 s before it | commit 59b5502, 8 cores |
