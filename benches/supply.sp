@@ -59,9 +59,8 @@ let charge_2p0_pc = tran3.charge_single * 1e12
 let transition_1p6_fc = (2 * tran1.charge_single - tran1.charge_double) / 2 * 1e15
 let transition_1p8_fc = (2 * tran2.charge_single - tran2.charge_double) / 2 * 1e15
 let transition_2p0_fc = (2 * tran3.charge_single - tran3.charge_double) / 2 * 1e15
-let change_low = abs(charge_1p6_pc / charge_1p8_pc - 1)
-let change_high = abs(charge_2p0_pc / charge_1p8_pc - 1)
-let charge_change_pct = 100 * max(change_low, change_high)
+* The specification's row: the change of the packet from 1.6 V to 2.0 V, as the idac's packet bench takes it
+let charge_change_pct = 100 * abs(charge_2p0_pc / charge_1p6_pc - 1)
 print charge_1p6_pc charge_1p8_pc charge_2p0_pc transition_1p6_fc transition_1p8_fc transition_2p0_fc charge_change_pct
 .endc
 .end

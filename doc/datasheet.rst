@@ -146,6 +146,8 @@ Operating conditions
      - the same
    * - IREF
      - 100 nA from a sink with at least 0.1 V of compliance (the pin sits 1.25 V below VDD at ss_cold, bias bench)
+       and an output resistance far above 1.3 GOhm, because the pin follows VDD (Photodiode and reference pins);
+       every figure here was taken with an ideal sink
      - the same
 
 Electrical characteristics
@@ -835,8 +837,12 @@ VCM sets the summing node and must be quiet within the loop's bandwidth, because
 directly. VDUMP must be held at VCM and be able to sink the DAC's current (1.25 uA or 10 uA), so that the DAC's
 inner node does not move when the current is steered. VREF sets the level that VINT is balanced about. It sits 0.3 V
 above VCM, which keeps VINT inside the OTA's swing of 0.55 V to 1.25 V. IREF sets the packet in both ranges, so its
-accuracy is the converter's gain accuracy. The pin is the gate and drain of the reference diode and must be fed by a
-current sink with the compliance given under Operating conditions.
+accuracy is the converter's gain accuracy. The pin is the gate and drain of the reference diode, so it sits a fixed
+gate-source voltage below VDD and moves with the supply, by 0.4 V from 1.6 V to 2.0 V. A sink with an output
+resistance R adds 0.4 V / R to its 100 nA over that range, and the packet follows IREF. The specification's 0.3%
+change of charge per packet from 1.6 V to 2.0 V therefore needs R far above 1.3 GOhm (0.4 V over 0.3% of 100 nA),
+for example a cascoded sink. A sink of 1 GOhm adds 0.4 nA, 0.4% of the reference, and fails that row. Every figure in this
+datasheet was taken with an ideal 100 nA sink whose compliance ends softly near VSS.
 
 Loop model
 ----------

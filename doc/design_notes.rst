@@ -409,7 +409,9 @@ Run with the extracted bias and idac at the crossings below, the supply bench re
 70 C) and 0.90% (ff, 1.6 V, 70 C) against 0.02% on the schematics, with transition charges of several
 femtocoulombs that changed sign from one supply to the next. Between packets the meter current swung by 3 uA each
 way: trapezoidal integration rang on the idac's OUT node, about 1 fF of wiring behind the zero-volt meter. The
-supply bench now runs with gear, which reads 0.006% at both crossings and takes less CPU than before.
+supply bench now runs with gear, which reads 0.006% at both crossings and takes less CPU than before. These
+figures, and those of the crossings below, are the larger change from the packet's 1.8 V value, as the bench took
+it then; it now takes the change from 1.6 V to 2.0 V, which is about twice that where the packet moves steadily.
 
 Bias and idac crossings
 -----------------------
@@ -1142,7 +1144,8 @@ The packet bench feeds the idac with 10 uA in the 8 uA range, with 1/19 of the 1
 +---------------------------------------------+-------------------+-------------------+-------------------+
 
 The supply bench reads 0.012%, 0.007% and 0.020% in the 1 uA range and 0.064%, 0.090% and 0.047% in the 8 uA
-range (extracted bias and idac, commit bc9ceb9). Its transitions in the 8 uA range (4 to 9.6 fC) are not the
+range (extracted bias and idac, commit bc9ceb9), as the larger change from the packet's 1.8 V value, which the
+bench then took. Its transitions in the 8 uA range (4 to 9.6 fC) are not the
 idac's: the integrator in that deck still has only its 8 pF, so a 10 pC packet throws VINT by 1.25 V. The figures
 of that range hold only once the integrator with its 56 pF bank is in the deck.
 

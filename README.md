@@ -145,7 +145,7 @@ GDS, LEF and the flow's results are built, never committed.
 | VCM | input | 0.6 V, virtual ground and photodiode anode |
 | VDUMP | input | 0.6 V, sinks the DAC current when it is steered away |
 | VREF | input | 0.9 V, comparator reference |
-| IREF | input | 100 nA drawn from the pin |
+| IREF | input | 100 nA drawn from the pin by a sink of output resistance far above 1.3 GOhm, because the pin follows VDD (a sink of 1 GOhm fails the packet's supply row); every figure here was taken with an ideal sink |
 | CLK | input | 1 MHz, 50% duty |
 | IN | analog | summing node, photodiode cathode |
 | rst_n | input | active low; release it synchronously to CLK, by the falling edge of a slot |
