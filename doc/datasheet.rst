@@ -148,17 +148,18 @@ Operating conditions
      - 100 nA from a sink with at least 0.1 V of compliance (the pin sits 1.25 V below VDD at ss_cold, bias bench)
        and an output resistance far above 1.3 GOhm, because the pin follows VDD (Photodiode and reference pins);
        every figure here was taken with an ideal sink
-     - the same
+     - the same, with an output resistance above 3.8 GOhm
 
 Electrical characteristics
 --------------------------
 
-Every figure in this datasheet comes from one run: ``.ci/run`` on a clean clone of commit 0a91865 on 2026-12-24.
-It ran ``signoff run`` on all seven configurations (the channel, the channel macro and the five drawn cells), each
-ended in SIGNOFF PASS, and the run exited 0. Each figure names the bench that made it. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 2.0 V, 70 C, resistors and
-capacitors low). The worst column is the worst corner, or the worst mismatch sample where the row has a mismatch
-run.
+The figures in this datasheet come from one run: ``.ci/run`` on a clean clone of commit 0a91865 on 2026-12-24. It
+ran ``signoff run`` on all seven configurations (the channel, the channel macro and the five drawn cells), each
+ended in SIGNOFF PASS, and the run exited 0. The change of charge per packet, and the controller's power where its
+row says so, come from later clean-clone runs that also ended all seven in SIGNOFF PASS. Each figure names the bench
+that made it. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot
+(ff, 2.0 V, 70 C, resistors and capacitors low). The worst column is the worst corner, or the worst mismatch sample
+where the row has a mismatch run.
 
 The source column says what was simulated. No figure below comes from a schematic.
 
@@ -240,9 +241,9 @@ range the specification sets the function, phase margin and model agreement rows
      - 1 count
      - agree, model and extracted macro
    * - change of charge per packet
-     - 1.6 V to 2.0 V
-     - 0.013%
-     - 0.021% (ff_hot)
+     - 1.6 V to 2.0 V (run of commit b6415cb)
+     - 0.023%
+     - 0.034% (ff_hot)
      - 0.3%
      - supply, extracted bias, idac and integrator
    * - charge per packet
@@ -388,9 +389,9 @@ Every input of the 1 uA range is scaled by 8.
      - 1 count
      - agree, model and extracted macro
    * - change of charge per packet
-     - 1.6 V to 2.0 V
-     - 0.093%
-     - 0.106% (ss_cold)
+     - 1.6 V to 2.0 V (run of commit b6415cb)
+     - 0.168%
+     - 0.194% (ss_cold)
      - 0.3% (own)
      - supply, extracted bias, idac and integrator
    * - charge per packet
@@ -841,8 +842,10 @@ accuracy is the converter's gain accuracy. The pin is the gate and drain of the 
 gate-source voltage below VDD and moves with the supply, by 0.4 V from 1.6 V to 2.0 V. A sink with an output
 resistance R adds 0.4 V / R to its 100 nA over that range, and the packet follows IREF. The specification's 0.3%
 change of charge per packet from 1.6 V to 2.0 V therefore needs R far above 1.3 GOhm (0.4 V over 0.3% of 100 nA),
-for example a cascoded sink. A sink of 1 GOhm adds 0.4 nA, 0.4% of the reference, and fails that row. Every figure in this
-datasheet was taken with an ideal 100 nA sink whose compliance ends softly near VSS.
+for example a cascoded sink. A sink of 1 GOhm adds 0.4 nA, 0.4% of the reference, and fails that row. In the 8 uA
+range the packet itself rises by up to 0.194% over the supply range (ss_cold, supply bench, run of commit b6415cb),
+and the sink's share adds to it, so the sink must stay above 3.8 GOhm there (0.4 V over the 0.106% of 100 nA that is
+left). Every figure in this datasheet was taken with an ideal 100 nA sink whose compliance ends softly near VSS.
 
 Loop model
 ----------

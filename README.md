@@ -49,7 +49,10 @@ included ("extracted macro"). The block benches (stability, supply, bias, compar
 runs) ran on each leaf cell extracted apart ("extracted cells"). A clean-clone run of commit 685d1db (run G), whose
 only change to the checks is the controller's power report with `range` held static (12.4 uW against 13.2 uW), also
 ended all seven configurations in SIGNOFF PASS, and the rows compared with the table below (function, power, gain,
-offset, comparator timing and range change) read the same. The Design review keeps the earlier runs.
+offset, comparator timing and range change) read the same. The change of charge per packet comes from the
+clean-clone run of commit b6415cb (run J), whose supply bench takes the change from 1.6 V to 2.0 V as the
+specification's row words it. Run J also ended all seven configurations in SIGNOFF PASS, and the worst-corner
+figure of every other row reads as below. The Design review keeps the earlier runs.
 
 | figure | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
@@ -58,7 +61,7 @@ offset, comparator timing and range change) read the same. The Design review kee
 | gain error, worst of 20, 60, 200, 500 and 900 nA | 0.33% | 0.29% | 0.40% | 2% | extracted macro |
 | gain error over 5 mismatch samples at tt, worst | 1.24% | | | 2% | extracted macro |
 | offset at 70 C, zero input | 19.8 pA | 17.5 pA | 22.5 pA | +-100 pA (stretch +-30 pA) | extracted macro |
-| change of charge per packet from 1.6 V to 2.0 V | 0.013% | 0.004% | 0.021% | 0.3% | extracted cells |
+| change of charge per packet from 1.6 V to 2.0 V (run J) | 0.023% | 0.0065% | 0.034% | 0.3% | extracted cells |
 | integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 71.3 deg | 73.1 deg | 69.4 deg | 55 deg | extracted cells |
 | dynamic range at 70 C | 86.7 dB | 87.1 dB | 86.3 dB | 78 dB (stretch 84 dB) | model |
 | INL from 200 pA to 1 uA, end-point line | 0.025% FS | 0.024% FS | 0.019% FS | 0.2% FS | model |
@@ -81,7 +84,7 @@ The 8 uA range (`range_hi = 1`), with every input scaled by 8:
 | function: count plus residue minus ideal, 4 uA, from power-up | -0.26 count | -0.71 count | -0.17 count | +-1 at tt, +-2 at every corner | extracted macro |
 | analog power, converting 4 uA (own row) | 49.4 uW | | | 60 uW at tt | extracted macro |
 | integrator phase margin, worst of VINT 0.55, 0.9, 1.25 V and reset | 79.6 deg | 80.8 deg | 76.4 deg | 55 deg | extracted cells |
-| change of charge per packet from 1.6 V to 2.0 V (own row) | 0.093% | 0.106% | 0.079% | 0.3% | extracted cells |
+| change of charge per packet from 1.6 V to 2.0 V (own row, run J) | 0.168% | 0.194% | 0.148% | 0.3% | extracted cells |
 | gain error, worst of 160 nA to 7.2 uA (own row) | 0.09% | 0.13% | 0.05% | 2% | model |
 | gain error over 5 mismatch samples at tt (own row) | 1.32% | | | 2% | model |
 | offset at 70 C (own row) | 30 pA | 25 pA | 35 pA | +-100 pA | model |
@@ -113,12 +116,13 @@ The pictures `doc/cuspa_channel_layout.png`, `doc/integrator_layout.png`, `doc/i
 
 | measured | value | run |
 |---|---|---|
+| `.ci/run` on a clean clone, empty HOME, the supply bench taking the change from 1.6 V to 2.0 V | exit 0 in 45 min 2 s of wall time and 16,195 s of user CPU; machine figure 19.8 s before it and 21.9 s after | run J, commit b6415cb, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, the tree as submitted for the macro | exit 0 in 39 min 54 s of wall time and 13,745 s of user CPU; machine figure 24.7 s before it | run I, commit e046471, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, the controller's power report with `range` static | exit 0 in 39 min 5 s of wall time and 13,586 s of user CPU; machine figure 22.8 s before it | run G, commit 685d1db, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, the channel drawn as one macro | exit 0 in 41 min 32 s of wall time and 14,544 s of user CPU; machine figure 22.7 s before it | run F, commit 0a91865, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, all five cells drawn, shared device procedure | exit 0 in 41 min 49 s of wall time and 14,580 s of user CPU; machine figure 22.5 s before it | commit 59b5502, 8 cores |
 | `.ci/run` on a clean clone, empty HOME, all five cells drawn | exit 0 in 39 min 16 s of wall time and 13,568 s of user CPU; machine figure 21.8 s before it | run E, commit de2bc58, 8 cores |
-| the same CPU on 2 cores | about 121 min (run F) and 113 min (run G), against the plan's 100 min | user CPU halved |
+| the same CPU on 2 cores | about 121 min (run F), 113 min (run G) and 135 min (run J), against the plan's 100 min | user CPU halved |
 
 The machine figure is the user CPU of a fixed ring of kit inverters (`make machine-figure`). The Design review keeps
 the run table.
