@@ -1143,11 +1143,11 @@ The packet bench feeds the idac with 10 uA in the 8 uA range, with 1/19 of the 1
 | the same, 8 uA range                        | -0.084, -0.035 fC | -0.145, -0.004 fC | -0.135, -0.083 fC |
 +---------------------------------------------+-------------------+-------------------+-------------------+
 
-The supply bench reads 0.012%, 0.007% and 0.020% in the 1 uA range and 0.064%, 0.090% and 0.047% in the 8 uA
-range (extracted bias and idac, commit bc9ceb9), as the larger change from the packet's 1.8 V value, which the
-bench then took. Its transitions in the 8 uA range (4 to 9.6 fC) are not the
-idac's: the integrator in that deck still has only its 8 pF, so a 10 pC packet throws VINT by 1.25 V. The figures
-of that range hold only once the integrator with its 56 pF bank is in the deck.
+The supply bench reads 0.012%, 0.007% and 0.020% in the 1 uA range and 0.064%, 0.090% and 0.047% in the 8 uA range
+(extracted bias and idac, commit bc9ceb9), as the larger change from the packet's 1.8 V value, which the bench then
+took. Its transitions in the 8 uA range (4 to 9.6 fC) are not the idac's: the integrator in that deck still has only
+its 8 pF, so a 10 pC packet throws VINT by 1.25 V. The figures of that range hold only once the integrator with its
+56 pF bank is in the deck.
 
 Drawn bias cell with the second range
 -------------------------------------
